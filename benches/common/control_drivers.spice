@@ -1,0 +1,9 @@
+* SEQUENCER INPUTS
+* 50 MHz clock with 1 ns edges; PD and RST_N from the deck's D_PD and D_RST_N, each through a kit buffer.
+vclock D_CLK 0 pulse(0 {dvdd} 5n 1n 1n 9n 20n)
+rclock D_CLK G_CLK 1k
+xclock G_CLK 0 0 DRIVE DRIVE CLK sky130_fd_sc_hd__clkbuf_2
+rpd D_PD G_PD 1k
+xpd G_PD 0 0 DRIVE DRIVE PD sky130_fd_sc_hd__buf_2
+rrst D_RST_N G_RST_N 1k
+xrst G_RST_N 0 0 DRIVE DRIVE RST_N sky130_fd_sc_hd__buf_2

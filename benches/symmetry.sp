@@ -1,0 +1,21 @@
+symmetry: VREFP + VREFN - 2 VCM at the amplifier outputs
+.include ../spice/dac10_analog.spice
+.include common/macro_bench.spice
+.include common/code_bits.spice
+
+vcode CODE_VALUE 0 512
+ven_source EN_SOURCE 0 {dvdd}
+ren EN_SOURCE EN 1k
+xdut AVDD DVDD 0 VREFIN VCM CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 CODE8 CODE9
++ EN EN EN VOUT dac10_analog
+
+.control
+op
+let sym = 1000 * (v(xdut.vrefp) + v(xdut.vrefn) - 2 * v(vcm))
+let vrefp = v(xdut.vrefp)
+let vrefn = v(xdut.vrefn)
+echo "sym_mv = $&sym"
+echo "vrefp_v = $&vrefp"
+echo "vrefn_v = $&vrefn"
+.endc
+.end

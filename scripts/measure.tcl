@@ -1,0 +1,152 @@
+# Linearity and settling figures from tables that ngspice's wrdata writes.
+package provide measure 1.0
+
+namespace eval measure {}
+
+# TABLES
+# A table has a header of vector names (set wr_vecnames, wr_singlescale) and one row of numbers a point.
+proc measure::read_table {path} {
+    if {![file exists $path]} {
+        error "measure: no table $path"
+    }
+    set fd [open $path]
+    set lines [split [string trim [read $fd]] \n]
+    close $fd
+    if {[llength $lines] < 2} {
+        error "measure: $path has no data"
+    }
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    set columns [dict create]
+    foreach name $names {
+        dict set columns $name {}
+    }
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != [llength $names]} {
+            error "measure: $path line $number has [llength $words] values for [llength $names] columns"
+        }
+        foreach name $names word $words {
+            if {![string is double -strict $word]} {
+                error "measure: $path line $number: '$word' is not a number"
+            }
+            dict lappend columns $name $word
+        }
+    }
+    return $columns
+}
+
+proc measure::column {table name} {
+    if {![dict exists $table $name]} {
+        error "measure: the table has no column $name (it has [dict keys $table])"
+    }
+    return [dict get $table $name]
+}
+
+proc measure::extremes {values} {
+    if {[llength $values] == 0} {
+        error "measure: no values"
+    }
+    set sorted [lsort -real $values]
+    return [list [lindex $sorted end] [lindex $sorted 0]]
+}
+
+# LINEARITY
+# DNL of every step, from the output at codes 0, 1, ... N-1 and the endpoint LSB.
+proc measure::dnl {volts} {
+    set count [llength $volts]
+    if {$count < 3} {
+        error "measure: DNL needs at least three codes"
+    }
+    set lsb [expr {([lindex $volts end] - [lindex $volts 0]) / ($count - 1)}]
+    if {$lsb == 0} {
+        error "measure: the output does not move with the code"
+    }
+    set steps {}
+    for {set k 1} {$k < $count} {incr k} {
+        lappend steps [expr {([lindex $volts $k] - [lindex $volts [expr {$k - 1}]]) / $lsb - 1}]
+    }
+    return $steps
+}
+
+# INL at the given codes against the line through the first and last of them.
+proc measure::inl {codes volts} {
+    if {[llength $codes] != [llength $volts] || [llength $codes] < 2} {
+        error "measure: INL needs as many outputs as codes, at least two"
+    }
+    set first_code [lindex $codes 0]
+    set first_volt [lindex $volts 0]
+    set span [expr {[lindex $codes end] - $first_code}]
+    if {$span == 0} {
+        error "measure: the first and last codes are equal"
+    }
+    set lsb [expr {([lindex $volts end] - $first_volt) / double($span)}]
+    if {$lsb == 0} {
+        error "measure: the output does not move with the code"
+    }
+    set errors {}
+    foreach code $codes volt $volts {
+        lappend errors [expr {($volt - $first_volt) / $lsb - ($code - $first_code)}]
+    }
+    return $errors
+}
+
+# SETTLING
+proc measure::value_at {times values time} {
+    set count [llength $times]
+    if {$time < [lindex $times 0] || $time > [lindex $times end]} {
+        error "measure: $time lies outside the run"
+    }
+    for {set i 1} {$i < $count} {incr i} {
+        set t1 [lindex $times $i]
+        if {$t1 >= $time} {
+            set t0 [lindex $times [expr {$i - 1}]]
+            set v0 [lindex $values [expr {$i - 1}]]
+            set v1 [lindex $values $i]
+            if {$t1 == $t0} {
+                return $v1
+            }
+            return [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
+        }
+    }
+    return [lindex $values end]
+}
+
+# Time from start until the signal stays within band of its value at stop. Returns {time final settled}:
+# settled is 0 where the signal was still outside the band in the last tenth of the window.
+proc measure::settle {times values start stop band} {
+    if {[llength $times] != [llength $values] || [llength $times] < 2} {
+        error "measure: settling needs as many values as times"
+    }
+    if {$stop <= $start || $band <= 0} {
+        error "measure: settling needs stop after start and a positive band"
+    }
+    set final [value_at $times $values $stop]
+    set last_out -1
+    set count [llength $times]
+    for {set i 0} {$i < $count} {incr i} {
+        set t [lindex $times $i]
+        if {$t < $start} continue
+        if {$t > $stop} break
+        if {abs([lindex $values $i] - $final) > $band} {
+            set last_out $i
+        }
+    }
+    if {$last_out < 0} {
+        return [list 0.0 $final 1]
+    }
+
+    # Crossing into the band between the last sample out and the next one
+    set t0 [lindex $times $last_out]
+    set e0 [expr {abs([lindex $values $last_out] - $final)}]
+    set next [expr {$last_out + 1}]
+    if {$next >= $count || [lindex $times $next] > $stop} {
+        return [list [expr {$stop - $start}] $final 0]
+    }
+    set t1 [lindex $times $next]
+    set e1 [expr {abs([lindex $values $next] - $final)}]
+    set crossing [expr {$e0 == $e1 ? $t1 : $t0 + ($t1 - $t0) * ($e0 - $band) / ($e0 - $e1)}]
+    set settled [expr {$crossing < $stop - 0.1 * ($stop - $start)}]
+    return [list [expr {$crossing - $start}] $final $settled]
+}
