@@ -1,3 +1,5 @@
+.include ladder_array.spice
+
 .subckt dac10_analog AVDD DVDD VSS VREFIN VCM CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 CODE8 CODE9
 + EN_BIAS EN_REF EN_BUF VOUT
 

@@ -24,9 +24,9 @@ set col_wp 4
 set row_wn 4
 set row_wp 8
 set switch_l 0.5
-# CB: matched MIM units across each half, each 25 x 25 um (about 1.25 pF).
+# CB: matched MIM units across each half, each 35 x 35 um (about 2.5 pF), about 9.9 pF a half.
 set cb_units 4
-set cb_side 25
+set cb_side 35
 
 # SCHEMATIC WRITER
 proc sheet_open {path} {

@@ -1,0 +1,41 @@
+stab_buf: loop gain of the output buffer into 5 pF, at inputs of 0.7, 1.5 and 2.3 V
+.include common/supplies.spice
+
+* BIAS
+* The real bias, enabled through a shifter, with the two reference amplifiers' input diodes on its other outputs.
+xlsen AVDD DVDD 0 DVDD EN EN_B level_shift
+xbias AVDD 0 EN EN_B IREFP IREFN IBUF bias
+xdiode_refp IREFP IREFP 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
+xdiode_refn IREFN IREFN 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
+
+* BUS
+* The tap path at the ends of the range and the bus capacitance of the budget.
+vsource SOURCE 0 dc 1.5
+rsource SOURCE BUS 5k
+cbus BUS 0 1.2p
+
+xbuf AVDD 0 EN EN_B IBUF BUS INN VOUT outbuf
+cload VOUT 0 5p
+
+* LOOP BREAK
+* The inductor closes the loop at DC and opens it for the AC run; the injection reaches the gate alone.
+lbreak VOUT INN 1e6
+cinject INN INJECT 1
+vinject INJECT 0 dc 0 ac 1
+
+.control
+foreach level 0.7 1.5 2.3
+  alter vsource dc = $level
+  ac dec 40 100 1g
+  let gain = -v(vout) / v(inn)
+  let gain_db = db(gain)
+  let phase = 180 / pi * cph(gain)
+  meas ac ugf when gain_db=0 fall=1
+  meas ac phase_ugf find phase at=ugf
+  let pm = 180 + phase_ugf
+  let ugf_mhz = ugf / 1e6
+  echo "pm_deg = $&pm"
+  echo "ugf_mhz = $&ugf_mhz"
+end
+.endc
+.end

@@ -1,0 +1,27 @@
+stab_refp: loop gain of the VREFP buffer, broken at the refp_amp inverting input
+.include ../spice/ladder_array.spice
+.include common/supplies.spice
+.include common/reference_loop.spice
+
+xloop AVDD DVDD 0 VREFIN VCM INN VREFP VMID VMID VREFN VOUT reference_loop
+cload VOUT 0 5p
+
+* LOOP BREAK
+* The inductor closes the loop at DC and opens it for the AC run; the injection reaches the gate alone.
+lbreak VREFP INN 1e6
+cinject INN INJECT 1
+vinject INJECT 0 dc 0 ac 1
+
+.control
+ac dec 40 100 1g
+let gain = -v(VREFP) / v(inn)
+let gain_db = db(gain)
+let phase = 180 / pi * cph(gain)
+meas ac ugf when gain_db=0 fall=1
+meas ac phase_ugf find phase at=ugf
+let pm = 180 + phase_ugf
+let ugf_mhz = ugf / 1e6
+echo "pm_deg = $&pm"
+echo "ugf_mhz = $&ugf_mhz"
+.endc
+.end

@@ -1,0 +1,35 @@
+# Design notes
+
+Each design failure met while building the macro, with its cause and fix. Figures come from schematic
+simulations at block level unless a note says otherwise.
+
+## Reference amplifiers
+
+- refn_amp crossover was too low: 3.8 MHz at slow_cold with a 2.5 pF Miller capacitor, because the
+  input pair runs in weak inversion and its gm came out below the hand estimate. We cut the Miller
+  capacitor to 1.73 pF, which gave 5.4 MHz with 78 degrees of margin.
+- VREFP spread was too wide: 5 mV sigma with a 4/1 PMOS load and a 20/2 pair in refp_amp. An 8/2 load,
+  a 40/2 pair and a 120/2 output device brought it to 2.0 mV.
+- refp_amp phase margin fell to 66 degrees at fast_hot after that resize. A 6.1 pF Miller capacitor with
+  about 2.6 kOhm in series (a left-half-plane zero) brought it back to 79 degrees.
+- A symmetric OTA for refn_amp was dropped on hand numbers. With devices large enough for the offset,
+  its three mirror poles came out near 10 MHz. The folded first stage has one mirror in the signal path,
+  and its output sits one NMOS Vgs above VSS, which is the level that the NMOS output gate needs, so no
+  systematic offset is left.
+
+## CB across the ladder halves
+
+The trade was run at block level with a ladder stand-in of kit resistors and lumped tap capacitance.
+
+| CB | refn PM tt / slow_cold / fast_hot | VREFN recovery from 2 pC, tt / slow_cold / fast_hot |
+|---|---|---|
+| 4.0 pF | 58.2 / 60.9 / 53.6 deg | 183 / 225 / 218 ns |
+| 7.0 pF | 71.4 / 73.0 / 67.9 deg | 180 / 206 / 159 ns |
+| 9.9 pF | 76.4 / 77.8 / 73.3 deg | 142 / 115 / 150 ns |
+
+- A smaller CB lets the ladder's own RC into the feedback factor, so refn_amp loses phase and rings at
+  4 pF. We kept 9.9 pF, the only value that met both the margin and the 200 ns recovery.
+- The step from 1023 to 256 leaves a tail that CB sets, not refn_amp. The loop moves the charge that
+  reaches VMID onto the lower CB, and that error relaxes through the ladder halves (about 50 ns at tt).
+  The quarter-way tap took 207 to 366 ns to return within 0.4 mV at block level. This step is in the
+  settle bench, and the row that it feeds stays open while it misses.
