@@ -11,9 +11,10 @@ all: views bench-tt
 views: generated netlists sequencer
 
 # GENERATED SHEETS
-# The ladder sheets and the ladder array netlist are typed out by a script and committed.
+# The ladder sheets, the ladder array netlist and the decoder sheet are typed out by scripts and committed.
 generated:
 	tclsh xschem/ladder_gen.tcl .
+	tclsh xschem/decoder5.tcl
 
 netlists: $(CELLS:%=build/xschem/%.spice)
 
@@ -21,9 +22,6 @@ build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
 	$(XSCHEM) -o build/xschem -N $*.spice $<
 	@test -s $@
-
-xschem/decoder5.sch: xschem/decoder5.tcl
-	tclsh xschem/decoder5.tcl xschem/decoder5.sch
 
 # SEQUENCER
 sequencer: build/seq/dac_sequencer.spice

@@ -9,6 +9,10 @@ ren EN_SOURCE EN 1k
 xdut AVDD DVDD 0 VREFIN VCM CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 CODE8 CODE9
 + EN EN EN VOUT dac10_analog
 
+* Every node gets 1 TOhm to ground: the floating inner nodes of the off stacks in the shifters and
+* decoders otherwise defeat Newton at every DC point, and 1 TOhm moves no figure here.
+.options rshunt=1e12
+
 .control
 set wr_vecnames
 set wr_singlescale

@@ -23,6 +23,10 @@ lbreak VOUT INN 1e6
 cinject INN INJECT 1
 vinject INJECT 0 dc 0 ac 1
 
+* Every node gets 1 TOhm to ground: the floating inner nodes of the off stacks in the shifters and
+* decoders otherwise defeat Newton at every DC point, and 1 TOhm moves no figure here.
+.options rshunt=1e12
+
 .control
 foreach level 0.7 1.5 2.3
   alter vsource dc = $level

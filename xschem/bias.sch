@@ -31,16 +31,16 @@ C {lab_pin.sym} 420 -30 0 1 {name=l5 lab=AVDD}
 C {lab_pin.sym} 380 0 0 0 {name=l6 lab=PBIAS}
 C {lab_pin.sym} 420 30 0 1 {name=l7 lab=NBIAS}
 C {lab_pin.sym} 420 0 0 1 {name=l8 lab=AVDD}
-T {equal to M3, sets the 1:1
-branch ratio} 440 -70 0 0 0.2 0.2 {}
+T {equal to M3 for a 1:1 branch ratio,
+L=4 because its mismatch sets the current spread} 440 -70 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 700 0 0 0 {name=M13 L=4 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 720 -30 0 1 {name=l9 lab=AVDD}
 C {lab_pin.sym} 680 0 0 0 {name=l10 lab=PBIAS}
 C {lab_pin.sym} 720 30 0 1 {name=l11 lab=KICK}
 C {lab_pin.sym} 720 0 0 1 {name=l12 lab=AVDD}
-T {5 uA charges C1 in about 40 ns,
-then sits at zero drain voltage} 740 -70 0 0 0.2 0.2 {}
+T {twice M3, charges C1 in about 15 ns
+so the kick ends before overshoot, then idles at zero VDS} 740 -70 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 0 0 0 {name=M5 L=4 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1020 -30 0 1 {name=l13 lab=AVDD}
@@ -84,15 +84,15 @@ C {lab_pin.sym} 1920 120 0 1 {name=l33 lab=KICK_SOURCE}
 C {lab_pin.sym} 1880 150 0 0 {name=l34 lab=KICK}
 C {lab_pin.sym} 1920 180 0 1 {name=l35 lab=NBIAS}
 C {lab_pin.sym} 1920 150 0 1 {name=l36 lab=AVDD}
-T {start-up injector, tens of uA
-into NBIAS while KICK is low} 1940 190 0 0 0.2 0.2 {}
+T {start-up injector, about 10 uA into NBIAS
+while KICK is low, weak to limit overshoot} 1940 190 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 100 300 0 0 {name=M2 L=4 W=4 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 120 270 0 1 {name=l37 lab=PBIAS}
 C {lab_pin.sym} 80 300 0 0 {name=l38 lab=NBIAS}
 C {lab_pin.sym} 120 330 0 1 {name=l39 lab=RTOP}
 C {lab_pin.sym} 120 300 0 1 {name=l40 lab=VSS}
-T {four fingers of M1, K=4;
+T {four fingers of M1 (K=4),
 long L for matching, W/L as M1} 140 230 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 300 0 0 {name=M1 L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -107,7 +107,7 @@ C {sky130_fd_pr/res_high_po.sym} 120 450 0 0 {name=R1 W=1 L=163 model=res_high_p
 C {lab_pin.sym} 120 420 0 1 {name=l45 lab=RTOP}
 C {lab_pin.sym} 120 480 0 1 {name=l46 lab=VSS}
 C {lab_pin.sym} 100 450 0 0 {name=l47 lab=VSS}
-T {about 52 kOhm for 5 uA a branch at tt} 140 440 0 0 0.2 0.2 {}
+T {about 54 kOhm for 5 uA a branch at tt} 140 440 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 300 0 0 {name=M9 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 720 270 0 1 {name=l48 lab=NBIAS}
@@ -127,5 +127,5 @@ while disabled} 1040 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 300 0 0 {name=C1 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1300 270 0 1 {name=l56 lab=KICK}
 C {lab_pin.sym} 1300 330 0 1 {name=l57 lab=VSS}
-T {about 100 fF, far above the
+T {about 60 fF, well above the
 coupling onto KICK during a ramp} 1320 230 0 0 0.2 0.2 {}

@@ -1,5 +1,4 @@
 #!/usr/bin/env tclsh
-# Writes decoder5.sch, the static 5-to-32 one-hot decoder, as flat kit transistors.
 
 set outfile [file join [file dirname [info script]] decoder5.sch]
 set lines {}
@@ -31,7 +30,7 @@ proc mos {type name x y drain gate source body width reason} {
     pin [expr {$x - 20}] $y $gate 0
     pin [expr {$x + 20}] $y $body 1
     if {$reason ne ""} {
-        emit "T {$reason} [expr {$x + 40}] [expr {$y - 20}] 0 0 0.15 0.15 {}"
+        emit "T {$reason} [expr {$x + 25}] [expr {$y + 5}] 0 0 0.1 0.1 {}"
     }
 }
 
@@ -39,7 +38,7 @@ proc mos {type name x y drain gate source body width reason} {
 
 proc inverter {prefix x y in out wn wp reason} {
     mos pfet M${prefix}P [expr {$x * 120}] [expr {$y * 100}] $out $in AVDD AVDD $wp $reason
-    mos nfet M${prefix}N [expr {$x * 120}] [expr {$y * 100 + 100}] $out $in VSS VSS $wn ""
+    mos nfet M${prefix}N [expr {$x * 120}] [expr {$y * 100 + 100}] $out $in VSS VSS $wn $reason
 }
 
 proc nand {prefix x y inputs out wn wp reason} {
@@ -48,10 +47,9 @@ proc nand {prefix x y inputs out wn wp reason} {
     for {set index 0} {$index < $count} {incr index} {
         set column [expr {($x + $index) * 120}]
         set in [lindex $inputs $index]
-        mos pfet M${prefix}P$index $column [expr {$y * 100}] $out $in AVDD AVDD $wp \
-            [expr {$index == 0 ? $reason : ""}]
+        mos pfet M${prefix}P$index $column [expr {$y * 100}] $out $in AVDD AVDD $wp $reason
         set lower [expr {$index == $count - 1 ? "VSS" : "${prefix}_S$index"}]
-        mos nfet M${prefix}N$index $column [expr {$y * 100 + 100}] $upper $in $lower VSS $wn ""
+        mos nfet M${prefix}N$index $column [expr {$y * 100 + 100}] $upper $in $lower VSS $wn $reason
         set upper $lower
     }
 }
@@ -94,16 +92,16 @@ foreach entry $pins {
 for {set code 0} {$code < 4} {incr code} {
     set inputs [list [literal $code 0 0] [literal $code 1 1]]
     set x [expr {$code * 5}]
-    nand PL${code} $x 0 $inputs PLB$code 2 2 "NAND2, series NMOS at twice the unit width"
-    inverter PL${code} [expr {$x + 2}] 0 PLB$code PL$code 2 4 "drives eight NAND2 inputs"
+    nand PL${code} $x 0 $inputs PLB$code 2 2 "NAND2, series NMOS doubled"
+    inverter PL${code} [expr {$x + 2}] 0 PLB$code PL$code 2 4 "fan-out of eight"
 }
 
 # PREDECODE A4..A2
 for {set code 0} {$code < 8} {incr code} {
     set inputs [list [literal $code 0 2] [literal $code 1 3] [literal $code 2 4]]
     set x [expr {20 + $code * 5}]
-    nand PH${code} $x 0 $inputs PHB$code 3 2 "NAND3, series NMOS at three times the unit width"
-    inverter PH${code} [expr {$x + 3}] 0 PHB$code PH$code 2 4 "drives four NAND2 inputs"
+    nand PH${code} $x 0 $inputs PHB$code 3 2 "NAND3, series NMOS tripled"
+    inverter PH${code} [expr {$x + 3}] 0 PHB$code PH$code 2 4 "fan-out of four"
 }
 
 # OUTPUT STAGES
@@ -112,10 +110,10 @@ for {set k 0} {$k < 32} {incr k} {
     set y [expr {4 + ($k / 8) * 4}]
     set low [expr {$k % 4}]
     set high [expr {$k / 4}]
-    nand O${k} $x $y [list PL$low PH$high] SELB$k 2 1.5 "NAND2, loaded by two inverters only"
-    inverter Y${k} [expr {$x + 2}] $y SELB$k Y$k 3 8 "PMOS 8 um drives 0.3 pF in about 1 ns at slow_cold"
-    inverter S${k} [expr {$x + 4}] $y SELB$k SEL$k 1 2 "small stage, keeps SELB lightly loaded"
-    inverter YB${k} [expr {$x + 6}] $y SEL$k YB$k 3 8 "PMOS 8 um drives 0.3 pF in about 1 ns at slow_cold"
+    nand O${k} $x $y [list PL$low PH$high] SELB$k 2 1.5 "NAND2, light load"
+    inverter Y${k} [expr {$x + 2}] $y SELB$k Y$k 3 8 "drives 0.3 pF in about 1 ns"
+    inverter S${k} [expr {$x + 4}] $y SELB$k SEL$k 1 2 "small, keeps SELB light"
+    inverter YB${k} [expr {$x + 6}] $y SEL$k YB$k 3 8 "drives 0.3 pF in about 1 ns"
 }
 
 set channel [open $outfile w]

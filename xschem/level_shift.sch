@@ -21,7 +21,7 @@ C {lab_pin.sym} 120 -30 0 1 {name=l1 lab=AVDD}
 C {lab_pin.sym} 80 0 0 0 {name=l2 lab=NB}
 C {lab_pin.sym} 120 30 0 1 {name=l3 lab=NA}
 C {lab_pin.sym} 120 0 0 1 {name=l4 lab=AVDD}
-T {weak latch load, MNA must win at 1.62 V gate drive;
+T {weak latch load that MNA must beat at 1.62 V gate drive,
 twice MPB for the power-up state} 140 -60 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 0 0 0 {name=MPB L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}

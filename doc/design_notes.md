@@ -33,3 +33,23 @@ The trade was run at block level with a ladder stand-in of kit resistors and lum
   reaches VMID onto the lower CB, and that error relaxes through the ladder halves (about 50 ns at tt).
   The quarter-way tap took 207 to 366 ns to return within 0.4 mV at block level. This step is in the
   settle bench, and the row that it feeds stays open while it misses.
+
+## Output buffer
+
+- Offset of -37 mV at fast_hot in the first cut. The PMOS cascode bias diode set its gate too low and
+  the fold source had too much Vdsat, so the left fold branch went into triode. Both cascode-bias
+  diodes were resized and the fold-source Vdsat lowered.
+- The class-AB control was starved because its PMOS had its bulk on AVDD while its replica's bulk was
+  on its source. The bulks are now tied to the sources.
+- The idle current moved with the input level (37 to 131 uA), because the fold branch current fell as
+  the NMOS pair took the tail. A device that adds half the steered current to the fold sources holds it
+  at 120 to 180 uA.
+- The first loop had 5 to 38 degrees of margin, with plain Miller compensation and a slow L=8 mirror.
+  Cascode Miller compensation and an L=3 mirror fixed it.
+- Where both pairs conduct the margin fell to 36 to 56 degrees, since the input gm nearly doubles
+  there. Larger compensation capacitors and less pair degeneration brought it above 60 degrees.
+- The tail steering threshold came out too high with the switch's bulk on AVDD. The bulk is now on its
+  source.
+- Still open at block level: the offset sigma is about 2.2 mV a pair (1 mV planned) because the bottom
+  mirror dominates, and the slew at slow_cold is 10.3 V/us (15 V/us planned), traded for margin at
+  mid-scale.
