@@ -31,15 +31,15 @@ module dac_sequencer #(
     assign run_n = rst_n & ~pd;
 
     // CLOCK GATE
-    // The enable is latched while CLK is low, so the gated clock never carries a short pulse.
-    logic gate_open;
+    // The kit's integrated clock gate latches the enable while CLK is low, so the gated clock never
+    // carries a short pulse, and it drives every flop of the sequencer.
     logic gclk;
 
-    always_latch begin
-        if (!clk) gate_open = run_n;
-    end
-
-    assign gclk = clk & gate_open;
+    sky130_fd_sc_hd__dlclkp_4 clock_gate (
+        .CLK (clk),
+        .GATE(run_n),
+        .GCLK(gclk)
+    );
 
     // SYNCHRONISER
     // Both stages come out of reset in power-down and shift in the release.

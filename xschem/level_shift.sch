@@ -48,13 +48,13 @@ C {lab_pin.sym} 420 200 0 1 {name=l16 lab=VSS}
 T {common gate on IN, same as MNA
 so both edges see the same drive} 440 240 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 200 0 0 {name=MNK L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 200 0 0 {name=MNK L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 720 170 0 1 {name=l17 lab=NB}
 C {lab_pin.sym} 680 200 0 0 {name=l18 lab=NA}
 C {lab_pin.sym} 720 230 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 720 200 0 1 {name=l20 lab=VSS}
 T {holds NB low with DVDD at 0,
-small so MPB still lifts NB} 740 240 0 0 0.2 0.2 {}
+long and narrow, so that a kit gate on IN can still lift NB through MNB} 740 240 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 0 0 0 {name=MP1 L=0.5 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1020 -30 0 1 {name=l21 lab=AVDD}

@@ -41,13 +41,13 @@ C {lab_pin.sym} 620 330 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 620 300 0 1 {name=l24 lab=VSS}
 T {tail 3x bias, low Vdsat for 0.3 V} 660 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 300 0 0 {name=M6 L=4 W=120 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1220 270 0 1 {name=l25 lab=fold_n}
+C {lab_pin.sym} 1220 270 0 1 {name=l25 lab=mir}
 C {lab_pin.sym} 1180 300 0 0 {name=l26 lab=INN}
 C {lab_pin.sym} 1220 330 0 1 {name=l27 lab=tail}
 C {lab_pin.sym} 1220 300 0 1 {name=l28 lab=VSS}
 T {weak inversion pair, large area for offset} 1260 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 300 0 0 {name=M7 L=4 W=120 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1820 270 0 1 {name=l29 lab=fold_p}
+C {lab_pin.sym} 1820 270 0 1 {name=l29 lab=first}
 C {lab_pin.sym} 1780 300 0 0 {name=l30 lab=INP}
 C {lab_pin.sym} 1820 330 0 1 {name=l31 lab=tail}
 C {lab_pin.sym} 1820 300 0 1 {name=l32 lab=VSS}
@@ -55,27 +55,15 @@ T {weak inversion pair, large area for offset} 1860 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 600 0 0 {name=M8 L=8 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=l33 lab=AVDD}
 C {lab_pin.sym} -20 600 0 0 {name=l34 lab=bp}
-C {lab_pin.sym} 20 630 0 1 {name=l35 lab=fold_n}
+C {lab_pin.sym} 20 630 0 1 {name=l35 lab=mir}
 C {lab_pin.sym} 20 600 0 1 {name=l36 lab=AVDD}
 T {fold source, long L against offset} 60 560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 600 0 0 {name=M9 L=8 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 620 570 0 1 {name=l37 lab=AVDD}
 C {lab_pin.sym} 580 600 0 0 {name=l38 lab=bp}
-C {lab_pin.sym} 620 630 0 1 {name=l39 lab=fold_p}
+C {lab_pin.sym} 620 630 0 1 {name=l39 lab=first}
 C {lab_pin.sym} 620 600 0 1 {name=l40 lab=AVDD}
 T {fold source, long L against offset} 660 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 600 0 0 {name=M10 L=1 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1220 570 0 1 {name=l41 lab=fold_n}
-C {lab_pin.sym} 1180 600 0 0 {name=l42 lab=bn}
-C {lab_pin.sym} 1220 630 0 1 {name=l43 lab=mir}
-C {lab_pin.sym} 1220 600 0 1 {name=l44 lab=AVDD}
-T {cascode, gate on tail bias} 1260 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 600 0 0 {name=M11 L=1 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1820 570 0 1 {name=l45 lab=fold_p}
-C {lab_pin.sym} 1780 600 0 0 {name=l46 lab=bn}
-C {lab_pin.sym} 1820 630 0 1 {name=l47 lab=first}
-C {lab_pin.sym} 1820 600 0 1 {name=l48 lab=AVDD}
-T {cascode, gate on tail bias} 1860 560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 900 0 0 {name=M12 L=4 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 870 0 1 {name=l49 lab=mir}
 C {lab_pin.sym} -20 900 0 0 {name=l50 lab=mir}
@@ -120,7 +108,7 @@ C {lab_pin.sym} 1820 1170 0 1 {name=l74 lab=bn}
 C {lab_pin.sym} 1780 1200 0 0 {name=l75 lab=EN_B}
 C {lab_pin.sym} 1820 1230 0 1 {name=l76 lab=VSS}
 C {lab_pin.sym} 1820 1200 0 1 {name=l77 lab=VSS}
-T {disable, tail and cascodes off} 1860 1160 0 0 0.2 0.2 {}
+T {disable, tail and fold sources off} 1860 1160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1500 0 0 {name=M18 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 1470 0 1 {name=l78 lab=mir}
 C {lab_pin.sym} -20 1500 0 0 {name=l79 lab=EN_B}

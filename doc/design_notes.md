@@ -12,6 +12,12 @@ simulations at block level unless a note says otherwise.
   a 40/2 pair and a 120/2 output device brought it to 2.0 mV.
 - refp_amp phase margin fell to 66 degrees at fast_hot after that resize. A 6.1 pF Miller capacitor with
   about 2.6 kOhm in series (a left-half-plane zero) brought it back to 79 degrees.
+- Every DC point of a loop with refn_amp needed gmin stepping. Its two PMOS cascodes had their gates
+  on the tail bias (about 0.9 V), so they sat in deep triode near Vds = 0 and Newton swapped their
+  source and drain from one iteration to the next. They added no output resistance either, so we
+  removed them and tied the fold nodes straight to the NMOS mirror. The DC sweep now converges at every
+  point, and the loop margin moved by less than a degree (77.3, 79.3 and 75.1 degrees at tt,
+  slow_cold and fast_hot in `stab_refn`).
 - A symmetric OTA for refn_amp was dropped on hand numbers. With devices large enough for the offset,
   its three mirror poles came out near 10 MHz. The folded first stage has one mirror in the signal path,
   and its output sits one NMOS Vgs above VSS, which is the level that the NMOS output gate needs, so no
@@ -53,3 +59,37 @@ The trade was run at block level with a ladder stand-in of kit resistors and lum
 - Still open at block level: the offset sigma is about 2.2 mV a pair (1 mV planned) because the bottom
   mirror dominates, and the slew at slow_cold is 10.3 V/us (15 V/us planned), traded for margin at
   mid-scale.
+
+## Bias, level shifter and decoder
+
+- The level shifter came up with OUT_B at 0.75 V when AVDD rose with DVDD at 0 V, because NB floated
+  with only the PMOS skew to set it. An NMOS keeper, gated by the other latch node, now holds NB low, so
+  every enable comes up disabled.
+- The first bias cut (4/2 mirror devices) gave a current sigma of 14 % at slow_cold. Larger core devices
+  did not help and slowed the start-up. L=4 on the PMOS mirror roughly halved the spread.
+- After that change the bias took 307 to 321 ns to start at slow_cold and at two crossings. A strong
+  injector (1/1) overshot by 2 to 3.5 times and then relaxed slowly. A weak 0.42/2 injector, a doubled
+  kick-off mirror and a smaller hold capacitor bring the worst start to 211 ns.
+- The decoder's static current was misread as 12 to 82 nA from the end of a transient, which was still
+  the tail of the switching current. Its operating point gives 0.6 nA at slow_cold.
+
+## Macro benches
+
+- Every DC point of the macro needed dynamic gmin stepping (about 40 s an operating point), and a 1024
+  code sweep would have taken hours. The cause is the inner nodes of off transistor stacks in the
+  shifters and decoders, which float at DC, so Newton fails from the previous point. The DC and AC
+  benches now put 1 TOhm from every node to ground (rshunt), which converges each point directly and
+  moves no figure.
+- In the first macro run the enables stuck near 0.5 V and nothing woke up. The shifter takes the
+  complement of IN through an NMOS (gate on DVDD, source on IN), and its 1/0.5 keeper held NB low
+  so hard that a kit flop on IN could not lift NB through that NMOS. IN was clamped and OUT never
+  rose. The block bench had driven IN through 2 kOhm from an ideal source, which hid it. The keeper
+  is now 0.42/4, the block bench drives IN from a kit buffer, and the shifter switches at every corner
+  and at ss, -40 C, AVDD 3.6 V, DVDD 1.62 V, still powering up disabled with DVDD at 0 V.
+- With the shifter mended, the sequencer at transistor level still fell back to power-down each time
+  EN_BUF was due, and the whole wake-up restarted. The state register took an illegal value and
+  decoded to power-down. The cause was the gated clock, which came from a latch and an and2_0 and
+  drove all sixteen flops with slow edges, so the fast paths from one flop to the next failed hold.
+  The RTL logic passed in Icarus with unit delays, which cannot show it. The clock gate is now the
+  kit's integrated clock gate sky130_fd_sc_hd__dlclkp_4, and the macro wakes at tt with VOUT at its
+  code by about 1.7 us.
