@@ -92,6 +92,31 @@ proc measure::inl {codes volts} {
     return $errors
 }
 
+# EDGES
+# Times at which a logic input crosses half its swing, each with its direction (1 rising, -1 falling).
+proc measure::edges {times values} {
+    if {[llength $times] != [llength $values] || [llength $times] < 2} {
+        error "measure: edges need as many values as times"
+    }
+    lassign [extremes $values] high low
+    if {$high == $low} {
+        return {}
+    }
+    set half [expr {($high + $low) / 2.0}]
+    set found {}
+    set previous [lindex $values 0]
+    set previous_time [lindex $times 0]
+    foreach time $times value $values {
+        if {($previous > $half) != ($value > $half)} {
+            set crossing [expr {$previous_time + ($time - $previous_time) * ($half - $previous) / double($value - $previous)}]
+            lappend found [list $crossing [expr {$value > $previous ? 1 : -1}]]
+        }
+        set previous $value
+        set previous_time $time
+    }
+    return $found
+}
+
 # SETTLING
 proc measure::value_at {times values time} {
     set count [llength $times]

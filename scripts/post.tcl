@@ -13,24 +13,6 @@ proc figure {name value} {
     puts [format "%s = %.6g" $name $value]
 }
 
-# Times at which a logic input crosses half its swing, each with its direction (1 rising, -1 falling).
-proc edges {times values} {
-    lassign [measure::extremes $values] high low
-    set half [expr {($high + $low) / 2.0}]
-    set found {}
-    set previous [lindex $values 0]
-    set previous_time [lindex $times 0]
-    foreach time $times value $values {
-        if {($previous - $half) * ($value - $half) < 0} {
-            set crossing [expr {$previous_time + ($time - $previous_time) * ($half - $previous) / ($value - $previous)}]
-            lappend found [list $crossing [expr {$value > $previous ? 1 : -1}]]
-        }
-        set previous $value
-        set previous_time $time
-    }
-    return $found
-}
-
 proc settle_or_window {times values start stop band} {
     lassign [measure::settle $times $values $start $stop $band] time final settled
     if {!$settled} {
@@ -74,7 +56,7 @@ switch -- [lindex $argv 0] {
         set data [table settle.txt]
         set times [measure::column $data time]
         set vout [measure::column $data v(vout)]
-        set steps [edges $times [measure::column $data v(code9)]]
+        set steps [measure::edges $times [measure::column $data v(code9)]]
         if {[llength $steps] != 4 || [lsearch -index 1 -all $steps 1] ne {0 2}} {
             error "post: settle.txt has the code edges {$steps}, not rise, fall, rise, fall"
         }
@@ -99,7 +81,7 @@ switch -- [lindex $argv 0] {
         foreach file {wake_1023.txt wake_512.txt} {
             set data [table $file]
             set times [measure::column $data time]
-            set steps [edges $times [measure::column $data v(pd)]]
+            set steps [measure::edges $times [measure::column $data v(pd)]]
             if {[llength $steps] != 1 || [lindex $steps 0 1] != -1} {
                 error "post: $file has the PD edges {$steps}, not one falling edge"
             }

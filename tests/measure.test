@@ -128,6 +128,23 @@ test inl-5 {unequal lists fail} -body {
     measure::inl {0 32 64} {0.7 0.75}
 } -returnCodes error -match glob -result {*as many outputs as codes*}
 
+# EDGES
+test edges-1 {a rising then a falling edge, interpolated at half swing} -body {
+    measure::edges {0 1 2 3 4 5} {0 0 1.8 1.8 0.9 0}
+} -result {{1.5 1} {4.0 -1}}
+
+test edges-2 {falling first keeps its sign} -body {
+    lindex [measure::edges {0 1 2} {1.8 1.8 0}] 0
+} -result {1.5 -1}
+
+test edges-3 {a flat signal has no edge} -body {
+    measure::edges {0 1 2} {0.5 0.5 0.5}
+} -result {}
+
+test edges-4 {unequal lists fail} -body {
+    measure::edges {0 1 2} {0 1.8}
+} -returnCodes error -match glob -result {*as many values as times}
+
 # SETTLING
 proc exponential {from to tau start stop step} {
     set times {}
