@@ -23,7 +23,30 @@ sequencer releases the bias, the references and the buffer in turn. There is no 
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (xschem leaf cells, hand-written upper levels with estimated
+wire loads, the sequencer as kit cells), made by `signoff run signoff/dac.toml` as CI runs it, at the
+corners tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, res and cap high) and fast_hot (ff, 3.6 V,
+100 C, res and cap low). No figure comes from an extracted layout or from a model yet.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| DNL, all 1024 codes | within 0.5 LSB | not measured | | open: the DC sweep does not finish |
+| INL, 33 boundaries, 16 samples | within 2 LSB | not measured | | open: the DC sweep does not finish |
+| VREFP + VREFN - 2 VCM, 20 samples | within 10 mV | 4.42 mV | slow_cold | met |
+| Full-scale rise to 1 LSB, 5 pF | 300 ns | 259 ns | slow_cold | met |
+| Full-scale fall to 1 LSB, 5 pF (and 1023 to 256) | 300 ns | 339 ns | slow_cold | missed, open |
+| Power-down release to 2 LSB | 2000 ns | 1841 ns | slow_cold | met |
+| Active supply current, 3.3 V | 1.3 mA | 0.747 mA | tt | met |
+| Power-down supply current, 3.6 V, 100 C | 2 uA | 0.770 uA | fast_hot | met |
+| Function, nine codes after wake-up | 4 LSB | 0.053 LSB (tt), 1.14 LSB (all) | fast_hot | met |
+| Phase margin, refp_amp | 60 deg | 78.7 deg | fast_hot | met |
+| Phase margin, refn_amp | 60 deg | 75.1 deg | fast_hot | met |
+| Phase margin, outbuf at 0.7, 1.5, 2.3 V | 60 deg | 63.8 deg | tt | met |
+| Bias start-up | 300 ns | 182 ns | fast_hot | met |
+| Model against transistors | 0.5 LSB | not built | | open |
+| Sequencer bench, reset test, slack, route | 0 | not built | | open |
+
+Everything open is listed with its reason in `signoff/pending`, which CI prints.
 
 ## Set-up
 

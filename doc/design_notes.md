@@ -93,3 +93,61 @@ The trade was run at block level with a ladder stand-in of kit resistors and lum
   The RTL logic passed in Icarus with unit delays, which cannot show it. The clock gate is now the
   kit's integrated clock gate sky130_fd_sc_hd__dlclkp_4, and the macro wakes at tt with VOUT at its
   code by about 1.7 us.
+- The output buffer defeats DC continuation too. Every DC point of a circuit that holds outbuf needs
+  gmin stepping, even for an input step of 1 nV, and in the macro that costs about 20 s a point. No
+  single device is the cause, and no tolerance, solver or iteration setting helps. Bisection points at
+  the class-AB gate nodes GP and GN, whose level is set only by two cascode sources working against
+  each other through the floating class-AB pair, so Newton's Jacobian is badly conditioned there. The
+  fix is a defined common-mode path for GP and GN, which changes the buffer's loop and needs its margin
+  and settling run again. Until then the 1024-code DNL sweep and the INL sweeps cannot finish in CI,
+  their benches are cut short by a time limit, and both rows stay open.
+
+## Crossings
+
+Block benches were run once outside CI at these crossings of the plan, on the schematics. The macro
+itself has not been run at any crossing.
+
+| Block | Crossing | Outcome |
+|---|---|---|
+| refp_amp, refn_amp | ss, -40 C, AVDD 3.0 V, res and cap low | works: margins 82.7 and 71.7 deg, refn crossover 7.3 MHz |
+| outbuf | ss, -40 C, AVDD 3.0 V, res and cap low | works: margins 61.9 to 75.0 deg at 0.7, 1.5 and 2.3 V |
+| bias | ss, -40 C, 3.0 V, res low; ff, 100 C, 3.0 V; ss, -40 C, 3.6 V; ff, 100 C, 3.6 V, res high | starts within 211 ns at every one |
+| level_shift | ss, -40 C, AVDD 3.6 V, DVDD 1.62 V; ff, 100 C, AVDD 3.0 V, DVDD 1.62 V | switches within 2.3 ns and powers up disabled |
+| decoder5 | ss, -40 C, 3.6 V; ff, 100 C, 3.0 V | worst delay 1.24 ns, one output selected |
+
+The level shifter's crossing at ss, -40 C, AVDD 3.6 V, DVDD 1.62 V was run again after its keeper was
+resized, with a kit buffer on IN (`benches/blocks/level_shift.sp`).
+
+## Settling, first attempt
+
+The `settle` bench on the macro schematic, with estimated wire loads and the bench drivers, gave:
+
+| Corner | 0 to 1023 | 1023 to 0 | 1023 to 256 |
+|---|---|---|---|
+| tt | 209 ns | 254 ns | 283 ns |
+| slow_cold | 259 ns | 314 ns | 339 ns |
+| fast_hot | 167 ns | 197 ns | 221 ns |
+
+The falling steps miss 300 ns at slow_cold. At block level the buffer alone took about 200 ns there,
+its slew is 10.3 V/us against the 15 V/us of the plan, and the VREFN tail through CB adds to it on a
+falling step (115 ns for 2 pC at block level, more for the step to 256). The buffer's slew and the CB
+tail are the two places to take time out next. This is the first recorded attempt at the row.
+
+## Bench run times
+
+Each bench was timed once at tt with `signoff sim`, alone on the machine unless noted, to plan the CI
+schedule.
+
+| Bench | One run at tt |
+|---|---|
+| dnl, inl | cannot finish (gmin stepping at every code), cut at 3 and 2 minutes |
+| symmetry | 45 s a sample, 60 samples in all |
+| settle | 3.1 min |
+| wake | 17.4 min, with two other macro transients running |
+| supply | 13.3 min, with two other macro transients running |
+| function | 23.3 min, with two other macro transients running |
+| stab_refp, stab_refn, stab_buf | about 30 s each |
+| startup | about 10 s |
+
+The sequencer's clock sets the time step of every macro transient, which is why wake, supply and
+function cost far more than settle for the same simulated time.
