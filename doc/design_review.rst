@@ -91,5 +91,7 @@ simulation.
        refn_amp cannot shorten, so a step from 1023 to 256 takes about 300 ns.
      - high
      - CB is sized by the half-ladder tail as well as by the phase margin of refn_amp, and the settle
-       bench makes the step from 1023 to 256.
-     - ``settle`` bench, whose second t_fall_ns is the step from 1023 to 256.
+       bench makes the step from 1023 to 256. The trade was run at block level: 4 pF drops the refn
+       margin to 54 degrees at fast_hot, so CB stays at 9.9 pF.
+     - ``settle`` bench, whose second t_fall_ns is the step from 1023 to 256. It takes 339 ns at
+       slow_cold on the schematic, so the settle_fall row is open.
