@@ -1,5 +1,5 @@
 level_shift delay and power-up with DVDD at 0
-.include ../build/xschem/level_shift.spice
+.include ../../build/xschem/level_shift.spice
 
 * FAST RAMP AND DELAY
 * AVDD ramps in 1 us with DVDD at 0, DVDD ramps with IN low, then IN is pulsed.

@@ -151,3 +151,7 @@ schedule.
 
 The sequencer's clock sets the time step of every macro transient, which is why wake, supply and
 function cost far more than settle for the same simulated time.
+
+The whole CI run on a clean clone took about 46 minutes on 8 cores, most of it the three macro
+transients with the sequencer at slow_cold. The plan aimed at 30 minutes, so these benches are the
+first place to look for time.
