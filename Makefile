@@ -5,10 +5,11 @@ XSCHEM := xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all views netlists generated sequencer bench-tt test measure-tests signoff clean
+.PHONY: crossings
 
 all: views bench-tt
 
-views: generated netlists sequencer
+views: generated netlists sequencer layout
 
 # GENERATED SHEETS
 # The ladder sheets, the ladder array netlist and the decoder sheet are typed out by scripts and committed.
@@ -43,6 +44,44 @@ signoff: views
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: views measure-tests signoff
+
+# CROSSINGS
+# Each block's shortest bench and the macro's function bench at the four crossings of the specification's
+# ranges, outside CI. The crossings run in parallel, one ngspice thread each; the function bench takes
+# about 20 minutes a crossing.
+CROSSINGS := ss_cold_3v0_rclow ff_hot_3v0 ss_cold_3v6 ff_hot_3v6_rchigh
+CROSSING_BENCHES := stab_refp stab_refn stab_buf startup level_shift function
+CROSSINGS_OUT := build/crossings
+
+crossings: views
+	@rm -rf $(CROSSINGS_OUT)
+	@$(MAKE) --no-print-directory -j4 $(CROSSINGS:%=$(CROSSINGS_OUT)/%.done); status=$$?; \
+	grep -h '^row' $(CROSSINGS_OUT)/*/*.log; exit $$status
+
+$(CROSSINGS_OUT)/%.done:
+	@mkdir -p $(CROSSINGS_OUT)/$*
+	@status=0; for bench in $(CROSSING_BENCHES); do \
+	signoff sim benches/crossings/crossings.toml $$bench --corner $* --out $(CROSSINGS_OUT)/$*/$$bench \
+	> $(CROSSINGS_OUT)/$*/$$bench.log 2>&1 || status=1; tail -n 3 $(CROSSINGS_OUT)/$*/$$bench.log; done; \
+	test $$status = 0 && touch $@
+
+# LAYOUT
+# The plot needs an X display, so it runs under Xvfb. The picture is committed, the GDS never.
+MAGIC := magic -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: layout layout-png
+
+layout:
+	@mkdir -p build/layout
+	@rm -f build/layout/ladder_core.gds
+	$(MAGIC) -dnull layout/ladder_core.tcl < /dev/null > build/layout/ladder_core.log 2>&1
+	@test -s build/layout/ladder_core.gds || { tail -n 20 build/layout/ladder_core.log; exit 1; }
+
+layout-png: layout
+	@rm -f build/layout/ladder_core.pnm
+	xvfb-run -a $(MAGIC) -d XR layout/ladder_plot.tcl < /dev/null > build/layout/ladder_plot.log 2>&1
+	@test -s build/layout/ladder_core.pnm || { tail -n 20 build/layout/ladder_plot.log; exit 1; }
+	convert build/layout/ladder_core.pnm doc/ladder_core_layout.png
 
 clean:
 	rm -rf build spec

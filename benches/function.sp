@@ -4,18 +4,19 @@ function: macro woken by the sequencer, then codes 0, 1, 31, 32, 511, 512, 513, 
 .include common/control_drivers.spice
 
 * CODE SEQUENCE
-* Code 0 is held through the wake-up until 2.7 us, and every later code for 700 ns.
-vd0 D0 0 pwl(0n 0 2700n 0 2701n {dvdd} 4100n {dvdd} 4101n 0 4800n 0 4801n {dvdd} 5500n {dvdd} 5501n 0 6200n 0 6201n {dvdd} 6900n {dvdd} 6901n 0 7600n 0 7601n {dvdd})
-vd1 D1 0 pwl(0n 0 3400n 0 3401n {dvdd} 4100n {dvdd} 4101n 0 4800n 0 4801n {dvdd} 5500n {dvdd} 5501n 0 7600n 0 7601n {dvdd})
-vd2 D2 0 pwl(0n 0 3400n 0 3401n {dvdd} 4100n {dvdd} 4101n 0 4800n 0 4801n {dvdd} 5500n {dvdd} 5501n 0 7600n 0 7601n {dvdd})
-vd3 D3 0 pwl(0n 0 3400n 0 3401n {dvdd} 4100n {dvdd} 4101n 0 4800n 0 4801n {dvdd} 5500n {dvdd} 5501n 0 7600n 0 7601n {dvdd})
-vd4 D4 0 pwl(0n 0 3400n 0 3401n {dvdd} 4100n {dvdd} 4101n 0 4800n 0 4801n {dvdd} 5500n {dvdd} 5501n 0 7600n 0 7601n {dvdd})
-vd5 D5 0 pwl(0n 0 4100n 0 4101n {dvdd} 5500n {dvdd} 5501n 0 6900n 0 6901n {dvdd})
-vd6 D6 0 pwl(0n 0 4800n 0 4801n {dvdd} 5500n {dvdd} 5501n 0 6900n 0 6901n {dvdd})
-vd7 D7 0 pwl(0n 0 4800n 0 4801n {dvdd} 5500n {dvdd} 5501n 0 6900n 0 6901n {dvdd})
-vd8 D8 0 pwl(0n 0 4800n 0 4801n {dvdd} 5500n {dvdd} 5501n 0 6900n 0 6901n {dvdd})
-vd9 D9 0 pwl(0n 0 5500n 0 5501n {dvdd})
-
+* Code 0 is held through the wake-up until 2.4 us, and every later code for 400 ns, to 5.6 us.
+* Each output is the mean of the last 50 ns of its code, so a code that has not settled reads as an error.
+.param t1=2.4u t2=2.8u t3=3.2u t4=3.6u t5=4.0u t6=4.4u t7=4.8u t8=5.2u edge=1n
+vd0 D0 0 pwl(0 0 {t1} 0 {t1+edge} {dvdd} {t3} {dvdd} {t3+edge} 0 {t4} 0 {t4+edge} {dvdd} {t5} {dvdd} {t5+edge} 0 {t6} 0 {t6+edge} {dvdd} {t7} {dvdd} {t7+edge} 0 {t8} 0 {t8+edge} {dvdd})
+vd1 D1 0 pwl(0 0 {t2} 0 {t2+edge} {dvdd} {t3} {dvdd} {t3+edge} 0 {t4} 0 {t4+edge} {dvdd} {t5} {dvdd} {t5+edge} 0 {t8} 0 {t8+edge} {dvdd})
+vd2 D2 0 pwl(0 0 {t2} 0 {t2+edge} {dvdd} {t3} {dvdd} {t3+edge} 0 {t4} 0 {t4+edge} {dvdd} {t5} {dvdd} {t5+edge} 0 {t8} 0 {t8+edge} {dvdd})
+vd3 D3 0 pwl(0 0 {t2} 0 {t2+edge} {dvdd} {t3} {dvdd} {t3+edge} 0 {t4} 0 {t4+edge} {dvdd} {t5} {dvdd} {t5+edge} 0 {t8} 0 {t8+edge} {dvdd})
+vd4 D4 0 pwl(0 0 {t2} 0 {t2+edge} {dvdd} {t3} {dvdd} {t3+edge} 0 {t4} 0 {t4+edge} {dvdd} {t5} {dvdd} {t5+edge} 0 {t8} 0 {t8+edge} {dvdd})
+vd5 D5 0 pwl(0 0 {t3} 0 {t3+edge} {dvdd} {t5} {dvdd} {t5+edge} 0 {t7} 0 {t7+edge} {dvdd})
+vd6 D6 0 pwl(0 0 {t4} 0 {t4+edge} {dvdd} {t5} {dvdd} {t5+edge} 0 {t7} 0 {t7+edge} {dvdd})
+vd7 D7 0 pwl(0 0 {t4} 0 {t4+edge} {dvdd} {t5} {dvdd} {t5+edge} 0 {t7} 0 {t7+edge} {dvdd})
+vd8 D8 0 pwl(0 0 {t4} 0 {t4+edge} {dvdd} {t5} {dvdd} {t5+edge} 0 {t7} 0 {t7+edge} {dvdd})
+vd9 D9 0 pwl(0 0 {t5} 0 {t5+edge} {dvdd})
 * WAKE
 vrst D_RST_N 0 pwl(0 0 100n 0 101n {dvdd})
 vpd D_PD 0 pwl(0 {dvdd} 300n {dvdd} 301n 0)
@@ -26,16 +27,16 @@ cready READY 0 20f
 
 .control
 save vout
-tran 1n 8300n 0 2n
-meas tran v_0 avg v(vout) from=2650n to=2700n
-meas tran v_1 avg v(vout) from=3350n to=3400n
-meas tran v_31 avg v(vout) from=4050n to=4100n
-meas tran v_32 avg v(vout) from=4750n to=4800n
-meas tran v_511 avg v(vout) from=5450n to=5500n
-meas tran v_512 avg v(vout) from=6150n to=6200n
-meas tran v_513 avg v(vout) from=6850n to=6900n
-meas tran v_992 avg v(vout) from=7550n to=7600n
-meas tran v_1023 avg v(vout) from=8250n to=8300n
+tran 1n 5.6u 0 2n
+meas tran v_0 avg v(vout) from=2350n to=2400n
+meas tran v_1 avg v(vout) from=2750n to=2800n
+meas tran v_31 avg v(vout) from=3150n to=3200n
+meas tran v_32 avg v(vout) from=3550n to=3600n
+meas tran v_511 avg v(vout) from=3950n to=4000n
+meas tran v_512 avg v(vout) from=4350n to=4400n
+meas tran v_513 avg v(vout) from=4750n to=4800n
+meas tran v_992 avg v(vout) from=5150n to=5200n
+meas tran v_1023 avg v(vout) from=5550n to=5600n
 let error_0 = abs(v_0 - (0.7 + 0 * 1.6 / 1024)) / (1.6 / 1024)
 let error_1 = abs(v_1 - (0.7 + 1 * 1.6 / 1024)) / (1.6 / 1024)
 let error_31 = abs(v_31 - (0.7 + 31 * 1.6 / 1024)) / (1.6 / 1024)

@@ -1,4 +1,4 @@
-stab_buf: loop gain of the output buffer into 5 pF, at inputs of 0.7, 1.5 and 2.3 V
+stab_buf: loop gain of the output buffer into 5 pF, input swept from 0.7 to 2.3 V in 50 mV steps
 .include common/supplies.spice
 
 * BIAS
@@ -28,18 +28,37 @@ vinject INJECT 0 dc 0 ac 1
 .options rshunt=1e12
 
 .control
-foreach level 0.7 1.5 2.3
-  alter vsource dc = $level
+* The both-pairs-on region moves with corner, so the margin is taken at every step and the lowest is
+* printed. A crossover that is not found leaves pm at -999, which fails the row.
+let pm_low = 999
+let level_low = 0
+let ugf_low = 0
+let steps = 0
+let level = 0.7
+while level < 2.3001
+  alter vsource dc = level
   ac dec 40 100 1g
   let gain = -v(vout) / v(inn)
   let gain_db = db(gain)
   let phase = 180 / pi * cph(gain)
+  let ugf = -1
   meas ac ugf when gain_db=0 fall=1
-  meas ac phase_ugf find phase at=ugf
-  let pm = 180 + phase_ugf
-  let ugf_mhz = ugf / 1e6
-  echo "pm_deg = $&pm"
-  echo "ugf_mhz = $&ugf_mhz"
+  let pm = -999
+  if ugf > 0
+    meas ac phase_ugf find phase at=ugf
+    let pm = 180 + phase_ugf
+  end
+  if pm < pm_low
+    let pm_low = pm
+    let level_low = level
+    let ugf_low = ugf / 1e6
+  end
+  let steps = steps + 1
+  let level = level + 0.05
 end
+echo "pm_deg = $&pm_low"
+echo "pm_level_v = $&level_low"
+echo "ugf_mhz = $&ugf_low"
+echo "pm_points = $&steps"
 .endc
 .end

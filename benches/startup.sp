@@ -13,6 +13,13 @@ xdbuf dbuf dbuf VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=2 W=4 nf=1 ad=1.16 as=1.1
 
 vdvdd dvdd 0 {dvdd}
 
+* EXPECTED CURRENT
+* A copy of R1 at its operating level and the die temperature give the beta-multiplier current
+* that each output should carry, so a bias that never starts can't pass.
+vrsense rsense 0 0.5
+xrsense 0 rsense 0 sky130_fd_pr__res_high_po W=1.41 L=230.35
+btemper temper 0 v = temper
+
 * ENABLE EDGE WITH AVDD UP
 * Enabled at 300 ns, disabled at 1.5 us and enabled again at 3 us.
 vavdda avdda 0 {vdd}
@@ -44,7 +51,21 @@ save i(vavdda) i(vavddb) i(vavddc)
 save i(v.xloada.vrefp) i(v.xloada.vrefn) i(v.xloada.vbuf)
 save i(v.xloadb.vrefp) i(v.xloadb.vrefn) i(v.xloadb.vbuf)
 save i(v.xloadc.vrefp) i(v.xloadc.vrefn) i(v.xloadc.vbuf)
+save i(vrsense) v(rsense) v(temper)
 tran 1n 21u
+
+* EXPECTED CURRENT
+* Each output mirror carries 2 x 2/(un Cox (W/L)1 R1^2) (1 - 1/sqrt(4))^2 = 4/(un Cox R1^2). The
+* effective un Cox, 140.5 uA/V2 at 27 C and falling as T^-1.3, is fitted to this bias at tt and holds
+* within 5 % at the corners and crossings, so a current more than 20 % from it fails the start-up figure.
+meas tran r1_ohm find v(rsense) at=21u
+meas tran r1_amp find i(vrsense) at=21u
+let r1_ohm = abs(r1_ohm/r1_amp)
+meas tran die_c find v(temper) at=21u
+let un_cox = 140.5e-6*((die_c + 273.15)/300.15)^(-1.3)
+let iexp = 4/(un_cox*r1_ohm^2)
+let iexp_ua = 1e6*iexp
+echo "iexp_ua = $&iexp_ua"
 
 * FINAL CURRENTS
 meas tran irefp_a find i(v.xloada.vrefp) at=21u
@@ -72,6 +93,21 @@ echo "iavdd_ua = $&iavdd_ua"
 echo "iavdd_off_na = $&iavdd_off_na"
 echo "irefp_off_na = $&irefp_off_na"
 
+* FINAL CURRENTS AGAINST THE EXPECTED ONE
+let finals = vector(9)
+let finals[0] = irefp_a
+let finals[1] = irefn_a
+let finals[2] = ibuf_a
+let finals[3] = irefp_b
+let finals[4] = irefn_b
+let finals[5] = ibuf_b
+let finals[6] = irefp_c
+let finals[7] = irefn_c
+let finals[8] = ibuf_c
+let deviation = 100*abs(finals/iexp - 1)
+let ibias_error_pct = vecmax(deviation)
+echo "ibias_error_pct = $&ibias_error_pct"
+
 * START FROM THE ENABLE EDGE
 let e1 = abs(i(v.xloada.vrefp)/irefp_a - 1)
 let e2 = abs(i(v.xloada.vrefn)/irefn_a - 1)
@@ -82,15 +118,24 @@ meas tran dhalf find v(ena) at=21u
 let dhalf = dhalf/2
 meas tran t_edge when v(ena)=dhalf rise=1
 meas tran t_settle_a when err_a=0.05 cross=last from=300n to=1.5u
-let t_start_ns = 1e9*(t_settle_a - t_edge)
+let x1 = abs(i(v.xloada.vrefp)/iexp - 1)
+let x2 = abs(i(v.xloada.vrefn)/iexp - 1)
+let x3 = abs(i(v.xloada.vbuf)/iexp - 1)
+let x12 = (x1 + x2 + abs(x1 - x2))/2
+let off_a = (x12 + x3 + abs(x12 - x3))/2
+meas tran t_band_a when off_a=0.2 cross=last from=300n to=1.5u
+let t_a = (t_settle_a + t_band_a + abs(t_settle_a - t_band_a))/2
+let t_start_ns = 1e9*(t_a - t_edge)
 echo "t_start_ns = $&t_start_ns"
 
 * DISABLE AND RESTART
 meas tran iavdd_redis avg i(vavdda) from=2.8u to=2.99u
 meas tran t_edge_again when v(ena)=dhalf rise=2
 meas tran t_settle_again when err_a=0.05 cross=last from=3u to=21u
+meas tran t_band_again when off_a=0.2 cross=last from=3u to=21u
+let t_again = (t_settle_again + t_band_again + abs(t_settle_again - t_band_again))/2
 let iavdd_redisabled_na = 1e9*abs(iavdd_redis)
-let t_restart_ns = 1e9*(t_settle_again - t_edge_again)
+let t_restart_ns = 1e9*(t_again - t_edge_again)
 echo "iavdd_redisabled_na = $&iavdd_redisabled_na"
 echo "t_restart_ns = $&t_restart_ns"
 
@@ -101,7 +146,14 @@ let e3 = abs(i(v.xloadb.vbuf)/ibuf_b - 1)
 let e12 = (e1 + e2 + abs(e1 - e2))/2
 let err_b = (e12 + e3 + abs(e12 - e3))/2
 meas tran t_settle_b when err_b=0.05 cross=last
-let t_after = 1e9*(t_settle_b - 1u)
+let x1 = abs(i(v.xloadb.vrefp)/iexp - 1)
+let x2 = abs(i(v.xloadb.vrefn)/iexp - 1)
+let x3 = abs(i(v.xloadb.vbuf)/iexp - 1)
+let x12 = (x1 + x2 + abs(x1 - x2))/2
+let off_b = (x12 + x3 + abs(x12 - x3))/2
+meas tran t_band_b when off_b=0.2 cross=last
+let t_b = (t_settle_b + t_band_b + abs(t_settle_b - t_band_b))/2
+let t_after = 1e9*(t_b - 1u)
 let t_start_ns = (t_after + abs(t_after))/2
 echo "t_start_ns = $&t_start_ns"
 
@@ -112,7 +164,14 @@ let e3 = abs(i(v.xloadc.vbuf)/ibuf_c - 1)
 let e12 = (e1 + e2 + abs(e1 - e2))/2
 let err_c = (e12 + e3 + abs(e12 - e3))/2
 meas tran t_settle_c when err_c=0.05 cross=last
-let t_after = 1e9*(t_settle_c - 20u)
+let x1 = abs(i(v.xloadc.vrefp)/iexp - 1)
+let x2 = abs(i(v.xloadc.vrefn)/iexp - 1)
+let x3 = abs(i(v.xloadc.vbuf)/iexp - 1)
+let x12 = (x1 + x2 + abs(x1 - x2))/2
+let off_c = (x12 + x3 + abs(x12 - x3))/2
+meas tran t_band_c when off_c=0.2 cross=last
+let t_c = (t_settle_c + t_band_c + abs(t_settle_c - t_band_c))/2
+let t_after = 1e9*(t_c - 20u)
 let t_start_slow_ramp_ns = (t_after + abs(t_after))/2
 echo "t_start_slow_ramp_ns = $&t_start_slow_ramp_ns"
 

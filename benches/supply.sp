@@ -15,20 +15,20 @@ vd7 D7 0 0
 vd8 D8 0 0
 vd9 D9 0 {dvdd}
 
-* WAKE, THEN POWER-DOWN AT 3 US
+* WAKE, THEN POWER-DOWN AT 2.7 US
 vrst D_RST_N 0 pwl(0 0 100n 0 101n {dvdd})
-vpd D_PD 0 pwl(0 {dvdd} 300n {dvdd} 301n 0 3u 0 3.001u {dvdd})
+vpd D_PD 0 pwl(0 {dvdd} 300n {dvdd} 301n 0 2.7u 0 2.701u {dvdd})
 
 xdut AVDD DVDD 0 VREFIN VCM CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 CODE8 CODE9
 + PD CLK RST_N VOUT READY dac10
 cready READY 0 20f
 
 .control
-save vout i(vavdd) i(vdvdd)
-tran 1n 5u 0 2n
+save i(vavdd) i(vdvdd)
+tran 1n 4.2u 0 2n
 let idd = -(i(vavdd) + i(vdvdd))
-meas tran idd_active avg idd from=2.4u to=2.9u
-meas tran idd_pd avg idd from=4.5u to=5u
+meas tran idd_active avg idd from=2.2u to=2.6u
+meas tran idd_pd avg idd from=3.9u to=4.2u
 let active_ma = 1000 * idd_active
 let pd_ua = 1e6 * idd_pd
 echo "idd_active_ma = $&active_ma"

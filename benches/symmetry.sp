@@ -21,5 +21,12 @@ let vrefn = v(xdut.vrefn)
 echo "sym_mv = $&sym"
 echo "vrefp_v = $&vrefp"
 echo "vrefn_v = $&vrefn"
+
+* AMPLIFIER OFFSETS
+* Each reference amplifier's own input error, to show that mismatch reaches both of them.
+let refp_offset = 1000 * (v(xdut.vrefp) - v(vrefin))
+let refn_offset = 1000 * (v(xdut.vmid) - v(vcm))
+echo "refp_offset_mv = $&refp_offset"
+echo "refn_offset_mv = $&refn_offset"
 .endc
 .end

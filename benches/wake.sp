@@ -1,10 +1,10 @@
-wake: power-down release to VOUT within 2 LSB, with the sequencer, codes 1023 and 512
+wake: power-down release to VOUT within 2 LSB of the ideal output, with the sequencer, codes 1023, 512 and 557
 .include ../spice/dac10.spice
 .include common/macro_bench.spice
 .include common/control_drivers.spice
 
 * CODE
-* The code bits are held by .param b0 ... b9; the second run sets code 512.
+* The code bits are held by .param b0 ... b9; the later runs set codes 512 and 557.
 .param b0=1 b1=1 b2=1 b3=1 b4=1 b5=1 b6=1 b7=1 b8=1 b9=1
 vd0 D0 0 {dvdd * b0}
 vd1 D1 0 {dvdd * b1}
@@ -29,9 +29,14 @@ cready READY 0 20f
 .control
 set wr_vecnames
 set wr_singlescale
+
+* RUN LENGTH
+* The limit falls 2 us after PD, at 2.3 us, and the last 200 ns show that VOUT stays in its band. A 5 ns
+* step limit resolves the 3 mV band and costs less than the default of 1 ns.
 save vout pd
-tran 1n 3.3u 0 2n
+tran 1n 2.5u 0 5n
 wrdata wake_1023.txt v(vout) v(pd)
+
 alterparam b0=0
 alterparam b1=0
 alterparam b2=0
@@ -43,7 +48,16 @@ alterparam b7=0
 alterparam b8=0
 reset
 save vout pd
-tran 1n 3.3u 0 2n
+tran 1n 2.5u 0 5n
 wrdata wake_512.txt v(vout) v(pd)
+
+alterparam b0=1
+alterparam b2=1
+alterparam b3=1
+alterparam b5=1
+reset
+save vout pd
+tran 1n 2.5u 0 5n
+wrdata wake_557.txt v(vout) v(pd)
 .endc
 .end

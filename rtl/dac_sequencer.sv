@@ -32,12 +32,16 @@ module dac_sequencer #(
 
     // CLOCK GATE
     // The kit's integrated clock gate latches the enable while CLK is low, so the gated clock never
-    // carries a short pulse, and it drives every flop of the sequencer.
+    // carries a short pulse, and it drives every flop of the sequencer. The clock also stops once
+    // READY is set, since nothing moves after that until PD or RST_N clears every flop.
     logic gclk;
+    logic clock_on;
+
+    assign clock_on = run_n & ~ready;
 
     sky130_fd_sc_hd__dlclkp_4 clock_gate (
         .CLK (clk),
-        .GATE(run_n),
+        .GATE(clock_on),
         .GCLK(gclk)
     );
 

@@ -175,3 +175,57 @@ proc measure::settle {times values start stop band} {
     set settled [expr {$crossing < $stop - 0.1 * ($stop - $start)}]
     return [list [expr {$crossing - $start}] $final $settled]
 }
+
+# TAPS
+# Node of the fine tap that code k selects, as ngspice names it inside the macro instance xdut. Code 32 j
+# selects the bottom of segment j, which is a coarse node of the ladder array (VREFN for j = 0, VMID for 16).
+proc measure::tap_node {code} {
+    if {![string is integer -strict $code] || $code < 0 || $code > 1023} {
+        error "measure: no tap for code $code"
+    }
+    set segment [expr {$code / 32}]
+    set tap [expr {$code % 32}]
+    if {$tap > 0} {
+        return "xdut.xladder.xfine$segment.t$tap"
+    }
+    switch -- $segment {
+        0 { return xdut.vrefn }
+        16 { return xdut.vmid }
+        default { return xdut.xladder.c$segment }
+    }
+}
+
+# Lines "KEY_INDEX = VALUE" that the simulator's print command writes to its log, as a list of the values
+# by index. Every index from 0 to count - 1 must be there exactly once.
+proc measure::indexed {path key count} {
+    if {![file exists $path]} {
+        error "measure: no log $path"
+    }
+    set fd [open $path]
+    set text [read $fd]
+    close $fd
+    set values [dict create]
+    foreach line [split $text \n] {
+        if {![string match -nocase "${key}_*" [string trim $line]]} continue
+        if {![regexp -nocase "^\\s*${key}_(\\d+)\\s*=\\s*(\\S+)\\s*\$" $line -> index value]
+            || ![string is double -strict $value]} {
+            error "measure: $path has a garbled line '$line'"
+        }
+        set index [scan $index %d]
+        if {[dict exists $values $index]} {
+            error "measure: $path has ${key}_$index twice"
+        }
+        dict set values $index $value
+    }
+    set found {}
+    for {set index 0} {$index < $count} {incr index} {
+        if {![dict exists $values $index]} {
+            error "measure: $path has no ${key}_$index ([dict size $values] of $count found)"
+        }
+        lappend found [dict get $values $index]
+    }
+    if {[dict size $values] != $count} {
+        error "measure: $path has [dict size $values] ${key} values, not $count"
+    }
+    return $found
+}

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Usage: tclsh scripts/post.tcl dnl|inl|settle|wake, in a run folder named by SIGNOFF_DIR (default: here).
+# Usage: tclsh scripts/post.tcl settle|wake, in a run folder named by SIGNOFF_DIR (default: here).
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 set lsb_nominal [expr {1.6 / 1024}]
@@ -23,76 +23,94 @@ proc settle_or_window {times values start stop band} {
 }
 
 switch -- [lindex $argv 0] {
-    dnl {
-        set volts [measure::column [table dnl.txt] v(vout)]
-        if {[llength $volts] != 1024} {
-            error "post: dnl.txt holds [llength $volts] codes, not 1024"
-        }
-        lassign [measure::extremes [measure::dnl $volts]] high low
-        figure dnl_lsb $high
-        figure dnl_lsb $low
-        figure lsb_mv [expr {1000 * ([lindex $volts end] - [lindex $volts 0]) / 1023}]
-    }
-    inl {
-        set data [table inl.txt]
-        set codes {}
-        foreach value [measure::column $data v(code_value)] {
-            lappend codes [expr {round($value)}]
-        }
-        set expected {}
-        for {set j 0} {$j < 32} {incr j} {
-            lappend expected [expr {32 * $j}]
-        }
-        lappend expected 1023
-        if {$codes ne $expected} {
-            error "post: inl.txt holds the codes {$codes}, not 0, 32, ... 992, 1023"
-        }
-        lassign [measure::extremes [measure::inl $codes [measure::column $data v(vout)]]] high low
-        figure inl_lsb $high
-        figure inl_lsb $low
-    }
     settle {
-        # Steps: 0 to 1023, 1023 to 0, 0 to 1023, 1023 to 256, each held to the next edge of CODE9.
+        # Steps: 0 to 1023, 1023 to 0, 0 to 557, 557 to 0, 0 to 1023, 1023 to 256, each held to the next
+        # edge of CODE9, which toggles at every step.
         set data [table settle.txt]
         set times [measure::column $data time]
         set vout [measure::column $data v(vout)]
         set steps [measure::edges $times [measure::column $data v(code9)]]
-        if {[llength $steps] != 4 || [lsearch -index 1 -all $steps 1] ne {0 2}} {
-            error "post: settle.txt has the code edges {$steps}, not rise, fall, rise, fall"
+        if {[lsearch -all -inline -index 1 -subindices $steps *] ne {1 -1 1 -1 1 -1}} {
+            error "post: settle.txt has the code edges {$steps}, not six alternating from a rise"
         }
         set starts [lsearch -index 0 -all -inline -subindices $steps *]
         set stops [concat [lrange $starts 1 end] [lindex $times end]]
+
+        # The LSB comes from the settled ends of the first two steps, so each band is one real LSB.
         set finals {}
-        set results {}
-        foreach start $starts stop $stops {
-            lassign [measure::settle $times $vout $start $stop $lsb_nominal] time final
-            lappend finals $final
+        foreach start [lrange $starts 0 1] stop [lrange $stops 0 1] {
+            lappend finals [lindex [measure::settle $times $vout $start $stop $lsb_nominal] 1]
         }
         set lsb [expr {([lindex $finals 0] - [lindex $finals 1]) / 1023}]
+        if {$lsb < 0.5 * $lsb_nominal || $lsb > 1.5 * $lsb_nominal} {
+            error "post: the full-scale step spans [format %.4g [expr {1023 * $lsb}]] V, far from 1.6 V"
+        }
+        set results {}
         foreach start $starts stop $stops {
             lappend results [lindex [settle_or_window $times $vout $start $stop $lsb] 0]
         }
-        figure t_rise_ns [expr {1e9 * [lindex $results 0]}]
-        figure t_fall_ns [expr {1e9 * [lindex $results 1]}]
-        figure t_fall_ns [expr {1e9 * [lindex $results 3]}]
+        foreach name {t_rise_ns t_fall_ns t_mid_ns t_mid_ns t_rise_ns t_fall_ns} result $results {
+            figure $name [expr {1e9 * $result}]
+        }
         figure lsb_mv [expr {1000 * $lsb}]
+
+        # VREFN and VMID kick on the falling full-scale step, against their level just before it
+        set fall [lindex $starts 1]
+        foreach node {vrefn vmid} {
+            set values [measure::column $data v(xdut.$node)]
+            set before [measure::value_at $times $values $fall]
+            set worst 0.0
+            foreach time $times value $values {
+                if {$time < $fall || $time > [lindex $stops 1]} continue
+                set worst [expr {max($worst, abs($value - $before))}]
+            }
+            figure ${node}_kick_mv [expr {1000 * $worst}]
+        }
     }
     wake {
-        foreach file {wake_1023.txt wake_512.txt} {
+        # One run for each code, from power-down. VOUT must enter 2 LSB of the code's ideal output and
+        # stay there to the end of the run, which must leave at least 100 ns to show it.
+        set band [expr {2 * $lsb_nominal}]
+        foreach code {1023 512 557} {
+            set file wake_$code.txt
             set data [table $file]
             set times [measure::column $data time]
+            set vout [measure::column $data v(vout)]
             set steps [measure::edges $times [measure::column $data v(pd)]]
             if {[llength $steps] != 1 || [lindex $steps 0 1] != -1} {
                 error "post: $file has the PD edges {$steps}, not one falling edge"
             }
             set start [lindex $steps 0 0]
-            set time [lindex [settle_or_window $times [measure::column $data v(vout)] $start [lindex $times end] \
-                [expr {2 * $lsb_nominal}]] 0]
-            figure t_wake_ns [expr {1e9 * $time}]
+            set ideal [expr {0.7 + $code * $lsb_nominal}]
+            if {abs([measure::value_at $times $vout $start] - $ideal) <= $band} {
+                error "post: $file has VOUT at code $code already when PD falls"
+            }
+
+            set last_out -1
+            for {set i 0} {$i < [llength $times]} {incr i} {
+                if {[lindex $times $i] >= $start && abs([lindex $vout $i] - $ideal) > $band} {
+                    set last_out $i
+                }
+            }
+            set next [expr {$last_out + 1}]
+            if {$last_out < 0 || $next >= [llength $times]} {
+                error "post: in $file VOUT never stays within 2 LSB of [format %.6g $ideal] V\
+                    (it ends at [format %.6g [lindex $vout end]] V)"
+            }
+            set t0 [lindex $times $last_out]
+            set t1 [lindex $times $next]
+            set e0 [expr {abs([lindex $vout $last_out] - $ideal)}]
+            set e1 [expr {abs([lindex $vout $next] - $ideal)}]
+            set crossing [expr {$t0 + ($t1 - $t0) * ($e0 - $band) / ($e0 - $e1)}]
+            if {[lindex $times end] - $crossing < 100e-9} {
+                error "post: in $file VOUT enters its band [format %.0f [expr {1e9 * ($crossing - $start)}]] ns\
+                    after PD, too close to the end of the run to show that it stays"
+            }
+            figure t_wake_ns [expr {1e9 * ($crossing - $start)}]
         }
     }
     default {
-        puts stderr "usage: post.tcl dnl|inl|settle|wake"
+        puts stderr "usage: post.tcl settle|wake"
         exit 1
     }
 }

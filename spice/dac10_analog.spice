@@ -55,10 +55,11 @@ xladder AVDD VSS VREFP VMID VREFN BUS
 xbuf AVDD VSS ENB_BUF ENB_BUF_B IBUF BUS VOUT VOUT outbuf
 
 * WIRE LOADS
-* Estimates until the core is drawn: BUS runs the length of the row switches and on to the buffer.
-cbus BUS VSS 0.3p
-cvrefp VREFP VSS 0.2p
-cvrefn VREFN VSS 0.2p
-cvmid VMID VSS 0.1p
+* The drawn core carries its own share of BUS, VREFP, VMID and VREFN. These estimates are the runs from
+* the core's edge to the buffer and to the two reference amplifiers.
+cbus BUS VSS 0.1p
+cvrefp VREFP VSS 50f
+cvrefn VREFN VSS 50f
+cvmid VMID VSS 50f
 cvout VOUT VSS 0.1p
 .ends dac10_analog

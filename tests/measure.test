@@ -191,4 +191,13 @@ test settle-6 {a window outside the run fails} -body {
     measure::settle $times $values 100e-9 2e-6 1e-3
 } -returnCodes error -match glob -result {*outside the run}
 
+# TAPS
+test taps-1 {codes at the coarse boundaries and inside a segment} -body {
+    lmap code {0 1 31 32 512 513 1023} {measure::tap_node $code}
+} -result {xdut.vrefn xdut.xladder.xfine0.t1 xdut.xladder.xfine0.t31 xdut.xladder.c1 xdut.vmid xdut.xladder.xfine16.t1 xdut.xladder.xfine31.t31}
+
+test taps-2 {code 1024 has no tap} -body {
+    measure::tap_node 1024
+} -returnCodes error -result {measure: no tap for code 1024}
+
 cleanupTests

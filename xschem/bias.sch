@@ -103,11 +103,12 @@ C {lab_pin.sym} 420 300 0 1 {name=l44 lab=VSS}
 T {W/L=0.25 for about 0.6 V overdrive,
 so the current follows 1/(mu R^2)} 440 230 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/res_high_po.sym} 120 450 0 0 {name=R1 W=1 L=163 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 120 450 0 0 {name=R1 W=1.41 L=230.35 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 120 420 0 1 {name=l45 lab=RTOP}
 C {lab_pin.sym} 120 480 0 1 {name=l46 lab=VSS}
 C {lab_pin.sym} 100 450 0 0 {name=l47 lab=VSS}
-T {about 54 kOhm for 5 uA a branch at tt} 140 440 0 0 0.2 0.2 {}
+T {about 53 kOhm for 5 uA a branch at tt,
+1.41 um is a drawn width of the kit} 140 440 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 300 0 0 {name=M9 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 720 270 0 1 {name=l48 lab=NBIAS}

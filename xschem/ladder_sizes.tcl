@@ -3,9 +3,10 @@
 # Fine unit: 5.73 um wide keeps the head term near 2.6 %, so a unit is about 250 Ohm at 0.7 % sigma.
 set fine_w 5.73
 set fine_l 3.12
-# Coarse segment: four 2 kOhm strips in parallel, about 500 Ohm, 0.08 % sigma, beside the 8 kOhm fine string.
+# Coarse segment: four 1 kOhm strips in parallel, about 250 Ohm, 0.1 % sigma, beside the 8 kOhm fine string.
+# The short strips halve the ladder halves against CB, which sets the tail of a falling step.
 set coarse_w 5.73
-set coarse_l 33.8
+set coarse_l 16.9
 set coarse_strips 4
 # Column switch: the PMOS carries the top of the range, the NMOS the bottom and mid-scale.
 set col_wn 2

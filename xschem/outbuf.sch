@@ -114,16 +114,16 @@ C {lab_pin.sym} 1700 870 0 1 {name=l66 lab=SR1}
 C {lab_pin.sym} 1660 840 0 0 {name=l67 lab=SR1}
 C {lab_pin.sym} 1700 840 0 1 {name=l68 lab=SR0}
 T {replica of the PMOS pair} 1740 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2100 840 0 0 {name=RS1 W=0.5 L=150 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2100 840 0 0 {name=RS1 W=0.35 L=100.35 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2100 810 0 1 {name=l69 lab=SR1}
 C {lab_pin.sym} 2100 870 0 1 {name=l70 lab=VSTEER}
 C {lab_pin.sym} 2080 840 0 0 {name=l71 lab=VSS}
-T {half of the midpoint divider} 2140 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1060 0 0 {name=RS2 W=0.5 L=150 model=res_high_po spiceprefix=X mult=1}
+T {half of the midpoint divider, 100 kOhm at the narrowest kit width} 2140 880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 1060 0 0 {name=RS2 W=0.35 L=100.35 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 1030 0 1 {name=l72 lab=VSTEER}
 C {lab_pin.sym} 0 1090 0 1 {name=l73 lab=SR2}
 C {lab_pin.sym} -20 1060 0 0 {name=l74 lab=VSS}
-T {half of the midpoint divider} 40 1100 0 0 0.2 0.2 {}
+T {half of the midpoint divider, 100 kOhm at the narrowest kit width} 40 1100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 420 1060 0 0 {name=MS2 L=2 W=30 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 440 1030 0 1 {name=l75 lab=SR2}
 C {lab_pin.sym} 440 1090 0 1 {name=l76 lab=VSS}
@@ -136,16 +136,16 @@ C {lab_pin.sym} 860 1090 0 1 {name=l80 lab=TP}
 C {lab_pin.sym} 820 1060 0 0 {name=l81 lab=VBP}
 C {lab_pin.sym} 860 1060 0 1 {name=l82 lab=AVDD}
 T {4x tail, low Vdsat for the PMOS pair range} 900 1100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1260 1060 0 0 {name=RP1 W=2 L=15 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1260 1060 0 0 {name=RP1 W=2.85 L=21.88 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1260 1030 0 1 {name=l83 lab=TP}
 C {lab_pin.sym} 1260 1090 0 1 {name=l84 lab=SP1}
 C {lab_pin.sym} 1240 1060 0 0 {name=l85 lab=VSS}
-T {degeneration, trades gm for slew} 1300 1100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1680 1060 0 0 {name=RP2 W=2 L=15 model=res_high_po spiceprefix=X mult=1}
+T {degeneration, trades gm for slew, 2.6 kOhm at 2.85 um for matching} 1300 1100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1680 1060 0 0 {name=RP2 W=2.85 L=21.88 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1680 1030 0 1 {name=l86 lab=TP}
 C {lab_pin.sym} 1680 1090 0 1 {name=l87 lab=SP2}
 C {lab_pin.sym} 1660 1060 0 0 {name=l88 lab=VSS}
-T {degeneration, trades gm for slew} 1720 1100 0 0 0.2 0.2 {}
+T {degeneration, trades gm for slew, 2.6 kOhm at 2.85 um for matching} 1720 1100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2100 1060 0 0 {name=MP1 L=2 W=300 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2120 1030 0 1 {name=l89 lab=SP1}
 C {lab_pin.sym} 2120 1090 0 1 {name=l90 lab=C1}
@@ -182,16 +182,16 @@ C {lab_pin.sym} 1700 1310 0 1 {name=l110 lab=VSS}
 C {lab_pin.sym} 1660 1280 0 0 {name=l111 lab=TD}
 C {lab_pin.sym} 1700 1280 0 1 {name=l112 lab=VSS}
 T {adds a quarter of the NMOS tail to the fold reference} 1740 1320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2100 1280 0 0 {name=RN1 W=2 L=15 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2100 1280 0 0 {name=RN1 W=2.85 L=21.88 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2100 1250 0 1 {name=l113 lab=SN1}
 C {lab_pin.sym} 2100 1310 0 1 {name=l114 lab=TN}
 C {lab_pin.sym} 2080 1280 0 0 {name=l115 lab=VSS}
-T {degeneration, trades gm for slew} 2140 1320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1500 0 0 {name=RN2 W=2 L=15 model=res_high_po spiceprefix=X mult=1}
+T {degeneration, trades gm for slew, 2.6 kOhm at 2.85 um for matching} 2140 1320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 1500 0 0 {name=RN2 W=2.85 L=21.88 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 1470 0 1 {name=l116 lab=SN2}
 C {lab_pin.sym} 0 1530 0 1 {name=l117 lab=TN}
 C {lab_pin.sym} -20 1500 0 0 {name=l118 lab=VSS}
-T {degeneration, trades gm for slew} 40 1540 0 0 0.2 0.2 {}
+T {degeneration, trades gm for slew, 2.6 kOhm at 2.85 um for matching} 40 1540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 420 1500 0 0 {name=MN1 L=2 W=200 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 440 1470 0 1 {name=l119 lab=A1}
 C {lab_pin.sym} 440 1530 0 1 {name=l120 lab=SN1}

@@ -39,9 +39,9 @@ xladder AVDD VSS VREFP VMID VREFN BUS
 + ROWB16 ROWB17 ROWB18 ROWB19 ROWB20 ROWB21 ROWB22 ROWB23 ROWB24 ROWB25 ROWB26 ROWB27 ROWB28 ROWB29 ROWB30 ROWB31
 + ladder_array
 xbuf AVDD VSS EN EN_B IBUF BUS VOUT VOUT outbuf
-cbus BUS VSS 0.3p
-cvrefp VREFP VSS 0.2p
-cvrefn VREFN VSS 0.2p
-cvmid VMID VSS 0.1p
+cbus BUS VSS 0.1p
+cvrefp VREFP VSS 50f
+cvrefn VREFN VSS 50f
+cvmid VMID VSS 50f
 cvout VOUT VSS 0.1p
 .ends reference_loop

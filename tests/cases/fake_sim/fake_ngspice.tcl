@@ -1,0 +1,41 @@
+# Stands in for ngspice in the tests of scripts/linearity.tcl. It answers the two decks of that script
+# from the environment: FAKE_TAPS names a file of 1024 tap voltages, FAKE_OFFSET is the buffer's offset
+# in volts, FAKE_MACRO_SHIFT moves the macro's own output, FAKE_DROP leaves one tap out, FAKE_GARBLE
+# spoils one tap's value and FAKE_ERROR adds a simulator error line.
+set deck [lindex $argv end]
+set fd [open $deck]
+set text [read $fd]
+close $fd
+
+proc setting {name default} {
+    return [expr {[info exists ::env($name)] ? $::env($name) : $default}]
+}
+
+set offset [setting FAKE_OFFSET 0.0]
+if {[setting FAKE_ERROR 0]} {
+    puts "Error: fake simulator failure"
+}
+if {[string match "linearity: macro*" $text]} {
+    set fd [open $::env(FAKE_TAPS)]
+    set taps [split [string trim [read $fd]] \n]
+    close $fd
+    regexp {at code (\d+)} $text -> code
+    puts [format "macro_0 = %.10e" [expr {[lindex $taps $code] + $offset + [setting FAKE_MACRO_SHIFT 0.0]}]]
+    puts [format "macro_1 = %.10e" 2.3]
+    set index 0
+    foreach tap $taps {
+        if {$index == [setting FAKE_DROP -1]} {
+        } elseif {$index == [setting FAKE_GARBLE -1]} {
+            puts "tap_$index = 1.2.3"
+        } else {
+            puts [format "tap_%d = %.10e" $index $tap]
+        }
+        incr index
+    }
+} else {
+    set index 0
+    foreach {-> level} [regexp -all -inline -line {^alter vsource dc = (\S+)$} $text] {
+        puts [format "out_%d = %.10e" $index [expr {$level + $offset}]]
+        incr index
+    }
+}
