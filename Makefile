@@ -5,7 +5,7 @@ XSCHEM := xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all views netlists generated sequencer bench-tt test measure-tests signoff clean
-.PHONY: crossings
+.PHONY: crossings buffer
 
 all: views bench-tt
 
@@ -78,6 +78,8 @@ layout:
 	@test -s build/layout/ladder_core.gds || { tail -n 20 build/layout/ladder_core.log; exit 1; }
 
 layout-png: layout
+	@command -v xvfb-run >/dev/null && convert -version 2>/dev/null | grep -q ImageMagick || \
+	{ apt-get update -q && DEBIAN_FRONTEND=noninteractive apt-get install -y -q xvfb xauth imagemagick; }
 	@rm -f build/layout/ladder_core.pnm
 	xvfb-run -a $(MAGIC) -d XR layout/ladder_plot.tcl < /dev/null > build/layout/ladder_plot.log 2>&1
 	@test -s build/layout/ladder_core.pnm || { tail -n 20 build/layout/ladder_plot.log; exit 1; }
@@ -85,3 +87,9 @@ layout-png: layout
 
 clean:
 	rm -rf build spec
+
+# BUFFER BLOCK BENCHES
+# The buffer's transfer at the three corners and its offset under mismatch, outside CI.
+buffer: views
+	signoff sim benches/blocks/blocks.toml outbuf_transfer --corner tt,slow_cold,fast_hot --out build/blocks/transfer
+	signoff sim benches/blocks/blocks.toml outbuf_offset -j 4 --corner slow_cold --out build/blocks/offset

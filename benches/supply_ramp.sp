@@ -3,11 +3,11 @@ supply_ramp: AVDD ramp with DVDD at 0 V, then DVDD up in power-down, then DVDD l
 
 * SUPPLIES
 * AVDD ramps to the top of its range in 10 us at every corner, where the shifter latches are strongest.
-* DVDD follows from 12 us, RST_N is released and PD falls once it is up, and DVDD is lost again at 15.8 us
+* DVDD follows from 12 us, RST_N is released and PD falls once it is up, and DVDD is lost again at 16.2 us
 * with AVDD still up.
 vavdd AVDD 0 pwl(0 0 10u 3.6)
-vdvdd DVDD 0 pwl(0 0 12u 0 13u {dvdd} 15.8u {dvdd} 16u 0)
-vdrive DRIVE 0 pwl(0 0 12u 0 13u {dvdd} 15.8u {dvdd} 16u 0)
+vdvdd DVDD 0 pwl(0 0 12u 0 13u {dvdd} 16.2u {dvdd} 16.4u 0)
+vdrive DRIVE 0 pwl(0 0 12u 0 13u {dvdd} 16.2u {dvdd} 16.4u 0)
 
 * BENCH REFERENCES
 vrefin_source REFIN_SOURCE 0 2.3
@@ -19,8 +19,8 @@ cvcm VCM 0 100p
 
 * DIGITAL INPUTS
 * Every input comes from a kit buffer on the bench's own copy of DVDD, so it is low while DVDD is absent.
-* The clock runs for 140 cycles from 13 us, to the loss of DVDD.
-vclock D_CLK 0 pulse(0 {dvdd} 13.005u 1n 1n 9n 20n 140)
+* The clock runs for 160 cycles from 13 us, to the loss of DVDD.
+vclock D_CLK 0 pulse(0 {dvdd} 13.005u 1n 1n 9n 20n 160)
 rclock D_CLK G_CLK 1k
 xclock G_CLK 0 0 DRIVE DRIVE CLK sky130_fd_sc_hd__clkbuf_2
 vrst D_RST_N 0 pwl(0 0 13.2u 0 13.201u {dvdd})
@@ -45,14 +45,11 @@ xdut AVDD DVDD 0 VREFIN VCM CODE_LOW CODE_LOW CODE_LOW CODE_LOW CODE_LOW CODE_LO
 cready READY 0 20f
 cload VOUT 0 5p
 
-* The trapezoidal rule rings on the AVDD current at every step of the DVDD ramp, so Gear is used.
-.option method=gear
-
 .control
 save avdd vout i(vavdd) i(vdvdd)
 save xdut.xana.enb_bias xdut.xana.enb_ref xdut.xana.enb_buf
 save xdut.xana.enb_bias_b xdut.xana.enb_ref_b xdut.xana.enb_buf_b
-tran 1n 17u 0 20n
+tran 1n 17.4u 0 20n
 
 * ENABLES WHILE POWERED DOWN
 * Each enable counts by how far it has left its disabled rail: OUT from VSS and OUT_B from AVDD.
@@ -107,11 +104,11 @@ echo "vout_max_mv = $&vout_max_mv"
 
 * AWAKE, THEN DVDD LOST
 * The enable shifters hold their state with DVDD at 0 V, so the macro stays awake.
-meas tran awake_i avg iavdd from=15.6u to=15.8u
-meas tran awake_v avg v(vout) from=15.6u to=15.8u
-meas tran lost_i avg iavdd from=16.8u to=17u
-meas tran lost_v avg v(vout) from=16.8u to=17u
-meas tran lost_enable min v(xdut.xana.enb_bias) from=16.8u to=17u
+meas tran awake_i avg iavdd from=16u to=16.2u
+meas tran awake_v avg v(vout) from=16u to=16.2u
+meas tran lost_i avg iavdd from=17.2u to=17.4u
+meas tran lost_v avg v(vout) from=17.2u to=17.4u
+meas tran lost_enable min v(xdut.xana.enb_bias) from=17.2u to=17.4u
 let awake_iavdd_ma = 1e3*awake_i
 let dvdd_lost_iavdd_ma = 1e3*lost_i
 let dvdd_lost_enable_bias_v = lost_enable

@@ -7,7 +7,7 @@ calculation from the PDK's models. The plan carries every fix. The last column n
 run of this project that covers the finding, or says that the part is not built yet.
 
 A second reading of the plan added cases R2.1 and R2.2. Both were found by reading, not by
-simulation.
+simulation. A review of the first whole run added R3.1 to R3.9.
 
 .. list-table::
    :header-rows: 1
@@ -60,8 +60,8 @@ simulation.
      - The enables are undefined when AVDD ramps with DVDD at 0 V.
      - medium
      - The enable shifters settle to disabled with DVDD at 0 V. RST_N is held low until AVDD is valid.
-     - The level shifter's power-up deck, run at block level. The macro-level supply ramp bench is not
-       built yet and is listed as pending.
+     - The level shifter's power-up deck at block level, and the ``supply_ramp`` bench on the macro at
+       slow_cold and fast_hot (rows ramp_enables, ramp_iavdd, ramp_vout of the project's own).
    * - 8
      - A PD pulse shorter than a clock period reaches the analog but not the state machine.
      - medium
@@ -72,26 +72,82 @@ simulation.
      - The CI time left out the planted faults and the layout checks.
      - medium
      - Faults aim at short rows, and every bench is timed once before the schedule is trusted.
-     - Bench times in the design notes. The faults and the layout are not built yet.
+     - Bench times and the CI wall time in the design notes. Two circuit-side faults are built (refn_amp's
+       Miller capacitor, caught by pm_refn, and the core's strip interleave, caught by LVS), and the
+       core configuration adds about half a minute.
    * - 10
      - Headroom and contention crossings lie outside the locked corners.
      - medium
      - The crossings are named in the plan, and outbuf, refn_amp and level_shift are sized there.
-     - Block-level runs at the crossings, recorded in the design notes.
+     - ``make crossings``: each block's shortest bench and the macro's ``function`` bench at the four
+       crossings, recorded in the design notes.
    * - R2.1
      - The settle rows can pass on schematics, with no extracted core and no wire load on the drawn
        core's nets.
      - high
      - The settle deck must use the core netlist extracted in the same run, at every corner, and must
        fail where it is missing. A wire estimate is dropped only where extracted parasitics replace it.
-     - Not built yet: the core is not drawn. The settle rows are judged on the schematic with estimated
-       wire loads, and the extracted settle run is listed as pending.
+     - ``signoff/dac.toml`` gives ladder_core its layout key, so every macro bench simulates the core
+       extracted in the same run. The estimates on BUS, VREFP, VREFN and VMID now stand only for the
+       runs outside the core.
    * - R2.2
      - The CB capacitors give VREFN a tail of R times CB (about 80 ns with 10 pF) that a faster
        refn_amp cannot shorten, so a step from 1023 to 256 takes about 300 ns.
      - high
-     - CB is sized by the half-ladder tail as well as by the phase margin of refn_amp, and the settle
-       bench makes the step from 1023 to 256. The trade was run at block level: 4 pF drops the refn
-       margin to 54 degrees at fast_hot, so CB stays at 9.9 pF.
-     - ``settle`` bench, whose second t_fall_ns is the step from 1023 to 256. It takes 339 ns at
-       slow_cold on the schematic, so the settle_fall row is open.
+     - The coarse strips are half as long, so each ladder half is about 3.9 kOhm and the tail about
+       40 ns. CB stays at 9.9 pF for the refn margin.
+     - ``settle`` bench (t_fall_ns, second value the step from 1023 to 256) on the extracted core.
+   * - R3.1
+     - Every DC point with outbuf needs gmin stepping, so the 1024-code DNL sweep and the INL sweeps
+       never finish.
+     - high
+     - signoff runs the simulator in HSPICE mode, where a DC sweep solves every point from a cold
+       start, and a code sweep flips the shifters and decoders at every point in any mode. The benches
+       take every tap from one macro operating point and the buffer's transfer from the buffer alone
+       at each tap voltage, checked against the macro's own output at the nominal point.
+     - ``dnl`` (1024 codes) and ``inl`` (16 samples) at every corner in CI; tests/linearity.test.
+   * - R3.2
+     - outbuf's random offset (2.2 mV sigma a pair) eats the INL budget.
+     - high
+     - Larger fold sources and cascodes and steering from VCM. The NMOS pair now meets 1 mV at
+       slow_cold, the PMOS pair does not (see the design notes), and INL under mismatch is still met.
+     - ``make buffer`` (20 samples at slow_cold); ``inl``.
+   * - R3.3
+     - The falling step ends in a 45 ns tail, 314 and 339 ns at slow_cold.
+     - high
+     - Shorter coarse strips halve the ladder halves against CB. The fold of outbuf carries two bias
+       currents a side, so it never starves on a step.
+     - ``settle`` on the extracted core at every corner; three attempts in the design notes.
+   * - R3.4
+     - The start-up and wake figures can't fail on a dead circuit.
+     - medium
+     - Start-up is measured against the design current of the corner, wake against the code's ideal
+       output, and both fail where nothing moves.
+     - ``startup`` and ``wake``; the wake cases of tests/post.test.
+   * - R3.5
+     - outbuf's offset steps by about 0.8 LSB at fast_hot where its pairs hand over.
+     - medium
+     - The steering switch takes its gate from VCM and the fold sources stay in saturation at 3.6 V.
+     - ``make buffer`` (transfer step at three corners); ``inl``.
+   * - R3.6
+     - stab_buf misses the worst input level.
+     - medium
+     - The input is swept from 0.7 to 2.3 V in 50 mV steps and the lowest margin is the figure.
+     - ``stab_buf`` at every corner.
+   * - R3.7
+     - No bench steps to mid-scale.
+     - medium
+     - The settle bench steps from 0 to 557 and back, held to 300 ns by a row of the project's own.
+     - ``settle`` (t_mid_ns, row settle_mid).
+   * - R3.8
+     - Poly resistors at widths the kit can't draw.
+     - medium
+     - bias R1 is W=1.41, the buffer's degeneration W=2.85, and the AVDD divider of outbuf is gone.
+     - ``startup``, ``stab_buf``, ``wake``.
+   * - R3.9
+     - CI takes 45 minutes.
+     - medium
+     - The time steps of the macro transients follow the 50 MHz clock edges (about 1.4 points a ns),
+       so the simulated time was cut where the figures allow. The sequencer gates its own clock once
+       ready.
+     - CI wall time in the design notes.

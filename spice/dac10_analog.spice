@@ -52,7 +52,7 @@ xladder AVDD VSS VREFP VMID VREFN BUS
 + ladder_array
 
 * OUTPUT BUFFER
-xbuf AVDD VSS ENB_BUF ENB_BUF_B IBUF BUS VOUT VOUT outbuf
+xbuf AVDD VSS ENB_BUF ENB_BUF_B IBUF VCM BUS VOUT VOUT outbuf
 
 * WIRE LOADS
 * The drawn core carries its own share of BUS, VREFP, VMID and VREFN. These estimates are the runs from

@@ -83,3 +83,9 @@ C {lab_pin.sym} 1280 200 0 0 {name=l34 lab=NB}
 C {lab_pin.sym} 1320 230 0 1 {name=l35 lab=VSS}
 C {lab_pin.sym} 1320 200 0 1 {name=l36 lab=VSS}
 T {drives 50 fF in about 1 ns} 1340 240 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 0 0 0 {name=CA W=2.5 L=2.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 700 -30 0 1 {name=l40 lab=NA}
+C {lab_pin.sym} 700 30 0 1 {name=l41 lab=AVDD}
+T {about 14 fF, couples NA to AVDD so the latch presets disabled, bottom plate on AVDD
+while AVDD ramps below the thresholds at ss and -40 C} 740 -40 0 0 0.2 0.2 {}

@@ -9,6 +9,7 @@ C {iopin.sym} -400 40 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 80 0 0 {name=p3 lab=EN}
 C {ipin.sym} -400 120 0 0 {name=p4 lab=EN_B}
 C {ipin.sym} -400 160 0 0 {name=p5 lab=IBIAS}
+C {ipin.sym} -400 180 0 0 {name=p9 lab=VCM}
 C {ipin.sym} -400 200 0 0 {name=p6 lab=INP}
 C {ipin.sym} -400 240 0 0 {name=p7 lab=INN}
 C {opin.sym} -400 280 0 0 {name=p8 lab=OUT}
@@ -36,12 +37,13 @@ C {lab_pin.sym} 1280 430 0 1 {name=l14 lab=VSS}
 C {lab_pin.sym} 1240 400 0 0 {name=l15 lab=IBIAS}
 C {lab_pin.sym} 1280 400 0 1 {name=l16 lab=VSS}
 T {copy of IBIAS for the fold reference} 1320 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1680 400 0 0 {name=MB4 L=8 W=24 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1700 370 0 1 {name=l17 lab=AVDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1680 400 0 0 {name=MB4 L=12 W=64 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1700 370 0 1 {name=l17 lab=SB4}
 C {lab_pin.sym} 1700 430 0 1 {name=l18 lab=VBT}
 C {lab_pin.sym} 1660 400 0 0 {name=l19 lab=VBT}
 C {lab_pin.sym} 1700 400 0 1 {name=l20 lab=AVDD}
-T {fold reference, long L and high Vov for low gm} 1740 440 0 0 0.2 0.2 {}
+T {fold reference, half of MP3 so each fold source carries two IBIAS and never starves on a step,
+its source switched by MX11 so that VBT can start from VSS} 1740 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2100 400 0 0 {name=MB5 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2120 370 0 1 {name=l21 lab=VCP}
 C {lab_pin.sym} 2120 430 0 1 {name=l22 lab=VSS}
@@ -60,12 +62,12 @@ C {lab_pin.sym} 440 650 0 1 {name=l30 lab=VCN}
 C {lab_pin.sym} 400 620 0 0 {name=l31 lab=VBP}
 C {lab_pin.sym} 440 620 0 1 {name=l32 lab=AVDD}
 T {copy of the tail reference} 480 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 840 620 0 0 {name=MB8 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 840 620 0 0 {name=MB8 L=6 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 860 590 0 1 {name=l33 lab=VCN}
 C {lab_pin.sym} 860 650 0 1 {name=l34 lab=VSS}
 C {lab_pin.sym} 820 620 0 0 {name=l35 lab=VCN}
 C {lab_pin.sym} 860 620 0 1 {name=l36 lab=VSS}
-T {low W/L so the mirror keeps its Vdsat} 900 660 0 0 0.2 0.2 {}
+T {long so C1 and C2 clear the mirror Vdsat at slow_cold} 900 660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1260 620 0 0 {name=MB9 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1280 590 0 1 {name=l37 lab=VABP}
 C {lab_pin.sym} 1280 650 0 1 {name=l38 lab=VSS}
@@ -102,34 +104,6 @@ C {lab_pin.sym} 860 870 0 1 {name=l58 lab=XN}
 C {lab_pin.sym} 820 840 0 0 {name=l59 lab=VABN}
 C {lab_pin.sym} 860 840 0 1 {name=l60 lab=VSS}
 T {replica of MN8} 900 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1260 840 0 0 {name=MS0 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1280 810 0 1 {name=l61 lab=AVDD}
-C {lab_pin.sym} 1280 870 0 1 {name=l62 lab=SR0}
-C {lab_pin.sym} 1240 840 0 0 {name=l63 lab=EN_B}
-C {lab_pin.sym} 1280 840 0 1 {name=l64 lab=AVDD}
-T {enable of the steering reference} 1320 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1680 840 0 0 {name=MS1 L=2 W=50 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1700 810 0 1 {name=l65 lab=SR0}
-C {lab_pin.sym} 1700 870 0 1 {name=l66 lab=SR1}
-C {lab_pin.sym} 1660 840 0 0 {name=l67 lab=SR1}
-C {lab_pin.sym} 1700 840 0 1 {name=l68 lab=SR0}
-T {replica of the PMOS pair} 1740 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2100 840 0 0 {name=RS1 W=0.35 L=100.35 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2100 810 0 1 {name=l69 lab=SR1}
-C {lab_pin.sym} 2100 870 0 1 {name=l70 lab=VSTEER}
-C {lab_pin.sym} 2080 840 0 0 {name=l71 lab=VSS}
-T {half of the midpoint divider, 100 kOhm at the narrowest kit width} 2140 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1060 0 0 {name=RS2 W=0.35 L=100.35 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 1030 0 1 {name=l72 lab=VSTEER}
-C {lab_pin.sym} 0 1090 0 1 {name=l73 lab=SR2}
-C {lab_pin.sym} -20 1060 0 0 {name=l74 lab=VSS}
-T {half of the midpoint divider, 100 kOhm at the narrowest kit width} 40 1100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 420 1060 0 0 {name=MS2 L=2 W=30 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 440 1030 0 1 {name=l75 lab=SR2}
-C {lab_pin.sym} 440 1090 0 1 {name=l76 lab=VSS}
-C {lab_pin.sym} 400 1060 0 0 {name=l77 lab=SR2}
-C {lab_pin.sym} 440 1060 0 1 {name=l78 lab=VSS}
-T {replica of the NMOS pair} 480 1100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 840 1060 0 0 {name=MP0 L=2 W=100 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 860 1030 0 1 {name=l79 lab=AVDD}
 C {lab_pin.sym} 860 1090 0 1 {name=l80 lab=TP}
@@ -161,9 +135,9 @@ T {large area for 0.7 mV offset} 60 1320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 420 1280 0 0 {name=MSW L=1 W=100 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 440 1250 0 1 {name=l97 lab=TP}
 C {lab_pin.sym} 440 1310 0 1 {name=l98 lab=TD}
-C {lab_pin.sym} 400 1280 0 0 {name=l99 lab=VSTEER}
+C {lab_pin.sym} 400 1280 0 0 {name=l99 lab=VCM}
 C {lab_pin.sym} 440 1280 0 1 {name=l100 lab=TP}
-T {wide for a sharp crossover} 480 1320 0 0 0.2 0.2 {}
+T {wide for a sharp crossover at VCM} 480 1320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 840 1280 0 0 {name=MND L=2 W=40 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 860 1250 0 1 {name=l101 lab=TD}
 C {lab_pin.sym} 860 1310 0 1 {name=l102 lab=VSS}
@@ -181,7 +155,7 @@ C {lab_pin.sym} 1700 1250 0 1 {name=l109 lab=VBT}
 C {lab_pin.sym} 1700 1310 0 1 {name=l110 lab=VSS}
 C {lab_pin.sym} 1660 1280 0 0 {name=l111 lab=TD}
 C {lab_pin.sym} 1700 1280 0 1 {name=l112 lab=VSS}
-T {adds a quarter of the NMOS tail to the fold reference} 1740 1320 0 0 0.2 0.2 {}
+T {a quarter of the NMOS tail into the fold reference, half of it at each fold source} 1740 1320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2100 1280 0 0 {name=RN1 W=2.85 L=21.88 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2100 1250 0 1 {name=l113 lab=SN1}
 C {lab_pin.sym} 2100 1310 0 1 {name=l114 lab=TN}
@@ -204,30 +178,30 @@ C {lab_pin.sym} 860 1530 0 1 {name=l124 lab=SN2}
 C {lab_pin.sym} 820 1500 0 0 {name=l125 lab=INP}
 C {lab_pin.sym} 860 1500 0 1 {name=l126 lab=VSS}
 T {large area for 0.6 mV offset} 900 1540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1260 1500 0 0 {name=MP3 L=8 W=48 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1260 1500 0 0 {name=MP3 L=12 W=128 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1280 1470 0 1 {name=l127 lab=AVDD}
 C {lab_pin.sym} 1280 1530 0 1 {name=l128 lab=A1}
 C {lab_pin.sym} 1240 1500 0 0 {name=l129 lab=VBT}
 C {lab_pin.sym} 1280 1500 0 1 {name=l130 lab=AVDD}
-T {fold source, high Vov keeps its offset small} 1320 1540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1680 1500 0 0 {name=MP4 L=8 W=48 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {fold source, W/L for saturation at fast_hot, area for matching} 1320 1540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1680 1500 0 0 {name=MP4 L=12 W=128 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1700 1470 0 1 {name=l131 lab=AVDD}
 C {lab_pin.sym} 1700 1530 0 1 {name=l132 lab=A2}
 C {lab_pin.sym} 1660 1500 0 0 {name=l133 lab=VBT}
 C {lab_pin.sym} 1700 1500 0 1 {name=l134 lab=AVDD}
-T {fold source, high Vov keeps its offset small} 1740 1540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2100 1500 0 0 {name=MP5 L=1 W=40 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {fold source, W/L for saturation at fast_hot, area for matching} 1740 1540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2100 1500 0 0 {name=MP5 L=1 W=120 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2120 1470 0 1 {name=l135 lab=A1}
 C {lab_pin.sym} 2120 1530 0 1 {name=l136 lab=B1}
 C {lab_pin.sym} 2080 1500 0 0 {name=l137 lab=VCP}
 C {lab_pin.sym} 2120 1500 0 1 {name=l138 lab=AVDD}
-T {cascode} 2160 1540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1720 0 0 {name=MP6 L=1 W=40 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {cascode, low Vdsat under GP at fast_hot} 2160 1540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1720 0 0 {name=MP6 L=1 W=120 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 1690 0 1 {name=l139 lab=A2}
 C {lab_pin.sym} 20 1750 0 1 {name=l140 lab=GP}
 C {lab_pin.sym} -20 1720 0 0 {name=l141 lab=VCP}
 C {lab_pin.sym} 20 1720 0 1 {name=l142 lab=AVDD}
-T {cascode} 60 1760 0 0 0.2 0.2 {}
+T {cascode, low Vdsat under GP at fast_hot} 60 1760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 420 1720 0 0 {name=MP7 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 440 1690 0 1 {name=l143 lab=B1}
 C {lab_pin.sym} 440 1750 0 1 {name=l144 lab=D1}
@@ -252,30 +226,30 @@ C {lab_pin.sym} 1700 1750 0 1 {name=l156 lab=GN}
 C {lab_pin.sym} 1660 1720 0 0 {name=l157 lab=VABN}
 C {lab_pin.sym} 1700 1720 0 1 {name=l158 lab=VSS}
 T {class-AB control} 1740 1760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2100 1720 0 0 {name=MN9 L=1 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2100 1720 0 0 {name=MN9 L=1 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2120 1690 0 1 {name=l159 lab=D1}
 C {lab_pin.sym} 2120 1750 0 1 {name=l160 lab=C1}
 C {lab_pin.sym} 2080 1720 0 0 {name=l161 lab=VCN}
 C {lab_pin.sym} 2120 1720 0 1 {name=l162 lab=VSS}
-T {cascode} 2160 1760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1940 0 0 {name=MN10 L=1 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {cascode, low Vdsat over C1 at fast_hot} 2160 1760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1940 0 0 {name=MN10 L=1 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 1910 0 1 {name=l163 lab=GN}
 C {lab_pin.sym} 20 1970 0 1 {name=l164 lab=C2}
 C {lab_pin.sym} -20 1940 0 0 {name=l165 lab=VCN}
 C {lab_pin.sym} 20 1940 0 1 {name=l166 lab=VSS}
-T {cascode} 60 1980 0 0 0.2 0.2 {}
+T {cascode, low Vdsat over C2 at fast_hot} 60 1980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 420 1940 0 0 {name=MN11 L=3 W=30 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 440 1910 0 1 {name=l167 lab=C1}
 C {lab_pin.sym} 440 1970 0 1 {name=l168 lab=VSS}
 C {lab_pin.sym} 400 1940 0 0 {name=l169 lab=D1}
 C {lab_pin.sym} 440 1940 0 1 {name=l170 lab=VSS}
-T {mirror, L=3 trades offset for a pole above the crossover} 480 1980 0 0 0.2 0.2 {}
+T {mirror, small gate keeps the D1 pole above the crossover} 480 1980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 840 1940 0 0 {name=MN12 L=3 W=30 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 860 1910 0 1 {name=l171 lab=C2}
 C {lab_pin.sym} 860 1970 0 1 {name=l172 lab=VSS}
 C {lab_pin.sym} 820 1940 0 0 {name=l173 lab=D1}
 C {lab_pin.sym} 860 1940 0 1 {name=l174 lab=VSS}
-T {mirror, L=3 trades offset for a pole above the crossover} 900 1980 0 0 0.2 0.2 {}
+T {mirror, small gate keeps the D1 pole above the crossover} 900 1980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1260 1940 0 0 {name=MPO L=0.5 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1280 1910 0 1 {name=l175 lab=AVDD}
 C {lab_pin.sym} 1280 1970 0 1 {name=l176 lab=OUT}
@@ -308,12 +282,18 @@ C {lab_pin.sym} 860 2190 0 1 {name=l192 lab=VBP}
 C {lab_pin.sym} 820 2160 0 0 {name=l193 lab=EN}
 C {lab_pin.sym} 860 2160 0 1 {name=l194 lab=AVDD}
 T {holds the tail and its copies off} 900 2200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1260 2160 0 0 {name=MX2 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1280 2130 0 1 {name=l195 lab=AVDD}
-C {lab_pin.sym} 1280 2190 0 1 {name=l196 lab=VBT}
-C {lab_pin.sym} 1240 2160 0 0 {name=l197 lab=EN}
-C {lab_pin.sym} 1280 2160 0 1 {name=l198 lab=AVDD}
-T {holds the fold sources off} 1320 2200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1260 2160 0 0 {name=MX2 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1280 2130 0 1 {name=l195 lab=VBT}
+C {lab_pin.sym} 1280 2190 0 1 {name=l196 lab=VSS}
+C {lab_pin.sym} 1240 2160 0 0 {name=l197 lab=EN_B}
+C {lab_pin.sym} 1280 2160 0 1 {name=l198 lab=VSS}
+T {holds VBT low, so that the fold reference starts from full drive} 1320 2200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2580 2160 0 0 {name=MX11 L=0.5 W=100 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2600 2130 0 1 {name=l240 lab=AVDD}
+C {lab_pin.sym} 2600 2190 0 1 {name=l241 lab=SB4}
+C {lab_pin.sym} 2560 2160 0 0 {name=l242 lab=EN_B}
+C {lab_pin.sym} 2600 2160 0 1 {name=l243 lab=AVDD}
+T {cuts the fold reference from AVDD, wide so its drop is a few mV} 2640 2200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1680 2160 0 0 {name=MX3 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1700 2130 0 1 {name=l199 lab=AVDD}
 C {lab_pin.sym} 1700 2190 0 1 {name=l200 lab=VCP}

@@ -56,9 +56,33 @@ The trade was run at block level with a ladder stand-in of kit resistors and lum
   there. Larger compensation capacitors and less pair degeneration brought it above 60 degrees.
 - The tail steering threshold came out too high with the switch's bulk on AVDD. The bulk is now on its
   source.
-- Still open at block level: the offset sigma is about 2.2 mV a pair (1 mV planned) because the bottom
-  mirror dominates, and the slew at slow_cold is 10.3 V/us (15 V/us planned), traded for margin at
-  mid-scale.
+- The offset of the output moved by 0.65 LSB at fast_hot where the buffer hands over from the PMOS pair
+  to the NMOS pair (`benches/blocks/outbuf_transfer.sp`, error after the endpoint line). The fold
+  sources and the PMOS cascode sat in triode at 3.6 V while the NMOS pair took the tail, and the steering
+  point came from a divider off AVDD, so it moved with the supply. The steering switch now takes its gate
+  from VCM, the AVDD divider is gone, and the fold sources (L=12 W=128), the PMOS cascodes (W=120) and
+  the NMOS cascodes (W=80) are larger.
+- The first version of that fix also halved the fold current, which lowered the offset but starved the
+  fold on large steps. On the macro at slow_cold, VOUT swung between 0.4 and 1.4 V for the whole 600 ns
+  after the fall to code 0, and the step to mid-scale took 433 ns. With the fold reference back at half
+  the size of the fold sources, each fold source carries two IBIAS and the falling steps settle in 237 ns
+  at slow_cold. The step is 0.009, 0.006 and 0.058 LSB at tt, slow_cold and fast_hot, and the lowest
+  margin over the input range is 65.7, 67.9 and 60.4 degrees.
+- We tried a longer bottom mirror for offset. L=8 W=48 brought the PMOS-pair offset sigma to 1.08 mV but
+  dropped the margin to 37.6 degrees at tt, because the gate capacitance at D1 pulls the mirror pole into
+  the crossover. L=4 still gave 57.4 degrees, so the mirror stays at L=3 W=30. Source degeneration of the
+  mirror has no headroom at fast_hot, where it carries about 70 uA with GN near 0.84 V.
+- Offset under mismatch at slow_cold, 20 fixed-seed samples (`make buffer`): sigma 2.22 mV at 0.7 V
+  (PMOS pair), 1.47 mV at 1.5 V and 1.22 mV at 2.3 V (NMOS pair), against 2.49, 1.30 and 1.37 mV before.
+  With half the fold current it was 1.94, 1.22 and 0.85 mV, but that variant starved on large steps.
+  The bottom mirror and the fold sources dominate, and every pair stays above the 1 mV of the plan. Closing it
+  needs a structural change (a mirror that keeps headroom at fast_hot, or a compensation that tolerates
+  a slower D1 pole), which is open.
+- The input pairs are unchanged at 600 um2 (PMOS, each device) and 400 um2 (NMOS). Smaller pairs would
+  return less charge to the ladder on a falling step, but the PMOS pair alone is about 0.7 mV of the
+  offset sigma.
+- Resistor widths the kit can't draw (RS1 and RS2 at 0.5 um, the degeneration at 2 um) were replaced.
+  The degeneration resistors are now W=2.85 L=21.88 (2.64 kOhm), and the AVDD divider is gone.
 
 ## Bias, level shifter and decoder
 
@@ -93,45 +117,105 @@ The trade was run at block level with a ladder stand-in of kit resistors and lum
   The RTL logic passed in Icarus with unit delays, which cannot show it. The clock gate is now the
   kit's integrated clock gate sky130_fd_sc_hd__dlclkp_4, and the macro wakes at tt with VOUT at its
   code by about 1.7 us.
-- The output buffer defeats DC continuation too. Every DC point of a circuit that holds outbuf needs
-  gmin stepping, even for an input step of 1 nV, and in the macro that costs about 20 s a point. No
-  single device is the cause, and no tolerance, solver or iteration setting helps. Bisection points at
-  the class-AB gate nodes GP and GN, whose level is set only by two cascode sources working against
-  each other through the floating class-AB pair, so Newton's Jacobian is badly conditioned there. The
-  fix is a defined common-mode path for GP and GN, which changes the buffer's loop and needs its margin
-  and settling run again. Until then the 1024-code DNL sweep and the INL sweeps cannot finish in CI,
-  their benches are cut short by a time limit, and both rows stay open.
+- Every DC point of a circuit that holds outbuf needed gmin stepping, so the 1024-code DC sweep could
+  not finish. A trial outside signoff had pointed at XMP7, the floating PMOS of the left branch, but
+  that trial ran ngspice in its own mode. signoff runs ngspice in HSPICE compatibility mode, and in that
+  mode a DC sweep solves every point from scratch instead of from the last one. Removing XMP7, both
+  floating pairs, or joining B1 to D1 changes nothing there. A bare folded cascode with one input pair
+  already fails a cold start at some input levels, and in the macro the shifters and decoders need gmin
+  stepping from a cold start as well (an operating point without the buffer still took about 10 s of
+  gmin stepping). A sweep of the codes flips the shifters and decoders at every point in any mode, so a
+  code sweep costs a cold start of the whole macro, about 20 s, at each of 1024 codes. Nodesets on the
+  buffer's inner nodes did not help at macro level (16 of 16 points still needed gmin stepping).
+- The DNL and INL benches now use the fact that no current flows through the selected switches at DC.
+  One operating point of the macro gives all 1024 tap voltages, and the buffer with its own bias block
+  and shifter is then solved at each tap voltage (`scripts/linearity.tcl`). At the nominal point the
+  buffer alone must give the macro's own output at code 557 within 0.05 LSB, or the bench fails. It
+  agreed within 0.0004 LSB at tt and 0.0005 LSB at fast_hot. Under mismatch the buffer deck draws its
+  own devices, so the INL samples combine each ladder sample with an independent buffer sample of the
+  same distribution. A run takes about 6 minutes for DNL and 1.5 minutes for one INL sample.
+
+## Linearity
+
+The nominal DNL is below 0.004 LSB at every corner, since identical units divide exactly and the buffer's
+transfer is smooth. The INL under mismatch at slow_cold (`inl`, 16 fixed-seed samples, extracted core)
+spans -0.56 to +0.67 LSB, of which the ladder alone (`ladder_inl_lsb`, the taps without the buffer)
+spans -0.26 to +0.20 LSB. The rest is the buffer's offset changing between its pairs.
+
+Mismatch reaches every device class of these runs. We compared the spread across samples with a hand
+estimate from the kit's coefficients:
+
+| Quantity | Run | Sigma over samples | Estimate |
+|---|---|---|---|
+| INL of the tap at code 256 (ladder only) | `inl`, slow_cold, 16 samples | 0.068 LSB | 0.082 LSB from the body term of res_high_po (2.06 %um over 5.73 x 16.9 um, four strips a segment) |
+| refp_amp offset (VREFP - VREFIN) | `symmetry`, tt, 20 samples | 1.87 mV | about 2.0 mV (pair 40/2 and load 8/2, load referred with a gm ratio near 0.35) |
+| refn_amp offset (VMID - VCM) | `symmetry`, tt, 20 samples | 1.05 mV | about 1.0 mV (pair 120/4, fold sources 40/8, mirror 16/4) |
+| outbuf offset, 0.7 / 1.5 / 2.3 V | `make buffer`, slow_cold, 20 samples | 2.22 / 1.47 / 1.22 mV | bottom mirror and fold sources dominate |
+
+The tap's spread is 17 % under its estimate, which is within the sampling error of a sigma from 16
+samples (about 18 %), and the estimate leaves out the head term of the resistors. Every class spreads
+about as its estimate says, so none of them reads as if it drew no mismatch, and the INL above is not
+flattered that way.
 
 ## Crossings
 
-Block benches were run once outside CI at these crossings of the plan, on the schematics. The macro
-itself has not been run at any crossing.
+`make crossings` runs each block's shortest bench and the macro's `function` bench at the four crossings
+of the plan, outside CI. It was run once, on the tree of this revision except for two later changes: the
+fold reference of outbuf was the one now committed, but the level shifter did not yet have its power-up
+capacitor (see below). Every row was met:
 
-| Block | Crossing | Outcome |
-|---|---|---|
-| refp_amp, refn_amp | ss, -40 C, AVDD 3.0 V, res and cap low | works: margins 82.7 and 71.7 deg, refn crossover 7.3 MHz |
-| outbuf | ss, -40 C, AVDD 3.0 V, res and cap low | works: margins 61.9 to 75.0 deg at 0.7, 1.5 and 2.3 V |
-| bias | ss, -40 C, 3.0 V, res low; ff, 100 C, 3.0 V; ss, -40 C, 3.6 V; ff, 100 C, 3.6 V, res high | starts within 211 ns at every one |
-| level_shift | ss, -40 C, AVDD 3.6 V, DVDD 1.62 V; ff, 100 C, AVDD 3.0 V, DVDD 1.62 V | switches within 2.3 ns and powers up disabled |
-| decoder5 | ss, -40 C, 3.6 V; ff, 100 C, 3.0 V | worst delay 1.24 ns, one output selected |
+| Block (bench) | ss, -40 C, 3.0 V, res/cap low | ff, 100 C, 3.0 V, DVDD 1.62 V | ss, -40 C, 3.6 V, DVDD 1.62 V | ff, 100 C, 3.6 V, res/cap high |
+|---|---|---|---|---|
+| refp_amp (stab_refp) | 88.3 deg | 87.9 deg | 90.4 deg | 89.4 deg |
+| refn_amp (stab_refn) | 72.6 deg | 70.9 deg | 73.4 deg | 72.2 deg |
+| outbuf (stab_buf, lowest over 0.7 to 2.3 V) | 62.8 deg | 66.0 deg | 66.0 deg | 68.0 deg |
+| bias (startup) | 169.8 ns | 212.0 ns | 134.6 ns | 103.2 ns |
+| level_shift (worst delay, powers up disabled) | 2.31 ns, yes | 2.20 ns, yes | 2.17 ns, yes | 1.77 ns, yes |
+| macro (function, largest error) | 0.68 LSB | 0.61 LSB | 0.50 LSB | 0.57 LSB |
 
-The level shifter's crossing at ss, -40 C, AVDD 3.6 V, DVDD 1.62 V was run again after its keeper was
-resized, with a kit buffer on IN (`benches/blocks/level_shift.sp`).
+The function bench took about 28 minutes a crossing, four in parallel.
 
-## Settling, first attempt
+## Supply ramp
 
-The `settle` bench on the macro schematic, with estimated wire loads and the bench drivers, gave:
+- The `supply_ramp` bench ramps AVDD to 3.6 V in 10 us with DVDD at 0 V, then ramps DVDD with PD high
+  and RST_N held low until 13.2 us. At slow_cold the enables rose to 1.39 V and VOUT to 337 mV, and AVDD
+  drew 710 uA during the ramp. At ss and -40 C no latch device of the level shifter conducts until AVDD
+  reaches about 1.95 V, so the latch resolves late and on its mismatch. The block bench of the shifter
+  looked only at the end of its ramp, so it passed. A 14 fF MIM capacitor from NA to AVDD now presets
+  the latch disabled while AVDD rises. At block level the outputs stay within 4 and 93 uV of their rails,
+  and the delays at slow_cold grew from 0.47 to 0.60 ns and from 2.06 to 3.07 ns (limit 5 ns).
+- With the code at 1023 while DVDD rose, one code shifter flipping drew about 0.18 mA for 30 ns at
+  fast_hot. That is switching current, so the bench holds the code at 0 until PD falls.
+- Gear integration removed some ringing of the trapezoidal rule on the AVDD current, but under Gear the
+  sequencer stalled after EN_BIAS at fast_hot and the macro never woke. The deck uses the trapezoidal
+  rule. The cause of the stall under Gear was not traced.
+- When DVDD is lost on an awake macro, the enable shifters hold their state, and the macro stays awake
+  with its current and VOUT unchanged (0.637 mA and 1.5002 V at slow_cold, with the shifter fix, run on a
+  copy of the cells).
 
-| Corner | 0 to 1023 | 1023 to 0 | 1023 to 256 |
-|---|---|---|---|
-| tt | 209 ns | 254 ns | 283 ns |
-| slow_cold | 259 ns | 314 ns | 339 ns |
-| fast_hot | 167 ns | 197 ns | 221 ns |
+## Settling
 
-The falling steps miss 300 ns at slow_cold. At block level the buffer alone took about 200 ns there,
-its slew is 10.3 V/us against the 15 V/us of the plan, and the VREFN tail through CB adds to it on a
-falling step (115 ns for 2 pC at block level, more for the step to 256). The buffer's slew and the CB
-tail are the two places to take time out next. This is the first recorded attempt at the row.
+The `settle` bench on the macro, with the bench drivers and 5 pF, steps 0 to 1023, back to 0, 0 to 557 and
+back, 0 to 1023, and 1023 to 256. Each attempt at the falling step is recorded here.
+
+| Attempt | Change | Run | 0 to 1023 | 1023 to 0 | 1023 to 256 | 0 to 557 and back |
+|---|---|---|---|---|---|---|
+| 1 | first cut, 500 Ohm coarse segments | schematic, slow_cold | 259 ns | 314 ns | 339 ns | (288 ns up, one run) |
+| 2 | coarse strips half as long (250 Ohm segments) | schematic, slow_cold | 230 ns | 198 ns | 254 ns | 171, 188 ns |
+| 2 | the same, core extracted | extracted core, slow_cold | 230 ns | 197 ns | 254 ns | 177, 188 ns |
+| 3 | outbuf with its fold kept at two bias currents a side | extracted core, slow_cold | 231 ns | 223 ns | 237 ns | 176, 197 ns |
+
+- The first attempt's tail came from the charge that BUS returns to the ladder on a falling step. The
+  settle bench now prints the kick on VREFN and VMID. At slow_cold VREFN jumps by about 113 mV and VMID by
+  66 mV. Once refn_amp has pulled VMID back, the lower CB still holds the share of the kick that it took,
+  and that error relaxes through the lower half with R_half times CB, about 75 ns in the first cut.
+- The ladder current could double within the supply limit, so the coarse strips went from L=33.8 to
+  L=16.9 um. Each half is now about 3.9 kOhm and the tail about 40 ns. The reference margins stayed at
+  85.0 degrees (refp) and 69.2 degrees (refn) or more, and the symmetry at tt moved by less than 0.1 mV.
+- A buffer variant with half the fold current took 600 ns (not settled) on the falling step at
+  slow_cold, because the fold starved (see the output buffer notes).
+- The aim of 250 ns on the schematic before extraction is met in attempt 3 at slow_cold, and the
+  extracted core moves the figures by about 1 ns. The figures at every corner are in the README.
 
 ## Bench run times
 
