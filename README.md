@@ -23,35 +23,47 @@ sequencer releases the bias, the references and the buffer in turn. There is no 
 
 ## Results
 
-Every figure below is from the schematic (xschem leaf cells, hand-written upper levels with estimated
-wire loads, the sequencer as kit cells), made by `signoff run signoff/dac.toml` as CI runs it, at the
-corners tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, res and cap high) and fast_hot (ff, 3.6 V,
-100 C, res and cap low). No figure comes from an extracted layout or from a model yet.
+Every figure below comes from the CI run of this revision (`signoff run signoff/dac.toml` on a clean
+clone, 43.9 minutes on 8 cores), at the corners tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, res and
+cap high) and fast_hot (ff, 3.6 V, 100 C, res and cap low). The leaf cells are simulated from their
+schematics, the upper levels carry estimated wire loads, and the sequencer runs as kit cells. The coarse
+ladder core (ladder_core) is drawn and every macro bench simulates its extraction, so the figures that
+depend on the ladder, the tap matrix and BUS are on the extracted core. No figure comes from a model yet.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| DNL, all 1024 codes | within 0.5 LSB | not measured | | open: the DC sweep does not finish |
-| INL, 33 boundaries, 16 samples | within 2 LSB | not measured | | open: the DC sweep does not finish |
-| VREFP + VREFN - 2 VCM, 20 samples | within 10 mV | 4.42 mV | slow_cold | met |
-| Full-scale rise to 1 LSB, 5 pF | 300 ns | 259 ns | slow_cold | met |
-| Full-scale fall to 1 LSB, 5 pF (and 1023 to 256) | 300 ns | 339 ns | slow_cold | missed, open |
-| Power-down release to 2 LSB | 2000 ns | 1841 ns | slow_cold | met |
-| Active supply current, 3.3 V | 1.3 mA | 0.747 mA | tt | met |
-| Power-down supply current, 3.6 V, 100 C | 2 uA | 0.770 uA | fast_hot | met |
-| Function, nine codes after wake-up | 4 LSB | 0.053 LSB (tt), 1.14 LSB (all) | fast_hot | met |
-| Phase margin, refp_amp | 60 deg | 78.7 deg | fast_hot | met |
-| Phase margin, refn_amp | 60 deg | 75.1 deg | fast_hot | met |
-| Phase margin, outbuf at 0.7, 1.5, 2.3 V | 60 deg | 63.8 deg | tt | met |
-| Bias start-up | 300 ns | 182 ns | fast_hot | met |
+| DNL, all 1024 codes | within 0.5 LSB | -0.0005 LSB | fast_hot | met |
+| INL, 33 boundaries, 16 samples | within 2 LSB | -0.97 LSB | slow_cold | met |
+| INL stretch, same run | within 1 LSB | -0.97 LSB | slow_cold | met |
+| VREFP + VREFN - 2 VCM, 20 samples | within 10 mV | -2.38 mV | slow_cold | met |
+| Full-scale rise to 1 LSB, 5 pF | 300 ns | 231 ns | slow_cold | met |
+| Full-scale fall to 1 LSB, 5 pF (and 1023 to 256) | 300 ns | 234 ns | slow_cold | met |
+| Step to code 557 and back, 5 pF (own row) | 300 ns | 207 ns | slow_cold | met |
+| Power-down release to 2 LSB, codes 1023, 512, 557 | 2000 ns | 1954 ns | slow_cold | met |
+| Active supply current, 3.3 V | 1.3 mA | 0.824 mA | tt | met |
+| Power-down supply current, 3.6 V, 100 C | 2 uA | 0.628 uA | fast_hot | met |
+| Function, nine codes after wake-up | 4 LSB | 0.43 LSB (tt), 0.74 LSB (all) | slow_cold | met |
+| Phase margin, refp_amp | 60 deg | 85.0 deg | fast_hot | met |
+| Phase margin, refn_amp | 60 deg | 69.0 deg | fast_hot | met |
+| Phase margin, outbuf, lowest over 0.7 to 2.3 V | 60 deg | 60.2 deg | fast_hot | met |
+| Bias start-up | 300 ns | 184 ns | fast_hot | met |
+| Supply ramp, enables, AVDD current, VOUT (own rows) | 0.3 V, 2 uA, 100 mV | 67 uV, 0.24 uA, 36 mV | slow_cold, fast_hot | met |
 | Model against transistors | 0.5 LSB | not built | | open |
 | Sequencer bench, reset test, slack, route | 0 | not built | | open |
 
-Everything open is listed with its reason in `signoff/pending`, which CI prints.
+The core configuration (`signoff run signoff/core.toml`) signs off ladder_core alone with SIGNOFF PASS:
+zero DRC errors in Magic's and KLayout's decks, an LVS match, and the ratio of the two ladder halves on
+the extracted core within its own limit. The core measures about 996 x 101 um (100,860 um2).
+
+![ladder_core layout](doc/ladder_core_layout.png)
+
+Everything open is listed with its reason in `signoff/pending`, which CI prints. The design notes give
+each figure's history and the runs outside CI (`make crossings`, `make buffer`).
 
 ## Set-up
 
-The project needs the SKY130 PDK under `PDK_ROOT`, ngspice, xschem, Yosys and Tcl with tcllib, and
-`signoff`, the project's sign-off tool. Only a run whose last line reads SIGNOFF PASS is signed off;
+The project needs the SKY130 PDK under `PDK_ROOT`, ngspice, xschem, Magic, Netgen, KLayout, Yosys and
+Tcl with tcllib, and `signoff`, the project's sign-off tool. Only a run whose last line reads SIGNOFF PASS is signed off;
 SIGNOFF OPEN means that everything that failed is on the list in `signoff/pending`.
 
 Build every view and run the benches at the typical corner:
@@ -66,11 +78,12 @@ Run everything that CI runs (the measurement tests and `signoff run` on every co
 
 | Folder | Holds |
 |---|---|
-| xschem/ | leaf cells, and the script that types out the ladder sheets |
+| xschem/ | leaf cells, the ladder sizes, and the script that types out the ladder sheets |
+| layout/ | the Magic Tcl script that draws ladder_core, and the one that plots it |
 | spice/ | upper levels: `dac10_analog`, `dac10`, and the generated `ladder_array` |
 | rtl/ | the sequencer |
-| benches/ | ngspice decks, one a bench |
-| scripts/ | synthesis and netlisting of the sequencer, and the measurements that benches post |
-| signoff/ | the configuration, the locked limits and the pending list |
+| benches/ | ngspice decks, one a bench; block benches and the crossings' configuration |
+| scripts/ | synthesis and netlisting of the sequencer, the linearity bench, and the measurements that benches post |
+| signoff/ | the macro's and the core's configurations, the locked limits and the pending list |
 | doc/ | design review table and design notes |
-| tests/ | measurement tests and their cases |
+| tests/ | measurement tests, their cases, and the planted faults |

@@ -66,18 +66,29 @@ The trade was run at block level with a ladder stand-in of kit resistors and lum
   fold on large steps. On the macro at slow_cold, VOUT swung between 0.4 and 1.4 V for the whole 600 ns
   after the fall to code 0, and the step to mid-scale took 433 ns. With the fold reference back at half
   the size of the fold sources, each fold source carries two IBIAS and the falling steps settle in 237 ns
-  at slow_cold. The step is 0.009, 0.006 and 0.058 LSB at tt, slow_cold and fast_hot, and the lowest
-  margin over the input range is 65.7, 67.9 and 60.4 degrees.
+  at slow_cold. With the start-up change below, the step is 0.009 and 0.073 LSB at tt and fast_hot
+  (`make buffer`), and the lowest margin over the input range is 65.7 and 60.2 degrees.
+- With the fold sources at L=12 W=128 the gate line VBT carries about 3,800 um2 of gate, and in
+  power-down it was held at AVDD. At slow_cold its diode current (one IBIAS) took about 1 us to pull it
+  down to its level, and the buffer stayed stuck with GP and GN both near 1.6 V and VOUT near 0.1 V for
+  most of that time. The `function` bench at slow_cold read 0.55 V at code 0, 2.05 us after PD fell
+  (96 LSB). Smaller fold sources (L=6 W=64) settled VBT in about 300 ns, but raised the offset sigma to
+  3.2 mV and the falling step to 317 ns. The fold sources keep their size, VBT is now held at VSS in
+  power-down, and MX11 cuts the source of the fold reference MB4 from AVDD there, so no current flows.
+  On enable MB4 starts at full drive and VBT reaches its level in about 150 ns. MX11 is W=100, since at
+  W=20 its drop moved the offset step at fast_hot to 0.15 LSB and the margin to 59.1 degrees.
 - We tried a longer bottom mirror for offset. L=8 W=48 brought the PMOS-pair offset sigma to 1.08 mV but
   dropped the margin to 37.6 degrees at tt, because the gate capacitance at D1 pulls the mirror pole into
   the crossover. L=4 still gave 57.4 degrees, so the mirror stays at L=3 W=30. Source degeneration of the
   mirror has no headroom at fast_hot, where it carries about 70 uA with GN near 0.84 V.
-- Offset under mismatch at slow_cold, 20 fixed-seed samples (`make buffer`): sigma 2.22 mV at 0.7 V
-  (PMOS pair), 1.47 mV at 1.5 V and 1.22 mV at 2.3 V (NMOS pair), against 2.49, 1.30 and 1.37 mV before.
-  With half the fold current it was 1.94, 1.22 and 0.85 mV, but that variant starved on large steps.
-  The bottom mirror and the fold sources dominate, and every pair stays above the 1 mV of the plan. Closing it
-  needs a structural change (a mirror that keeps headroom at fast_hot, or a compensation that tolerates
-  a slower D1 pole), which is open.
+- Offset under mismatch at slow_cold, 20 fixed-seed samples (`make buffer`): sigma 3.10 mV at 0.7 V
+  (PMOS pair), 1.98 mV at 1.5 V and 1.73 mV at 2.3 V (NMOS pair), against 2.49, 1.30 and 1.37 mV in the
+  first cut. The same bench and seeds gave 2.22, 1.47 and 1.22 mV before the start-up change of the fold
+  reference (MX11 and the VBT pull-down). We have not traced that rise. Adding a device also reorders the
+  mismatch draws of the sheet, and a sigma from 20 samples carries about 16 % of sampling error, but
+  the rise at 0.7 V is larger than that. With half the fold current the figures were 1.94, 1.22 and
+  0.85 mV, but that variant starved on large steps. The bottom mirror and the fold sources dominate,
+  and every pair stays above the 1 mV of the plan, which is open.
 - The input pairs are unchanged at 600 um2 (PMOS, each device) and 400 um2 (NMOS). Smaller pairs would
   return less charge to the ladder on a falling step, but the PMOS pair alone is about 0.7 mV of the
   offset sigma.
@@ -137,25 +148,28 @@ The trade was run at block level with a ladder stand-in of kit resistors and lum
 
 ## Linearity
 
-The nominal DNL is below 0.004 LSB at every corner, since identical units divide exactly and the buffer's
-transfer is smooth. The INL under mismatch at slow_cold (`inl`, 16 fixed-seed samples, extracted core)
-spans -0.56 to +0.67 LSB, of which the ladder alone (`ladder_inl_lsb`, the taps without the buffer)
-spans -0.26 to +0.20 LSB. The rest is the buffer's offset changing between its pairs.
+The nominal DNL is below 0.0005 LSB at every corner in the CI run, since identical units divide exactly
+and the buffer's transfer is smooth. INL under mismatch in the CI run (`inl`, 16 fixed-seed samples a
+corner, extracted core) spans -0.97 to +0.60 LSB at tt, -0.97 to +0.71 LSB at slow_cold and -0.94 to
++0.68 LSB at fast_hot, within the 2 LSB row and just within the 1 LSB stretch row. Before the start-up
+change of the buffer a run at slow_cold spanned -0.56 to +0.67 LSB, of which the ladder alone
+(`ladder_inl_lsb`, the taps without the buffer) was -0.26 to +0.20 LSB. The rest is the buffer's offset
+changing between its pairs, so the buffer's offset is the lever for more INL margin.
 
-Mismatch reaches every device class of these runs. We compared the spread across samples with a hand
-estimate from the kit's coefficients:
+Mismatch reaches every device class. We compared the spread across samples in the CI run with a hand
+estimate from the kit's coefficients (sample standard deviation):
 
 | Quantity | Run | Sigma over samples | Estimate |
 |---|---|---|---|
-| INL of the tap at code 256 (ladder only) | `inl`, slow_cold, 16 samples | 0.068 LSB | 0.082 LSB from the body term of res_high_po (2.06 %um over 5.73 x 16.9 um, four strips a segment) |
-| refp_amp offset (VREFP - VREFIN) | `symmetry`, tt, 20 samples | 1.87 mV | about 2.0 mV (pair 40/2 and load 8/2, load referred with a gm ratio near 0.35) |
-| refn_amp offset (VMID - VCM) | `symmetry`, tt, 20 samples | 1.05 mV | about 1.0 mV (pair 120/4, fold sources 40/8, mirror 16/4) |
-| outbuf offset, 0.7 / 1.5 / 2.3 V | `make buffer`, slow_cold, 20 samples | 2.22 / 1.47 / 1.22 mV | bottom mirror and fold sources dominate |
+| INL of the tap at code 256 (ladder only) | `inl`, slow_cold, 16 samples | 0.097 LSB | 0.082 LSB from the body term of res_high_po (2.06 %um over 5.73 x 16.9 um, four strips a segment) |
+| refp_amp offset (VREFP - VREFIN) | `symmetry`, tt, 20 samples | 2.06 mV | about 2.0 mV (pair 40/2 and load 8/2, load referred with a gm ratio near 0.35) |
+| refn_amp offset (VMID - VCM) | `symmetry`, tt, 20 samples | 0.56 mV | about 0.6 mV (pair 120/4 in weak inversion, fold sources 40/8 and mirror 16/4 referred with a gm ratio near 0.2) |
+| outbuf offset, 0.7 / 1.5 / 2.3 V | `make buffer`, slow_cold, 20 samples | 3.10 / 1.98 / 1.73 mV | bottom mirror and fold sources dominate |
 
-The tap's spread is 17 % under its estimate, which is within the sampling error of a sigma from 16
-samples (about 18 %), and the estimate leaves out the head term of the resistors. Every class spreads
-about as its estimate says, so none of them reads as if it drew no mismatch, and the INL above is not
-flattered that way.
+The tap's estimate leaves out the head term of the resistors, which accounts for the spread above it.
+A run of `symmetry` before the last buffer and shifter changes gave 1.05 mV for refn_amp with other
+draws, so that figure is uncertain by about a factor of two. Every class still spreads, so none of them
+reads as if it drew no mismatch, and the INL is not flattered that way.
 
 ## Crossings
 
@@ -203,7 +217,7 @@ back, 0 to 1023, and 1023 to 256. Each attempt at the falling step is recorded h
 | 1 | first cut, 500 Ohm coarse segments | schematic, slow_cold | 259 ns | 314 ns | 339 ns | (288 ns up, one run) |
 | 2 | coarse strips half as long (250 Ohm segments) | schematic, slow_cold | 230 ns | 198 ns | 254 ns | 171, 188 ns |
 | 2 | the same, core extracted | extracted core, slow_cold | 230 ns | 197 ns | 254 ns | 177, 188 ns |
-| 3 | outbuf with its fold kept at two bias currents a side | extracted core, slow_cold | 231 ns | 223 ns | 237 ns | 176, 197 ns |
+| 3 | outbuf with its fold kept at two bias currents a side and its fold reference started from VSS | extracted core, slow_cold, CI run | 231 ns | 230 ns | 234 ns | 196, 207 ns |
 
 - The first attempt's tail came from the charge that BUS returns to the ladder on a falling step. The
   settle bench now prints the kick on VREFN and VMID. At slow_cold VREFN jumps by about 113 mV and VMID by
@@ -217,25 +231,38 @@ back, 0 to 1023, and 1023 to 256. Each attempt at the falling step is recorded h
 - The aim of 250 ns on the schematic before extraction is met in attempt 3 at slow_cold, and the
   extracted core moves the figures by about 1 ns. The figures at every corner are in the README.
 
+## Wake-up margin
+
+The wake row is met at every corner in the CI run, but with little margin at slow_cold: 1954 ns at code
+1023 against 2000 ns (1855 ns at 512, 1824 ns at 557). At slow_cold refp_amp takes about 1.5 us after
+EN_REF to bring VREFP up, since the halved ladder resistance doubles the current that it must source
+while refn_amp pulls the ladder down. Code 0 has no case of its own in the wake bench. The `function`
+bench reads it 2.2 us after PD falls (0.74 LSB at slow_cold, within its 4 LSB).
+
 ## Bench run times
 
-Each bench was timed once at tt with `signoff sim`, alone on the machine unless noted, to plan the CI
-schedule.
+Each figure is the wall time of one run in the CI run of this revision on a clean clone, eight runs at a
+time on 8 cores.
 
-| Bench | One run at tt |
-|---|---|
-| dnl, inl | cannot finish (gmin stepping at every code), cut at 3 and 2 minutes |
-| symmetry | 45 s a sample, 60 samples in all |
-| settle | 3.1 min |
-| wake | 17.4 min, with two other macro transients running |
-| supply | 13.3 min, with two other macro transients running |
-| function | 23.3 min, with two other macro transients running |
-| stab_refp, stab_refn, stab_buf | about 30 s each |
-| startup | about 10 s |
+| Bench | tt | slow_cold | fast_hot | Runs |
+|---|---|---|---|---|
+| dnl | 5.6 min | 4.9 min | 5.2 min | 1 a corner |
+| inl | 88 s | 94 s | 87 s | 16 samples a corner |
+| symmetry | 47 s | 46 s | 37 s | 20 samples a corner |
+| settle | 4.5 min | 4.3 min | 4.8 min | 1 a corner |
+| wake | 19.2 min | 28.7 min | 21.7 min | 3 codes a run |
+| supply | 11.1 min | | 12.3 min | the rows' corners only |
+| function | 16.4 min | 19.0 min | 17.5 min | 1 a corner |
+| supply_ramp | | 13.4 min | 11.6 min | the rows' corners only |
+| stab_refp, stab_refn, stab_buf, startup | under 50 s each | | | |
 
-The sequencer's clock sets the time step of every macro transient, which is why wake, supply and
-function cost far more than settle for the same simulated time.
+- The macro transients with the sequencer take about 1.4 time points a nanosecond, set by the edges of
+  the 50 MHz bench clock, at about 0.1 s a point. The settle bench, without the sequencer, takes one
+  point a nanosecond at about 0.07 s.
+- We cut the simulated time where the figures allow: `function` holds each code for 400 ns (700 ns
+  before) and `supply` ends at 4.2 us (5 us before). The sequencer now gates its own clock once READY
+  is set, which removes the flops' switching from every later time step.
+- The whole CI run took 43.9 minutes on 8 cores (300 CPU minutes). That is over the 30 minutes aimed
+  at, because wake at slow_cold alone takes 29 minutes and the new rows (dnl, inl, supply_ramp, the
+  extracted core, two faults) add about 90 CPU minutes.
 
-The whole CI run on a clean clone took about 46 minutes on 8 cores, most of it the three macro
-transients with the sequencer at slow_cold. The plan aimed at 30 minutes, so these benches are the
-first place to look for time.
