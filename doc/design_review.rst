@@ -109,8 +109,9 @@ simulation. A review of the first whole run added R3.1 to R3.9.
    * - R3.2
      - outbuf's random offset (2.2 mV sigma a pair) eats the INL budget.
      - high
-     - Larger fold sources and cascodes and steering from VCM. The NMOS pair now meets 1 mV at
-       slow_cold, the PMOS pair does not (see the design notes), and INL under mismatch is still met.
+     - Larger fold sources and cascodes and steering from VCM. Neither pair reaches 1 mV at slow_cold
+       (3.1 and 1.7 mV), because a larger bottom mirror costs the loop its margin. INL under mismatch
+       is met (worst -0.97 LSB), and the offset stays listed in signoff/pending.
      - ``make buffer`` (20 samples at slow_cold); ``inl``.
    * - R3.3
      - The falling step ends in a 45 ns tail, 314 and 339 ns at slow_cold.
@@ -150,4 +151,4 @@ simulation. A review of the first whole run added R3.1 to R3.9.
      - The time steps of the macro transients follow the 50 MHz clock edges (about 1.4 points a ns),
        so the simulated time was cut where the figures allow. The sequencer gates its own clock once
        ready.
-     - CI wall time in the design notes.
+     - CI wall time in the design notes (43.9 minutes, over the 30 aimed at, with the reason).
