@@ -138,16 +138,17 @@ proc measure::value_at {times values time} {
     return [lindex $values end]
 }
 
-# Time from start until the signal stays within band of its value at stop. Returns {time final settled}:
-# settled is 0 where the signal was still outside the band in the last tenth of the window.
-proc measure::settle {times values start stop band} {
+# Time from start until the signal stays within band of its value at stop, or of target where one is given.
+# Returns {time final settled}: settled is 0 where the signal was still outside the band in the last tenth
+# of the window.
+proc measure::settle {times values start stop band {target ""}} {
     if {[llength $times] != [llength $values] || [llength $times] < 2} {
         error "measure: settling needs as many values as times"
     }
     if {$stop <= $start || $band <= 0} {
         error "measure: settling needs stop after start and a positive band"
     }
-    set final [value_at $times $values $stop]
+    set final [expr {$target eq "" ? [value_at $times $values $stop] : $target}]
     set last_out -1
     set count [llength $times]
     for {set i 0} {$i < $count} {incr i} {

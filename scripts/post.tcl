@@ -86,27 +86,20 @@ switch -- [lindex $argv 0] {
                 error "post: $file has VOUT at code $code already when PD falls"
             }
 
-            set last_out -1
-            for {set i 0} {$i < [llength $times]} {incr i} {
-                if {[lindex $times $i] >= $start && abs([lindex $vout $i] - $ideal) > $band} {
-                    set last_out $i
-                }
+            set stop [lindex $times end]
+            lassign [measure::settle $times $vout $start $stop $band $ideal] time
+            if {$time <= 0} {
+                error "post: $file has VOUT at code $code already when PD falls"
             }
-            set next [expr {$last_out + 1}]
-            if {$last_out < 0 || $next >= [llength $times]} {
+            if {$time >= $stop - $start} {
                 error "post: in $file VOUT never stays within 2 LSB of [format %.6g $ideal] V\
                     (it ends at [format %.6g [lindex $vout end]] V)"
             }
-            set t0 [lindex $times $last_out]
-            set t1 [lindex $times $next]
-            set e0 [expr {abs([lindex $vout $last_out] - $ideal)}]
-            set e1 [expr {abs([lindex $vout $next] - $ideal)}]
-            set crossing [expr {$t0 + ($t1 - $t0) * ($e0 - $band) / ($e0 - $e1)}]
-            if {[lindex $times end] - $crossing < 100e-9} {
-                error "post: in $file VOUT enters its band [format %.0f [expr {1e9 * ($crossing - $start)}]] ns\
+            if {$stop - ($start + $time) < 100e-9} {
+                error "post: in $file VOUT enters its band [format %.0f [expr {1e9 * $time}]] ns\
                     after PD, too close to the end of the run to show that it stays"
             }
-            figure t_wake_ns [expr {1e9 * ($crossing - $start)}]
+            figure t_wake_ns [expr {1e9 * $time}]
         }
     }
     default {

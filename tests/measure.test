@@ -163,6 +163,18 @@ test settle-1 {rising exponential, tau 20 ns, into 1 mV of a 1.6 V step} -body {
     list [format %.1f [expr {$time * 1e9}]] [format %.4f $final] $settled
 } -result {147.6 2.3000 1}
 
+test settle-7 {a target 3 mV off the final value: the signal never enters 1 mV of it} -body {
+    lassign [exponential 0.7 2.3 20e-9 100e-9 1.1e-6 0.1e-9] times values
+    lassign [measure::settle $times $values 100e-9 1.1e-6 1e-3 2.303] time final settled
+    list [format %.1f [expr {$time * 1e9}]] $final $settled
+} -result {1000.0 2.303 0}
+
+test settle-8 {a target within the band of the final value settles later than the final value itself} -body {
+    lassign [exponential 0.7 2.3 20e-9 100e-9 1.1e-6 0.1e-9] times values
+    # 20 ns x ln(1600 / 0.5)
+    format %.1f [expr {[lindex [measure::settle $times $values 100e-9 1.1e-6 1e-3 2.3005] 0] * 1e9}]
+} -result {161.4}
+
 test settle-2 {falling exponential gives the same time} -body {
     lassign [exponential 2.3 0.7 20e-9 100e-9 1.1e-6 0.1e-9] times values
     lassign [measure::settle $times $values 100e-9 1.1e-6 1e-3] time final settled
