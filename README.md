@@ -23,8 +23,10 @@ sequencer releases the bias, the references and the buffer in turn. There is no 
 
 ## Results
 
-Every figure below comes from the CI run of this revision (`signoff run signoff/dac.toml` on a clean
-clone, 43.9 minutes on 8 cores), at the corners tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, res and
+Every figure below comes from the CI run of commit a09a000 (`.ci/run` on a clean clone, 43.9 minutes on
+8 cores). Its circuits, benches and configurations are those of this revision. Later commits change
+documents and the code of the wake post step, which gives the same figures on that run's tables. The
+runs are at the corners tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, res and
 cap high) and fast_hot (ff, 3.6 V, 100 C, res and cap low). The leaf cells are simulated from their
 schematics, the upper levels carry estimated wire loads, and the sequencer runs as kit cells. The coarse
 ladder core (ladder_core) is drawn and every macro bench simulates its extraction, so the figures that

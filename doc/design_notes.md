@@ -148,7 +148,8 @@ The trade was run at block level with a ladder stand-in of kit resistors and lum
 
 ## Linearity
 
-The nominal DNL is below 0.0005 LSB at every corner in the CI run, since identical units divide exactly
+The nominal DNL is below 0.0005 LSB at every corner in the CI run of commit a09a000 (schematic cells,
+extracted core), since identical units divide exactly
 and the buffer's transfer is smooth. INL under mismatch in the CI run (`inl`, 16 fixed-seed samples a
 corner, extracted core) spans -0.97 to +0.60 LSB at tt, -0.97 to +0.71 LSB at slow_cold and -0.94 to
 +0.68 LSB at fast_hot, within the 2 LSB row and just within the 1 LSB stretch row. Before the start-up
@@ -156,7 +157,8 @@ change of the buffer a run at slow_cold spanned -0.56 to +0.67 LSB, of which the
 (`ladder_inl_lsb`, the taps without the buffer) was -0.26 to +0.20 LSB. The rest is the buffer's offset
 changing between its pairs, so the buffer's offset is the lever for more INL margin.
 
-Mismatch reaches every device class. We compared the spread across samples in the CI run with a hand
+Mismatch reaches every device class. We compared the spread across samples in the CI run of commit
+a09a000 (schematic cells, extracted core) with a hand
 estimate from the kit's coefficients (sample standard deviation):
 
 | Quantity | Run | Sigma over samples | Estimate |
@@ -233,7 +235,7 @@ back, 0 to 1023, and 1023 to 256. Each attempt at the falling step is recorded h
 
 ## Wake-up margin
 
-The wake row is met at every corner in the CI run, but with little margin at slow_cold: 1954 ns at code
+The wake row is met at every corner in the CI run of commit a09a000 (schematic cells, extracted core), but with little margin at slow_cold: 1954 ns at code
 1023 against 2000 ns (1855 ns at 512, 1824 ns at 557). At slow_cold refp_amp takes about 1.5 us after
 EN_REF to bring VREFP up, since the halved ladder resistance doubles the current that it must source
 while refn_amp pulls the ladder down. Code 0 has no case of its own in the wake bench. The `function`
@@ -241,8 +243,8 @@ bench reads it 2.2 us after PD falls (0.74 LSB at slow_cold, within its 4 LSB).
 
 ## Bench run times
 
-Each figure is the wall time of one run in the CI run of this revision on a clean clone, eight runs at a
-time on 8 cores.
+Each figure is the wall time of one run in the CI run of commit a09a000 on a clean clone, eight runs at
+a time on 8 cores.
 
 | Bench | tt | slow_cold | fast_hot | Runs |
 |---|---|---|---|---|
