@@ -93,3 +93,93 @@ clean:
 buffer: views
 	signoff sim benches/blocks/blocks.toml outbuf_transfer --corner tt,slow_cold,fast_hot --out build/blocks/transfer
 	signoff sim benches/blocks/blocks.toml outbuf_offset -j 4 --corner slow_cold --out build/blocks/offset
+
+# SHEETS AND PLOTS
+# The block sheets are checked against their netlists at SHEETS_REV, device for device with properties, by
+# Netgen and by the sorted device lines. The top .subckt line that xschem comments out is restored for Netgen.
+SHEETS := bias refp_amp refn_amp outbuf level_shift
+SHEETS_REV ?= 9b6a9b28f248d540962c01a409e08591cb033197
+SHEETS_OUT := build/sheets
+NETGEN_SETUP := $(PDK_ROOT)/sky130A/libs.tech/netgen/sky130A_setup.tcl
+UNCOMMENT_TOP := sed 's/^\*\*\.subckt/.subckt/; s/^\*\*\.ends/.ends/'
+DEVICE_LINES := awk '/^\+/ {sub(/^\+ */, " "); line = line $$0; next} line != "" {print line} {line = $$0} END {print line}'
+SHEET_SIZE_bias := 2600 1250
+SHEET_SIZE_refp_amp := 2200 1200
+SHEET_SIZE_refn_amp := 2800 1150
+SHEET_SIZE_outbuf := 5000 2400
+SHEET_SIZE_level_shift := 2200 1100
+DATA ?= build/signoff/dac
+
+.PHONY: sheets-lvs sheets-png plots
+
+sheets-lvs: $(SHEETS:%=build/xschem/%.spice)
+	@command -v netgen >/dev/null || { echo "sheets-lvs: netgen is missing"; exit 1; }
+	@rm -rf $(SHEETS_OUT)/lvs && mkdir -p $(SHEETS_OUT)/lvs/rev $(HOME)/.xschem
+	@status=0; for cell in $(SHEETS); do \
+	out=$(SHEETS_OUT)/lvs/$$cell; \
+	git show $(SHEETS_REV):xschem/$$cell.sch > $(SHEETS_OUT)/lvs/rev/$$cell.sch || exit 1; \
+	$(XSCHEM) -o $(SHEETS_OUT)/lvs/rev -N $$cell.spice $(SHEETS_OUT)/lvs/rev/$$cell.sch > $$out.xschem.log 2>&1; \
+	test -s $(SHEETS_OUT)/lvs/rev/$$cell.spice || { echo "$$cell: no netlist at $(SHEETS_REV)"; exit 1; }; \
+	$(UNCOMMENT_TOP) $(SHEETS_OUT)/lvs/rev/$$cell.spice > $$out.rev.spice; \
+	$(UNCOMMENT_TOP) build/xschem/$$cell.spice > $$out.new.spice; \
+	netgen -batch lvs "$$out.rev.spice $$cell" "$$out.new.spice $$cell" $(NETGEN_SETUP) $$out.out > $$out.log 2>&1; \
+	$(DEVICE_LINES) $(SHEETS_OUT)/lvs/rev/$$cell.spice | grep '^X' | sort > $$out.rev.devices; \
+	$(DEVICE_LINES) build/xschem/$$cell.spice | grep '^X' | sort > $$out.new.devices; \
+	if ! grep -q '^Final result: Circuits match uniquely\.$$' $$out.out 2>/dev/null || grep -qi 'property errors' $$out.out; then \
+	echo "$$cell: netgen finds a mismatch, see $$out.out"; status=1; \
+	elif ! diff $$out.rev.devices $$out.new.devices > $$out.diff; then \
+	echo "$$cell: the device lines differ, see $$out.diff"; status=1; \
+	else echo "$$cell: matches $(SHEETS_REV), $$(wc -l < $$out.new.devices) devices"; fi; \
+	done; exit $$status
+
+# The sheets are printed under Xvfb and cut to 16 colours, which keeps each picture small.
+sheets-png:
+	@command -v xvfb-run >/dev/null && convert -version 2>/dev/null | grep -q ImageMagick || \
+	{ apt-get update -q && DEBIAN_FRONTEND=noninteractive apt-get install -y -q xvfb xauth imagemagick; }
+	@mkdir -p $(SHEETS_OUT)/png doc/sheets $(HOME)/.xschem
+	@$(foreach cell,$(SHEETS),\
+	rm -f $(SHEETS_OUT)/png/$(cell).png && \
+	xvfb-run -a -s "-screen 0 5200x2600x24" xschem -q --rcfile $(XSCHEMRC) \
+	--tcl 'set dark_colorscheme 0; set sheet_png $(CURDIR)/$(SHEETS_OUT)/png/$(cell).png; set sheet_width $(word 1,$(SHEET_SIZE_$(cell))); set sheet_height $(word 2,$(SHEET_SIZE_$(cell)))' \
+	--script scripts/sheet_png.tcl xschem/$(cell).sch > $(SHEETS_OUT)/png/$(cell).log 2>&1; \
+	test -s $(SHEETS_OUT)/png/$(cell).png || { cat $(SHEETS_OUT)/png/$(cell).log; exit 1; } && \
+	convert $(SHEETS_OUT)/png/$(cell).png -background white -alpha remove -alpha off -trim +repage -bordercolor white -border 20 -colors 16 PNG8:doc/sheets/$(cell).png && \
+	echo "doc/sheets/$(cell).png: $$(stat -c %s doc/sheets/$(cell).png) bytes" &&) true
+
+# MODEL
+# The real-number model's parameters at tt, the resistor sigmas and the Monte Carlo of the model at the
+# three corners, outside CI. The parameter files of slow_cold and fast_hot come from the model bench,
+# about 15 minutes a corner.
+.PHONY: model-params model-sigmas model-mc
+
+MODEL_OUT := build/model
+MODEL_SEEDS := 1000
+MODEL_SAMPLES := 8
+
+model-params:
+	signoff sim signoff/dac.toml model --corner tt --out $(MODEL_OUT)/tt
+	cp $(MODEL_OUT)/tt/spec/model/tt/params.txt model/params_tt.txt
+
+model-sigmas:
+	tclsh scripts/model_sigmas.tcl $(MODEL_OUT)/sigmas $(MODEL_SAMPLES)
+
+$(MODEL_OUT)/slow_cold/spec/model/slow_cold/params.txt:
+	signoff sim signoff/dac.toml model --corner slow_cold --out $(MODEL_OUT)/slow_cold
+
+$(MODEL_OUT)/fast_hot/spec/model/fast_hot/params.txt:
+	signoff sim signoff/dac.toml model --corner fast_hot --out $(MODEL_OUT)/fast_hot
+
+model-mc: $(MODEL_OUT)/slow_cold/spec/model/slow_cold/params.txt $(MODEL_OUT)/fast_hot/spec/model/fast_hot/params.txt
+	tclsh scripts/model_mc.tcl model/params_tt.txt $(MODEL_OUT)/mc_tt.txt $(MODEL_SEEDS)
+	tclsh scripts/model_mc.tcl $(MODEL_OUT)/slow_cold/spec/model/slow_cold/params.txt $(MODEL_OUT)/mc_slow_cold.txt $(MODEL_SEEDS)
+	tclsh scripts/model_mc.tcl $(MODEL_OUT)/fast_hot/spec/model/fast_hot/params.txt $(MODEL_OUT)/mc_fast_hot.txt $(MODEL_SEEDS)
+
+# The datasheet plots from a signoff run's folders. DATA can hold several folders, such as one a bench
+# from signoff sim --out, and PLOTS names a few of them (dnl inl model_mc settle switch_r symmetry wake supply).
+MODEL_DATA ?= build/model
+PLOTS ?=
+
+plots:
+	@command -v gnuplot >/dev/null || \
+	{ apt-get update -q && DEBIAN_FRONTEND=noninteractive apt-get install -y -q gnuplot-nox; }
+	tclsh scripts/plots.tcl -data "$(DATA)" -model $(MODEL_DATA) -out doc/plots -work build/plots $(PLOTS)

@@ -26,6 +26,7 @@ cready READY 0 20f
 .control
 save i(vavdd) i(vdvdd)
 tran 1n 4.2u 0 2n
+wrdata supply.txt i(vavdd) i(vdvdd)
 let idd = -(i(vavdd) + i(vdvdd))
 meas tran idd_active avg idd from=2.2u to=2.6u
 meas tran idd_pd avg idd from=3.9u to=4.2u

@@ -33,9 +33,9 @@ set wr_singlescale
 * RUN LENGTH
 * The limit falls 2 us after PD, at 2.3 us, and the last 200 ns show that VOUT stays in its band. A 5 ns
 * step limit resolves the 3 mV band and costs less than the default of 1 ns.
-save vout pd
+save vout pd xdut.en_bias xdut.en_ref xdut.en_buf
 tran 1n 2.5u 0 5n
-wrdata wake_1023.txt v(vout) v(pd)
+wrdata wake_1023.txt v(vout) v(pd) v(xdut.en_bias) v(xdut.en_ref) v(xdut.en_buf)
 
 alterparam b0=0
 alterparam b1=0

@@ -24,8 +24,8 @@ simulation. A review of the first whole run added R3.1 to R3.9.
      - high
      - Supply current is AVDD plus DVDD. PD and RST_N stop the sequencer clock at its input through a
        latch-based gate. The macro benches simulate the sequencer as its netlist of kit cells.
-     - ``supply`` bench (row idd_pd, CLK running through power-down, DVDD in the figure). The sequencer
-       bench that checks the clock stop is not built yet.
+     - ``supply`` bench (row idd_pd, CLK running through power-down, DVDD in the figure), and
+       ``seq_bench``, which checks that the gated clock stays still in power-down and in reset.
    * - 2
      - Tap-matrix PMOS wells on ladder nodes are forward-biased when BUS charge-shares with a segment
        bus (code 1023 to 0).
@@ -67,14 +67,18 @@ simulation. A review of the first whole run added R3.1 to R3.9.
      - medium
      - PD and RST_N reset every flop asynchronously, with the synchroniser in power-down. The enables
        come only from registered state, and illegal states decode to power-down.
-     - The sequencer RTL. Its bench with short PD pulses is not built yet.
+     - ``seq_bench``: PD pulses shorter than a clock period, PD and RST_N in every wake phase, and the
+       unused state encodings, each returning to OFF and waking again. ``seq_reset`` finds no unknown
+       output after reset.
    * - 9
      - The CI time left out the planted faults and the layout checks.
      - medium
      - Faults aim at short rows, and every bench is timed once before the schedule is trusted.
-     - Bench times and the CI wall time in the design notes. Two circuit-side faults are built (refn_amp's
-       Miller capacitor, caught by pm_refn, and the core's strip interleave, caught by LVS), and the
-       core configuration adds about half a minute.
+     - Bench times and the CI wall time in the design notes. Four faults are built: refn_amp's Miller
+       capacitor (caught by pm_refn), the column switches at the fine unit's length (caught by
+       settle_mid, and seen by the model's switch resistance), the core's strip interleave (caught by
+       LVS) and EN_REF without its register (caught by seq_bench). The core configuration adds about
+       half a minute.
    * - 10
      - Headroom and contention crossings lie outside the locked corners.
      - medium

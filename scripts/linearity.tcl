@@ -143,6 +143,12 @@ if {$nominal && abs($error_lsb) > 0.05} {
 
 # FIGURES
 set outputs [lrange $outputs 0 end-1]
+set fd [open [file join $folder transfer.txt] w]
+puts $fd "code tap_v vout_v"
+foreach code $codes output $outputs {
+    puts $fd [format "%d %.9f %.9f" $code [lindex $taps $code] $output]
+}
+close $fd
 if {$mode eq "dnl"} {
     lassign [measure::extremes [measure::dnl $outputs]] high low
     figure dnl_lsb $high

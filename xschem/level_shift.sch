@@ -4,88 +4,115 @@ K {}
 V {}
 S {}
 E {}
-T {DVDD to AVDD level shifter} -200 -240 0 0 0.5 0.5 {}
+T {DVDD to AVDD level shifter} -300 -480 0 0 0.5 0.5 {}
 T {The complement of IN is taken by MNB, gate on DVDD and source on IN,
 so no DVDD inverter of 5 V devices is needed.
 MPA is stronger than MPB and MNK holds NB low while NA is high,
-so with DVDD at 0 the latch powers up with OUT low and OUT_B high.} -200 -180 0 0 0.3 0.3 {}
-C {iopin.sym} -160 -60 0 1 {name=p1 lab=AVDD}
-C {iopin.sym} -160 -30 0 1 {name=p2 lab=DVDD}
-C {iopin.sym} -160 0 0 1 {name=p3 lab=VSS}
-C {ipin.sym} -160 60 0 0 {name=p4 lab=IN}
-C {opin.sym} -120 100 0 0 {name=p5 lab=OUT}
-C {opin.sym} -120 130 0 0 {name=p6 lab=OUT_B}
-
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 100 0 0 0 {name=MPA L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 120 -30 0 1 {name=l1 lab=AVDD}
-C {lab_pin.sym} 80 0 0 0 {name=l2 lab=NB}
-C {lab_pin.sym} 120 30 0 1 {name=l3 lab=NA}
-C {lab_pin.sym} 120 0 0 1 {name=l4 lab=AVDD}
+so with DVDD at 0 the latch powers up with OUT low and OUT_B high.} -300 -430 0 0 0.3 0.3 {}
+C {iopin.sym} -300 -200 0 1 {name=p1 lab=AVDD}
+C {iopin.sym} -300 150 0 1 {name=p2 lab=DVDD}
+C {iopin.sym} -300 300 0 1 {name=p3 lab=VSS}
+C {ipin.sym} -300 220 0 0 {name=p4 lab=IN}
+C {opin.sym} 1620 75 0 0 {name=p5 lab=OUT}
+C {opin.sym} 1620 25 0 0 {name=p6 lab=OUT_B}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 500 -100 0 0 {name=MPA L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 T {weak latch load that MNA must beat at 1.62 V gate drive,
-twice MPB for the power-up state} 140 -60 0 0 0.2 0.2 {}
-
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 0 0 0 {name=MPB L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 420 -30 0 1 {name=l5 lab=AVDD}
-C {lab_pin.sym} 380 0 0 0 {name=l6 lab=NA}
-C {lab_pin.sym} 420 30 0 1 {name=l7 lab=NB}
-C {lab_pin.sym} 420 0 0 1 {name=l8 lab=AVDD}
+twice MPB for the power-up state} 540 -270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 100 -100 0 1 {name=MPB L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 T {weakest latch load, long L
-so NB loses at power-up} 440 -60 0 0 0.2 0.2 {}
-
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 100 200 0 0 {name=MNA L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 120 170 0 1 {name=l9 lab=NA}
-C {lab_pin.sym} 80 200 0 0 {name=l10 lab=IN}
-C {lab_pin.sym} 120 230 0 1 {name=l11 lab=VSS}
-C {lab_pin.sym} 120 200 0 1 {name=l12 lab=VSS}
+so NB loses at power-up} -150 -180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 500 150 0 0 {name=MNA L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 T {wide for pull-down strength
-at DVDD 1.62 V and -40 C} 140 240 0 0 0.2 0.2 {}
-
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 200 0 0 {name=MNB L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 420 170 0 1 {name=l13 lab=NB}
-C {lab_pin.sym} 380 200 0 0 {name=l14 lab=DVDD}
-C {lab_pin.sym} 420 230 0 1 {name=l15 lab=IN}
-C {lab_pin.sym} 420 200 0 1 {name=l16 lab=VSS}
+at DVDD 1.62 V and -40 C} 540 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 60 150 0 0 {name=MNB L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 T {common gate on IN, same as MNA
-so both edges see the same drive} 440 240 0 0 0.2 0.2 {}
-
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 200 0 0 {name=MNK L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 720 170 0 1 {name=l17 lab=NB}
-C {lab_pin.sym} 680 200 0 0 {name=l18 lab=NA}
-C {lab_pin.sym} 720 230 0 1 {name=l19 lab=VSS}
-C {lab_pin.sym} 720 200 0 1 {name=l20 lab=VSS}
+so both edges see the same drive} 100 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 150 0 0 {name=MNK L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 T {holds NB low with DVDD at 0,
-long and narrow, so that a kit gate on IN can still lift NB through MNB} 740 240 0 0 0.2 0.2 {}
-
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 0 0 0 {name=MP1 L=0.5 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1020 -30 0 1 {name=l21 lab=AVDD}
-C {lab_pin.sym} 980 0 0 0 {name=l22 lab=NA}
-C {lab_pin.sym} 1020 30 0 1 {name=l23 lab=OUT}
-C {lab_pin.sym} 1020 0 0 1 {name=l24 lab=AVDD}
-T {drives 50 fF in about 1 ns} 1040 -60 0 0 0.2 0.2 {}
-
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 200 0 0 {name=MN1 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1020 170 0 1 {name=l25 lab=OUT}
-C {lab_pin.sym} 980 200 0 0 {name=l26 lab=NA}
-C {lab_pin.sym} 1020 230 0 1 {name=l27 lab=VSS}
-C {lab_pin.sym} 1020 200 0 1 {name=l28 lab=VSS}
-T {drives 50 fF in about 1 ns} 1040 240 0 0 0.2 0.2 {}
-
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1300 0 0 0 {name=MP2 L=0.5 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1320 -30 0 1 {name=l29 lab=AVDD}
-C {lab_pin.sym} 1280 0 0 0 {name=l30 lab=NB}
-C {lab_pin.sym} 1320 30 0 1 {name=l31 lab=OUT_B}
-C {lab_pin.sym} 1320 0 0 1 {name=l32 lab=AVDD}
-T {drives 50 fF in about 1 ns} 1340 -60 0 0 0.2 0.2 {}
-
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1300 200 0 0 {name=MN2 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1320 170 0 1 {name=l33 lab=OUT_B}
-C {lab_pin.sym} 1280 200 0 0 {name=l34 lab=NB}
-C {lab_pin.sym} 1320 230 0 1 {name=l35 lab=VSS}
-C {lab_pin.sym} 1320 200 0 1 {name=l36 lab=VSS}
-T {drives 50 fF in about 1 ns} 1340 240 0 0 0.2 0.2 {}
-
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 0 0 0 {name=CA W=2.5 L=2.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 700 -30 0 1 {name=l40 lab=NA}
-C {lab_pin.sym} 700 30 0 1 {name=l41 lab=AVDD}
+long and narrow, so that a kit gate on IN can still lift NB through MNB} 740 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1150 -100 0 0 {name=MP1 L=0.5 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {drives 50 fF in about 1 ns} 1190 -160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1150 150 0 0 {name=MN1 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {drives 50 fF in about 1 ns} 1190 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1450 -100 0 0 {name=MP2 L=0.5 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {drives 50 fF in about 1 ns} 1490 -160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1450 150 0 0 {name=MN2 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {drives 50 fF in about 1 ns} 1490 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 720 -100 2 0 {name=CA W=2.5 L=2.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 T {about 14 fF, couples NA to AVDD so the latch presets disabled, bottom plate on AVDD
-while AVDD ramps below the thresholds at ss and -40 C} 740 -40 0 0 0.2 0.2 {}
+while AVDD ramps below the thresholds at ss and -40 C} 740 -340 0 0 0.2 0.2 {}
+C {lab_pin.sym} 80 -100 0 0 {name=l1 sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 520 -100 0 1 {name=l2 sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 1170 -100 0 1 {name=l3 sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 1470 -100 0 1 {name=l4 sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 80 150 0 1 {name=l5 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 520 150 0 1 {name=l6 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 720 150 0 1 {name=l7 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1170 150 0 1 {name=l8 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1470 150 0 1 {name=l9 sig_type=std_logic lab=VSS}
+N -300 -200 80 -200 {}
+N 80 -200 520 -200 {}
+N 520 -200 720 -200 {}
+N 720 -200 1170 -200 {}
+N 1170 -200 1470 -200 {}
+N -300 300 520 300 {}
+N 520 300 720 300 {}
+N 720 300 1170 300 {}
+N 1170 300 1470 300 {}
+N 80 -130 80 -200 {}
+N 520 -130 520 -200 {}
+N 720 -130 720 -200 {}
+N 520 180 520 300 {}
+N 720 180 720 300 {}
+N 80 -70 80 -10 {}
+N 80 -10 80 120 {}
+N 520 -70 520 -30 {}
+N 520 -30 520 60 {}
+N 520 60 520 120 {}
+N 120 -100 200 -100 {}
+N 200 -100 200 -30 {}
+N 200 -30 520 -30 {}
+N 480 -100 400 -100 {}
+N 400 -100 400 -10 {}
+N 400 -10 80 -10 {}
+C {lab_wire.sym} 470 -30 0 0 {name=l10 sig_type=std_logic lab=NA}
+C {lab_wire.sym} 130 -10 0 0 {name=l11 sig_type=std_logic lab=NB}
+N 520 -30 720 -30 {}
+N 720 -30 720 -70 {}
+N -300 150 40 150 {}
+N -300 220 80 220 {}
+N 80 180 80 220 {}
+N 80 220 440 220 {}
+N 440 220 440 150 {}
+N 440 150 480 150 {}
+N 680 150 620 150 {}
+N 620 150 620 60 {}
+N 620 60 520 60 {}
+N 720 120 720 30 {}
+N 720 30 400 30 {}
+N 400 30 400 -10 {}
+N 1170 -130 1170 -200 {}
+N 1170 180 1170 300 {}
+N 1170 -70 1170 25 {}
+N 1170 25 1170 120 {}
+N 1130 -100 1090 -100 {}
+N 1090 -100 1090 25 {}
+N 1090 25 1090 150 {}
+N 1090 150 1130 150 {}
+N 1050 25 1090 25 {}
+C {lab_pin.sym} 1050 25 0 0 {name=l12 sig_type=std_logic lab=NA}
+N 1470 -130 1470 -200 {}
+N 1470 180 1470 300 {}
+N 1470 -70 1470 25 {}
+N 1470 25 1470 120 {}
+N 1430 -100 1390 -100 {}
+N 1390 -100 1390 25 {}
+N 1390 25 1390 150 {}
+N 1390 150 1430 150 {}
+N 1350 25 1390 25 {}
+C {lab_pin.sym} 1350 25 0 0 {name=l13 sig_type=std_logic lab=NB}
+N 1170 25 1230 25 {}
+C {lab_pin.sym} 1230 25 0 1 {name=l14 sig_type=std_logic lab=OUT}
+N 1470 25 1620 25 {}
+N 1560 75 1620 75 {}
+C {lab_pin.sym} 1560 75 0 0 {name=l15 sig_type=std_logic lab=OUT}

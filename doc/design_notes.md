@@ -268,3 +268,56 @@ a time on 8 cores.
   at, because wake at slow_cold alone takes 29 minutes and the new rows (dnl, inl, supply_ramp, the
   extracted core, two faults) add about 90 CPU minutes.
 
+
+## Real-number model
+
+The model (`model/dac10_model.sv`) solves the loaded ladder from measured segment and unit resistances,
+sets VREFN from refn_amp's loop equation, and adds the buffer's offset against input level, its slew
+and its time constant. The `model` bench measures those parameters from block decks at each corner and
+compares the model with 32 operating points of the transistor macro. Single runs of the bench with
+`signoff sim` (schematic cells, extracted core) gave:
+
+| Corner | err_lsb | Model DNL / INL, nominal | Bench wall time |
+|---|---|---|---|
+| tt | 0.0113 | 0.00008 / 0.0050 LSB | 15.1 min |
+| slow_cold | 0.0134 | 0.00007 / -0.0034 LSB | 13.7 min |
+| fast_hot | 0.0121 | -0.00044 / 0.056 LSB | 14.6 min |
+
+The 32 macro operating points take about 20 s each and set the run time. `noopiter` and `itl1=15`
+saved nothing.
+
+`make model-mc` (1000 seeds a corner) gave a worst INL of -5.1 LSB and a yield of 78 % within 2 LSB.
+That figure is pessimistic and is not a result. The buffer's offset is drawn independently at 0.7, 1.5
+and 2.3 V, because the records give no correlation between the levels, and the difference of those
+draws goes straight into INL. With the buffer draw left out the worst INL is 0.47 LSB over 1000 seeds,
+in line with the ladder-only INL of the transistor runs (-0.26 to +0.20 LSB). A mismatch run of the
+buffer at several levels within the same samples is needed before the model's yield can be quoted.
+Resistor sigmas come from `make model-sigmas` (tt, 8 fixed-seed samples: 0.116 % a segment, 0.723 % a
+unit), the amplifier sigmas from the symmetry and `make buffer` records above.
+
+## Planted circuit fault seen by the model
+
+`tests/faults/column_switch_length.patch` gives the column switches the fine unit's length (3.12 um in
+place of 0.5 um). Runs of `settle` on a patched copy (schematic cells, extracted core) gave a step to
+mid-scale of 301 ns at tt and no settling within the 600 ns window at slow_cold (207 ns unpatched at
+slow_cold in the CI run of a09a000), so settle_mid fails. The full-scale steps still met at 276 and
+263 ns. The model bench on the same copy at tt moved switch_r_max_ohm from 5.4 to 37.4 kOhm, while
+err_lsb stayed at 0.011 LSB, since the DC transfer does not depend on the switches.
+
+## Sequencer
+
+Runs with `signoff sim` of the three logic benches: `seq_bench` 0 failures, `seq_reset` 0 unknown
+outputs, `seq_flow` a worst slack of 0.104 ns (hold, at the fast corner with the 5 % derate; setup has
+about 9 ns to spare) and no routing violation. The flow takes about a minute. In simulation the
+asynchronous reset acts only on an edge, so both testbenches drive RST_N and PD after time zero. The
+flow keeps the state encoding (`-nofsm`), because a one-hot recoding would change what the unused
+encodings do. `tests/faults/seq_ref_enable_unregistered.patch` raises EN_REF from the next state
+without its register. On a patched copy seq_bench counted 45 failures, since the bias phase is 15
+cycles in place of 16.
+
+## Sheets
+
+The sheets of bias, refp_amp, refn_amp, outbuf and level_shift were redrawn with wires in signal-flow
+order. `make sheets-lvs` compares each netlist with that of the sheet at 9b6a9b2 in Netgen, and each
+matched uniquely with no property error. The sorted device lines are identical too. The pictures are in
+doc/sheets/.
