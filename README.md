@@ -30,7 +30,8 @@ runs are at the corners tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, res and
 cap high) and fast_hot (ff, 3.6 V, 100 C, res and cap low). The leaf cells are simulated from their
 schematics, the upper levels carry estimated wire loads, and the sequencer runs as kit cells. The coarse
 ladder core (ladder_core) is drawn and every macro bench simulates its extraction, so the figures that
-depend on the ladder, the tap matrix and BUS are on the extracted core. No figure comes from a model yet.
+depend on the ladder, the tap matrix and BUS are on the extracted core. The model and sequencer rows
+were added after that run and come from single runs named in the table.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -50,8 +51,9 @@ depend on the ladder, the tap matrix and BUS are on the extracted core. No figur
 | Phase margin, outbuf, lowest over 0.7 to 2.3 V | 60 deg | 60.2 deg | fast_hot | met |
 | Bias start-up | 300 ns | 184 ns | fast_hot | met |
 | Supply ramp, enables, AVDD current, VOUT (own rows) | 0.3 V, 2 uA, 100 mV | 67 uV, 0.24 uA, 36 mV | slow_cold, fast_hot | met |
-| Model against transistors | 0.5 LSB | not built | | open |
-| Sequencer bench, reset test, slack, route | 0 | not built | | open |
+| Model against transistors, 32 codes (single `signoff sim` runs of 12f4474, not the CI run) | 0.5 LSB | 0.013 LSB | slow_cold | met |
+| Sequencer bench, reset test, route (single `signoff sim` runs of 12f4474) | 0 | 0, 0, 0 | | met |
+| Sequencer slack, 5 % derate (single `signoff sim` run of 12f4474) | 0 ns | 0.104 ns | fast | met |
 
 The core configuration (`signoff run signoff/core.toml`) signs off ladder_core alone with SIGNOFF PASS:
 zero DRC errors in Magic's and KLayout's decks, an LVS match, and the ratio of the two ladder halves on
@@ -84,8 +86,10 @@ Run everything that CI runs (the measurement tests and `signoff run` on every co
 | layout/ | the Magic Tcl script that draws ladder_core, and the one that plots it |
 | spice/ | upper levels: `dac10_analog`, `dac10`, and the generated `ladder_array` |
 | rtl/ | the sequencer |
+| model/ | the real-number model of the macro, its typical parameters and its resistor mismatch deck |
+| flow/ | the sequencer's configuration of the stock OpenROAD flow |
 | benches/ | ngspice decks, one a bench; block benches and the crossings' configuration |
 | scripts/ | synthesis and netlisting of the sequencer, the linearity bench, and the measurements that benches post |
 | signoff/ | the macro's and the core's configurations, the locked limits and the pending list |
-| doc/ | design review table and design notes |
+| doc/ | design review table, design notes and pictures of the sheets |
 | tests/ | measurement tests, their cases, and the planted faults |
