@@ -31,7 +31,8 @@ cap high) and fast_hot (ff, 3.6 V, 100 C, res and cap low). The leaf cells are s
 schematics, the upper levels carry estimated wire loads, and the sequencer runs as kit cells. The coarse
 ladder core (ladder_core) is drawn and every macro bench simulates its extraction, so the figures that
 depend on the ladder, the tap matrix and BUS are on the extracted core. The model and sequencer rows
-were added after that run and come from single runs named in the table.
+were added after that run and come from the CI run of fc0369a, in which every other row above gave the
+same worst figure.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -51,9 +52,9 @@ were added after that run and come from single runs named in the table.
 | Phase margin, outbuf, lowest over 0.7 to 2.3 V | 60 deg | 60.2 deg | fast_hot | met |
 | Bias start-up | 300 ns | 184 ns | fast_hot | met |
 | Supply ramp, enables, AVDD current, VOUT (own rows) | 0.3 V, 2 uA, 100 mV | 67 uV, 0.24 uA, 36 mV | slow_cold, fast_hot | met |
-| Model against transistors, 32 codes (single `signoff sim` runs of 12f4474, not the CI run) | 0.5 LSB | 0.013 LSB | slow_cold | met |
-| Sequencer bench, reset test, route (single `signoff sim` runs of 12f4474) | 0 | 0, 0, 0 | | met |
-| Sequencer slack, 5 % derate (single `signoff sim` run of 12f4474) | 0 ns | 0.104 ns | fast | met |
+| Model against transistors, 32 codes (CI run of fc0369a) | 0.5 LSB | 0.013 LSB | slow_cold | met |
+| Sequencer bench, reset test, route (CI run of fc0369a) | 0 | 0, 0, 0 | | met |
+| Sequencer slack, 5 % derate (CI run of fc0369a) | 0 ns | 0.104 ns | fast | met |
 
 The core configuration (`signoff run signoff/core.toml`) signs off ladder_core alone with SIGNOFF PASS:
 zero DRC errors in Magic's and KLayout's decks, an LVS match, and the ratio of the two ladder halves on
