@@ -147,21 +147,22 @@ sheets-png:
 	echo "doc/sheets/$(cell).png: $$(stat -c %s doc/sheets/$(cell).png) bytes" &&) true
 
 # MODEL
-# The real-number model's parameters at tt, the resistor sigmas and the Monte Carlo of the model at the
-# three corners, outside CI. The parameter files of slow_cold and fast_hot come from the model bench,
+# The real-number model's parameters at tt, the mismatch sigmas and the Monte Carlo of the model at the
+# three corners, outside CI. The buffer's sigmas and correlations come from the samples of make buffer. The parameter files of slow_cold and fast_hot come from the model bench,
 # about 15 minutes a corner.
 .PHONY: model-params model-sigmas model-mc
 
 MODEL_OUT := build/model
 MODEL_SEEDS := 1000
 MODEL_SAMPLES := 8
+BUFFER_RUN ?= build/blocks/offset
 
 model-params:
 	signoff sim signoff/dac.toml model --corner tt --out $(MODEL_OUT)/tt
 	cp $(MODEL_OUT)/tt/spec/model/tt/params.txt model/params_tt.txt
 
 model-sigmas:
-	tclsh scripts/model_sigmas.tcl $(MODEL_OUT)/sigmas $(MODEL_SAMPLES)
+	tclsh scripts/model_sigmas.tcl $(MODEL_OUT)/sigmas $(MODEL_SAMPLES) $(BUFFER_RUN)
 
 $(MODEL_OUT)/slow_cold/spec/model/slow_cold/params.txt:
 	signoff sim signoff/dac.toml model --corner slow_cold --out $(MODEL_OUT)/slow_cold

@@ -34,6 +34,7 @@ module dac10_model #(
     real t_bias_ns, t_ref_ns, t_buffer_ns, t_off_ns;
     real sigma_segment, sigma_unit, sigma_refp_v, sigma_refn_v;
     real sigma_buffer_low_v, sigma_buffer_mid_v, sigma_buffer_high_v;
+    real rho_low_mid, rho_low_high, rho_mid_high;     // buffer offset correlation between the levels
 
     // DRAWN VALUES AND THE SOLVED LADDER
     real segment_r [SEGMENTS];
@@ -135,6 +136,9 @@ module dac10_model #(
                 else if (name == "sigma_buffer_low_v") sigma_buffer_low_v = value;
                 else if (name == "sigma_buffer_mid_v") sigma_buffer_mid_v = value;
                 else if (name == "sigma_buffer_high_v") sigma_buffer_high_v = value;
+                else if (name == "rho_buffer_low_mid") rho_low_mid = value;
+                else if (name == "rho_buffer_low_high") rho_low_high = value;
+                else if (name == "rho_buffer_mid_high") rho_mid_high = value;
                 else if (name == "temp_c" || name == "vdd_v") scalars_found--;  // for the reader only
                 else $fatal(1, "dac10_model: %s: unknown parameter %s", path, name);
             end
@@ -147,8 +151,8 @@ module dac10_model #(
             $fatal(1, "dac10_model: %s has an incomplete switch table", path);
         if (buffer_points < 2 || buffer_found != 2 * buffer_points)
             $fatal(1, "dac10_model: %s has an incomplete buffer table", path);
-        if (scalars_found != 23)
-            $fatal(1, "dac10_model: %s has %0d of 23 scalar parameters", path, scalars_found);
+        if (scalars_found != 26)
+            $fatal(1, "dac10_model: %s has %0d of 26 scalar parameters", path, scalars_found);
     endtask
 
     // GAUSSIAN DRAWS
@@ -179,10 +183,27 @@ module dac10_model #(
             unit_r[k] = unit_r_nominal[k] * (1.0 + (seed == 0 ? 0.0 : sigma_unit * gaussian()));
         refp_error_v = seed == 0 ? 0.0 : sigma_refp_v * gaussian();
         refn_error_v = seed == 0 ? 0.0 : sigma_refn_v * gaussian();
-        buffer_error_low_v = seed == 0 ? 0.0 : sigma_buffer_low_v * gaussian();
-        buffer_error_mid_v = seed == 0 ? 0.0 : sigma_buffer_mid_v * gaussian();
-        buffer_error_high_v = seed == 0 ? 0.0 : sigma_buffer_high_v * gaussian();
+        draw_buffer(seed);
         solve_ladder();
+    endtask
+
+    // The same devices set the buffer's offset at all three levels, so the three draws are correlated
+    // through the Cholesky factor of their measured correlation matrix.
+    task automatic draw_buffer(input int seed);
+        real first, second, third, l21, l22, l31, l32, l33;
+        first = gaussian();
+        second = gaussian();
+        third = gaussian();
+        l21 = rho_low_mid;
+        l22 = $sqrt(1.0 - l21 * l21);
+        l31 = rho_low_high;
+        l32 = (rho_mid_high - l31 * l21) / l22;
+        if (1.0 - l31 * l31 - l32 * l32 <= 0.0)
+            $fatal(1, "dac10_model: the buffer offset correlations do not form a valid matrix");
+        l33 = $sqrt(1.0 - l31 * l31 - l32 * l32);
+        buffer_error_low_v = seed == 0 ? 0.0 : sigma_buffer_low_v * first;
+        buffer_error_mid_v = seed == 0 ? 0.0 : sigma_buffer_mid_v * (l21 * first + l22 * second);
+        buffer_error_high_v = seed == 0 ? 0.0 : sigma_buffer_high_v * (l31 * first + l32 * second + l33 * third);
     endtask
 
     // LADDER

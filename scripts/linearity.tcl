@@ -37,27 +37,10 @@ if {$mode eq "dnl"} {
 }
 
 # SIMULATOR SET-UP
-# The kit's models are read in the simulator's HSPICE mode, as in every other bench, on one thread.
-set fd [open [file join $folder .spiceinit] w]
-puts $fd "set ngbehavior=hsa\nset ng_nomodcheck\nset numdgt=10\nset num_threads=1"
-close $fd
+measure::spice_setup $folder
 
 proc run_deck {name text} {
-    set deck [file join $::folder $name.sp]
-    set fd [open $deck w]
-    puts $fd $text
-    close $fd
-    set log [file join $::folder $name.log]
-    if {[catch {exec sh -c "cd '$::folder' && ngspice -b '$deck'" > $log 2>@1} message]} {
-        error "linearity: ngspice failed on $name: $message"
-    }
-    set fd [open $log]
-    set text [read $fd]
-    close $fd
-    if {[regexp -line -nocase {^\s*error.*$|^.*(no convergence|singular matrix|timestep too small).*$} $text line]} {
-        error "linearity: $name: $line"
-    }
-    return $log
+    return [measure::run_deck linearity $::folder $name $text]
 }
 
 proc figure {name value} {

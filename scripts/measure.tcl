@@ -230,3 +230,31 @@ proc measure::indexed {path key count} {
     }
     return $found
 }
+
+# DECK RUNS
+# The kit's models are read in the simulator's HSPICE mode, as in every bench, on one thread.
+proc measure::spice_setup {folder} {
+    set fd [open [file join $folder .spiceinit] w]
+    puts $fd "set ngbehavior=hsa\nset ng_nomodcheck\nset numdgt=10\nset num_threads=1"
+    close $fd
+}
+
+# Writes NAME.sp in the folder, runs it there and returns its log. A failed run or an error line in the
+# log stops the caller, whose name heads the message.
+proc measure::run_deck {caller folder name text} {
+    set deck [file join $folder $name.sp]
+    set fd [open $deck w]
+    puts $fd $text
+    close $fd
+    set log [file join $folder $name.log]
+    if {[catch {exec sh -c "cd '$folder' && ngspice -b '$deck'" > $log 2>@1} message]} {
+        error "$caller: ngspice failed on $name: $message"
+    }
+    set fd [open $log]
+    set text [read $fd]
+    close $fd
+    if {[regexp -line -nocase {^\s*error.*$|^.*(no convergence|singular matrix|timestep too small).*$} $text line]} {
+        error "$caller: $name: $line"
+    }
+    return $log
+}

@@ -22,26 +22,10 @@ for {set step 0} {$step <= 32} {incr step} {
 }
 
 # SIMULATOR SET-UP
-set fd [open [file join $folder .spiceinit] w]
-puts $fd "set ngbehavior=hsa\nset ng_nomodcheck\nset numdgt=10\nset num_threads=1"
-close $fd
+measure::spice_setup $folder
 
 proc run_deck {name lines} {
-    set deck [file join $::folder $name.sp]
-    set fd [open $deck w]
-    puts $fd [join $lines \n]
-    close $fd
-    set log [file join $::folder $name.log]
-    if {[catch {exec sh -c "cd '$::folder' && ngspice -b '$deck'" > $log 2>@1} message]} {
-        error "model_bench: ngspice failed on $name: $message"
-    }
-    set fd [open $log]
-    set text [read $fd]
-    close $fd
-    if {[regexp -line -nocase {^\s*error.*$|^.*(no convergence|singular matrix|timestep too small).*$} $text line]} {
-        error "model_bench: $name: $line"
-    }
-    return $log
+    return [measure::run_deck model_bench $::folder $name [join $lines \n]]
 }
 
 proc figure {name value} {
@@ -303,7 +287,8 @@ lappend values kick_ratio $kick_ratio tau_recovery_ns [expr {1e9 * $tau_recovery
 lappend values t_bias_ns [expr {1e9 * $t_bias}] t_ref_ns [expr {1e9 * $t_ref}]
 lappend values t_buffer_ns [expr {1e9 * $t_buffer}] t_off_ns [expr {1e9 * $t_off}]
 lappend values "# MISMATCH (model/sigmas.txt)" {}
-foreach name {sigma_segment_rel sigma_unit_rel sigma_refp_v sigma_refn_v sigma_buffer_low_v sigma_buffer_mid_v sigma_buffer_high_v} {
+foreach name {sigma_segment_rel sigma_unit_rel sigma_refp_v sigma_refn_v sigma_buffer_low_v sigma_buffer_mid_v sigma_buffer_high_v
+        rho_buffer_low_mid rho_buffer_low_high rho_buffer_mid_high} {
     if {![dict exists $sigmas $name]} {
         error "model_bench: model/sigmas.txt has no $name"
     }

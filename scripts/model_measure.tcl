@@ -192,3 +192,53 @@ proc model::signed_worst {values} {
     }
     return $worst
 }
+
+# MISMATCH STATISTICS
+# Sample sigma of each named figure and the correlation of each pair, from a list of rows of the same
+# figures. Every row is one mismatch sample.
+proc model::correlated_spread {names rows} {
+    set count [llength $rows]
+    if {$count < 3} {
+        error "model: $count samples give no spread"
+    }
+    set deviations {}
+    set index 0
+    foreach name $names {
+        set values {}
+        foreach row $rows {
+            if {[llength $row] != [llength $names]} {
+                error "model: a sample has [llength $row] figures, not [llength $names]"
+            }
+            set value [lindex $row $index]
+            if {![string is double -strict $value]} {
+                error "model: $name is '$value', not a number"
+            }
+            lappend values $value
+        }
+        set mean [expr {[tcl::mathop::+ {*}$values] / double($count)}]
+        dict set deviations $name [lmap value $values {expr {$value - $mean}}]
+        incr index
+    }
+    set sigma {}
+    foreach name $names {
+        set sum 0.0
+        foreach value [dict get $deviations $name] {
+            set sum [expr {$sum + $value * $value}]
+        }
+        if {$sum == 0.0} {
+            error "model: $name does not vary over the samples"
+        }
+        dict set sigma $name [expr {sqrt($sum / ($count - 1))}]
+    }
+    set rho {}
+    foreach first $names {
+        foreach second [lrange $names [expr {[lsearch $names $first] + 1}] end] {
+            set sum 0.0
+            foreach a [dict get $deviations $first] b [dict get $deviations $second] {
+                set sum [expr {$sum + $a * $b}]
+            }
+            dict set rho ${first}_$second [expr {$sum / ($count - 1) / [dict get $sigma $first] / [dict get $sigma $second]}]
+        }
+    }
+    return [list $sigma $rho]
+}

@@ -5,6 +5,7 @@ source [file join [file dirname [file normalize [info script]]] measure.tcl]
 namespace eval plots {
     variable corners {slow_cold tt fast_hot}
     variable temperature {slow_cold -40 tt 27 fast_hot 100}
+    variable colour {slow_cold #1f4e9c tt #2a9d3a fast_hot #d1495b}
     variable lsb_nominal [expr {1.6 / 1024}]
     variable names {dnl inl model_mc settle switch_r symmetry wake supply}
 }
@@ -138,6 +139,12 @@ proc plots::label {corner} {
     return "[string map {_ \\_} $corner] ([dict get $temperature $corner] C)"
 }
 
+# One colour a corner in every plot, and the corner's name as the curve's title
+proc plots::styled {corner {prefix ""}} {
+    variable colour
+    return "lc rgb '[dict get $colour $corner]' title '$prefix[label $corner]'"
+}
+
 # PLOTS
 proc plots::plot_linearity {kind roots work out} {
     variable corners
@@ -165,7 +172,7 @@ proc plots::plot_linearity {kind roots work out} {
         }
         write_data [file join $work $kind.$corner.dat] $rows
         set style [expr {[llength $rows] > 100 ? "lines" : "linespoints pt 7 ps 0.5"}]
-        lappend curves "'[file join $work $kind.$corner.dat]' using 1:2 with $style title '[label $corner]'"
+        lappend curves "'[file join $work $kind.$corner.dat]' using 1:2 with $style [styled $corner]"
     }
     if {![llength $curves]} {
         error "plots: no transfer.txt of a dnl or inl run at any of $corners under $roots"
@@ -177,6 +184,7 @@ set title '$what against code'\nplot [join $curves ", \\\n    "]"
 
 proc plots::plot_model_mc {model work out} {
     variable corners
+    variable colour
     set curves {}
     set index 0
     set all {}
@@ -191,7 +199,7 @@ proc plots::plot_model_mc {model work out} {
         }
         write_data [file join $work mc.$corner.dat] $rows
         lappend curves "'[file join $work mc.$corner.dat]' using (bin(\$1)):(1.0) smooth frequency with\
-            boxes fs transparent solid 0.4 title '[label $corner], [llength $seeds] seeds'"
+            boxes fs transparent solid 0.4 lc rgb '[dict get $colour $corner]' title '[label $corner], [llength $seeds] seeds'"
         incr index
     }
     if {!$index} {
@@ -227,7 +235,7 @@ proc plots::plot_settle {roots work out} {
             }
             write_data [file join $work settle.$step.$corner.dat] $rows
             dict lappend curves $step "'[file join $work settle.$step.$corner.dat]' using 1:COLUMN with lines\
-                title '[label $corner]'"
+                [styled $corner]"
         }
     }
     if {![llength [dict get $curves rise]]} {
@@ -262,7 +270,7 @@ proc plots::plot_switch_r {roots work out} {
         }
         write_data [file join $work switch_r.$corner.dat] [lsort -index 0 -integer $rows]
         lappend curves "'[file join $work switch_r.$corner.dat]' using 1:2 with linespoints pt 7 ps 0.6\
-            title '[label $corner]'"
+            [styled $corner]"
     }
     if {![llength $curves]} {
         error "plots: no switch_r.txt of a model run at any of $corners under $roots"
@@ -276,6 +284,7 @@ proc plots::plot_symmetry {roots work out} {
     variable corners
     set curves {}
     set count 0
+    set title "References across mismatch samples"
     foreach corner $corners {
         set rows {}
         foreach folder [run_folders $roots symmetry ${corner}_sample_*] {
@@ -285,20 +294,21 @@ proc plots::plot_symmetry {roots work out} {
         set nominal [corner_folder $roots symmetry $corner]
         if {$nominal ne ""} {
             lappend rows [list 0 {*}[log_figures [file join $nominal run.log] {vrefp_v vrefn_v sym_mv}]]
+            set title "References across mismatch samples (sample 0 is the nominal run)"
         }
         if {![llength $rows]} continue
         incr count [llength $rows]
         write_data [file join $work symmetry.$corner.dat] [lsort -index 0 -integer $rows]
         set data "'[file join $work symmetry.$corner.dat]'"
-        dict lappend curves vrefp "$data using 1:2 with points pt 7 title '[label $corner]'"
-        dict lappend curves vrefn "$data using 1:3 with points pt 5 title '[label $corner]'"
-        dict lappend curves bottom "$data using 1:4 with points pt 7 title '[label $corner]'"
+        dict lappend curves vrefp "$data using 1:2 with points pt 7 [styled $corner]"
+        dict lappend curves vrefn "$data using 1:3 with points pt 5 [styled $corner]"
+        dict lappend curves bottom "$data using 1:4 with points pt 7 [styled $corner]"
     }
     if {!$count} {
         error "plots: no symmetry run at any of $corners under $roots"
     }
-    gnuplot $work symmetry $out 640 640 "set multiplot layout 3,1 title 'References across mismatch samples (sample 0 is the nominal run)'
-set lmargin 12\nset xlabel 'sample'\nset xtics 1\nset offsets 0.5, 0.5, 0, 0\nset format y '%.5f'\nset key outside right
+    gnuplot $work symmetry $out 640 640 "set multiplot layout 3,1 title '$title'
+set lmargin 12\nset xlabel 'sample'\nset xtics 2\nset offsets 0.5, 0.5, 0, 0\nset format y '%.4f'\nset key outside right
 set ylabel 'VREFP (V)'\nplot [join [dict get $curves vrefp] ", \\\n    "]
 set ylabel 'VREFN (V)'\nplot [join [dict get $curves vrefn] ", \\\n    "]
 set format y '%g'\nset ylabel 'VREFP + VREFN - 2 VCM (mV)'
@@ -319,7 +329,7 @@ proc plots::plot_wake {roots work out} {
         }
         write_data [file join $work wake.$corner.dat] $rows
         set data "'[file join $work wake.$corner.dat]'"
-        dict lappend curves top "$data using 1:2 with lines lw 2 title 'VOUT, [label $corner]'"
+        dict lappend curves top "$data using 1:2 with lines lw 2 [styled $corner {VOUT, }]"
         if {![dict exists $curves bottom]} {
             dict set curves bottom [list "$data using 1:(\$3 + 6) with lines title 'PD'" \
                 "$data using 1:(\$4 + 4) with lines title 'EN\\_BIAS'" \
@@ -350,7 +360,7 @@ proc plots::plot_supply {roots work out} {
         }
         write_data [file join $work supply.$corner.dat] $rows
         set data "'[file join $work supply.$corner.dat]'"
-        lappend curves "$data using 1:2 with lines title '[label $corner]'"
+        lappend curves "$data using 1:2 with lines [styled $corner]"
     }
     if {![llength $curves]} {
         error "plots: no supply run at any of $corners under $roots"

@@ -23,16 +23,15 @@ sequencer releases the bias, the references and the buffer in turn. There is no 
 
 ## Results
 
-Every figure below comes from the CI run of commit a09a000 (`.ci/run` on a clean clone, 43.9 minutes on
-8 cores). Its circuits, benches and configurations are those of this revision. Later commits change
-documents and the code of the wake post step, which gives the same figures on that run's tables. The
-runs are at the corners tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, res and
-cap high) and fast_hot (ff, 3.6 V, 100 C, res and cap low). The leaf cells are simulated from their
-schematics, the upper levels carry estimated wire loads, and the sequencer runs as kit cells. The coarse
-ladder core (ladder_core) is drawn and every macro bench simulates its extraction, so the figures that
-depend on the ladder, the tap matrix and BUS are on the extracted core. The model and sequencer rows
-were added after that run and come from the CI run of fc0369a, in which every other row above gave the
-same worst figure.
+Every figure below comes from the CI run of commit 5100f83 (`.ci/run` on a clean clone, 68 minutes on
+8 cores that were also running other simulations). The runs are at the corners tt (3.3 V, 27 C),
+slow_cold (ss, 3.0 V, -40 C, res and cap high) and fast_hot (ff, 3.6 V, 100 C, res and cap low). The
+leaf cells are simulated from their schematics, the upper levels carry estimated wire loads, and the
+sequencer runs as kit cells. The coarse ladder core (ladder_core) is drawn and every macro bench
+simulates its extraction, so the figures that depend on the ladder, the tap matrix and BUS are on the
+extracted core. The commits after 5100f83 change the model's mismatch draw, which no CI bench uses, the
+code that runs the decks of three benches, the plot script and documents. The datasheet
+(doc/datasheet.md) gives every row at every corner, with the curves.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -52,9 +51,13 @@ same worst figure.
 | Phase margin, outbuf, lowest over 0.7 to 2.3 V | 60 deg | 60.2 deg | fast_hot | met |
 | Bias start-up | 300 ns | 184 ns | fast_hot | met |
 | Supply ramp, enables, AVDD current, VOUT (own rows) | 0.3 V, 2 uA, 100 mV | 67 uV, 0.24 uA, 36 mV | slow_cold, fast_hot | met |
-| Model against transistors, 32 codes (CI run of fc0369a) | 0.5 LSB | 0.013 LSB | slow_cold | met |
-| Sequencer bench, reset test, route (CI run of fc0369a) | 0 | 0, 0, 0 | | met |
-| Sequencer slack, 5 % derate (CI run of fc0369a) | 0 ns | 0.104 ns | fast | met |
+| Model against transistors, 32 codes | 0.5 LSB | 0.013 LSB | slow_cold | met |
+| Sequencer bench, reset test, route | 0 | 0, 0, 0 | | met |
+| Sequencer slack, 5 % derate | 0 ns | 0.104 ns | fast | met |
+
+In the same run `signoff run signoff/dac.toml` ended SIGNOFF PASS and caught its three planted faults
+(refn_amp's Miller capacitor too small, the column switches at the fine unit's length, EN_REF without
+its register). The core configuration caught its own, the strip interleave off by one.
 
 The core configuration (`signoff run signoff/core.toml`) signs off ladder_core alone with SIGNOFF PASS:
 zero DRC errors in Magic's and KLayout's decks, an LVS match, and the ratio of the two ladder halves on
@@ -87,10 +90,10 @@ Run everything that CI runs (the measurement tests and `signoff run` on every co
 | layout/ | the Magic Tcl script that draws ladder_core, and the one that plots it |
 | spice/ | upper levels: `dac10_analog`, `dac10`, and the generated `ladder_array` |
 | rtl/ | the sequencer |
-| model/ | the real-number model of the macro, its typical parameters and its resistor mismatch deck |
+| model/ | the real-number model of the macro, its typical parameters, its mismatch sigmas and its resistor mismatch deck |
 | flow/ | the sequencer's configuration of the stock OpenROAD flow |
 | benches/ | ngspice decks, one a bench; block benches and the crossings' configuration |
 | scripts/ | synthesis and netlisting of the sequencer, the linearity bench, and the measurements that benches post |
 | signoff/ | the macro's and the core's configurations, the locked limits and the pending list |
-| doc/ | design review table, design notes and pictures of the sheets |
+| doc/ | datasheet with its curves, design review table, design notes and pictures of the sheets |
 | tests/ | measurement tests, their cases, and the planted faults |

@@ -267,6 +267,9 @@ a time on 8 cores.
 - The whole CI run took 43.9 minutes on 8 cores (300 CPU minutes). That is over the 30 minutes aimed
   at, because wake at slow_cold alone takes 29 minutes and the new rows (dnl, inl, supply_ramp, the
   extracted core, two faults) add about 90 CPU minutes.
+- With the model bench, the logic benches and two more faults the CI run of 5100f83 took 68 minutes.
+  Three runs of the `model` bench started beside it each ran past the bench's 20 minutes and failed,
+  against about 15 minutes on an idle machine. Runs outside CI should wait for it.
 
 
 ## Real-number model
@@ -286,12 +289,17 @@ compares the model with 32 operating points of the transistor macro. Single runs
 The 32 macro operating points take about 20 s each and set the run time. `noopiter` and `itl1=15`
 saved nothing.
 
-`make model-mc` (1000 seeds a corner) gave a worst INL of -5.1 LSB and a yield of 78 % within 2 LSB.
-That figure is pessimistic and is not a result. The buffer's offset is drawn independently at 0.7, 1.5
-and 2.3 V, because the records give no correlation between the levels, and the difference of those
-draws goes straight into INL. With the buffer draw left out the worst INL is 0.47 LSB over 1000 seeds,
-in line with the ladder-only INL of the transistor runs (-0.26 to +0.20 LSB). A mismatch run of the
-buffer at several levels within the same samples is needed before the model's yield can be quoted.
+The first `make model-mc` (1000 seeds a corner) gave a worst INL of -5.1 LSB and a yield of 78 % within
+2 LSB. The model drew the buffer's offset independently at 0.7, 1.5 and 2.3 V, and the difference of
+those draws went straight into INL. With the buffer draw left out the worst INL was 0.47 LSB. The
+samples of `make buffer` measure all three levels on the same devices, and across its 20 samples the
+offsets correlate by 0.99 (0.7 and 1.5 V), 0.90 (0.7 and 2.3 V) and 0.94 (1.5 and 2.3 V).
+`make model-sigmas` now takes the sigmas and the correlations from those samples, and the model draws
+the three offsets through the Cholesky factor of that matrix. The nominal runs are unchanged, and the
+`model` bench run again at the three corners gave the same err_lsb to six digits. Over 1000
+seeds the worst INL is 1.15 LSB at tt and slow_cold and 1.20 LSB at fast_hot, with 100 % of the seeds
+within 2 LSB and 99.9 % within 1 LSB (the model, on the parameter files that the `model` bench wrote at
+each corner). The 16 transistor samples of the `inl` row reached -0.97 LSB.
 Resistor sigmas come from `make model-sigmas` (tt, 8 fixed-seed samples: 0.116 % a segment, 0.723 % a
 unit), the amplifier sigmas from the symmetry and `make buffer` records above.
 

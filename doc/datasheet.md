@@ -1,0 +1,274 @@
+# kendal-ladder: 10-bit threshold DAC
+
+kendal-ladder is a 10-bit voltage-output DAC hard macro in SKY130 that sets the threshold of the decision
+slicer in an optical-link receiver. It is built for fast steps. A full-scale step settles to 1 LSB
+within 300 ns into 5 pF at every corner, so link training can move the slicer offset every few hundred
+nanoseconds. The output spans 0.7 to 2.2984 V about a common mode of 1.5 V, in steps of 1.5625 mV, on a
+3.0 to 3.6 V analog supply from -40 to 100 C. There is no trim.
+
+## Function
+
+The transfer is
+
+    VOUT = VREFN + CODE x (VREFP - VREFN) / 1024,    VREFP = VREFIN,    VREFN = 2 VCM - VREFP
+
+with VREFIN = 2.3 V and VCM = 1.5 V from the system, so VREFN is 0.7 V and one LSB is 1.5625 mV.
+
+VREFN is made by a self-adjusted reference. refp_amp, a two-stage Miller buffer in unity gain, copies
+VREFIN to the top of a coarse ladder of 32 res_high_po segments. refn_amp, a two-stage Miller inverting
+amplifier, drives the bottom of the ladder and holds its midpoint at VCM. The two ladder halves are then
+its input and feedback resistors, and VREFN mirrors VREFP about VCM. Matched MIM capacitors across the
+halves hold the loop's feedback factor at high frequency and absorb the charge of a falling step.
+
+A fine ladder of 32 units hangs across every coarse segment, so both halves are loaded alike at every
+code. CODE[4:0] selects a column of transmission gates in every fine ladder and CODE[9:5] a row gate that
+joins one segment to BUS. A class-AB buffer with complementary input pairs drives VOUT. A beta-multiplier
+bias with a start-up leg feeds the three amplifiers, and a sequencer on DVDD releases the bias, the
+references and the buffer in turn after power-down.
+
+```
+ VREFIN -> refp_amp -> VREFP --+------ coarse ladder, 32 segments, fine ladder on each ------+-- VREFN <- refn_amp <- VCM
+                               |      CB across each half, VMID = C16 -----------------------|------------^ (-)
+                               v
+      fine tap i of segment j -> column TG i -> SEG[j] -> row TG j -> BUS -> outbuf -> VOUT (5 pF)
+ CODE[4:0] -> level shifters -> column decoder        CODE[9:5] -> level shifters -> row decoder
+ PD, CLK, RST_N -> sequencer -> EN_BIAS, EN_REF, EN_BUF -> level shifters -> bias, references, outbuf
+```
+
+## Pins
+
+| Pin | Direction | Domain | Function |
+|---|---|---|---|
+| AVDD | supply | 3.0 to 3.6 V | analog supply |
+| DVDD | supply | 1.62 to 1.98 V | sequencer and code inputs |
+| VSS | supply | 0 V | ground of both domains |
+| VREFIN | input | analog | top reference, 2.3 V (VCM + 0.8 V) |
+| VCM | input | analog | common mode, 1.5 V |
+| CODE[9:0] | input | DVDD | code, binary, CODE[9] the MSB |
+| PD | input | DVDD | power-down, active high, asynchronous |
+| CLK | input | DVDD | sequencer clock, 50 MHz |
+| RST_N | input | DVDD | reset, active low, asynchronous |
+| VOUT | output | analog | threshold output, into the slicer's 5 pF |
+| READY | output | DVDD | high once the buffer is released |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| AVDD | 3.0 | 3.3 | 3.6 | V |
+| DVDD | 1.62 | 1.8 | 1.98 | V |
+| Temperature | -40 | 27 | 100 | C |
+| VREFIN | | 2.3 | | V |
+| VCM | | 1.5 | | V |
+| CLK | | 50 | | MHz |
+| Load on VOUT | | 5 | | pF |
+
+RST_N must be held low until AVDD is valid. The code inputs and the sequencer's pins are at DVDD levels,
+and level shifters on AVDD take them to the analog blocks.
+
+## Wake-up
+
+PD and RST_N clear the sequencer asynchronously, so a pulse of any length drops every enable and READY.
+After PD falls, a two-flop synchroniser passes the release to the state machine, which then counts its
+phases on the gated 50 MHz clock and stops the clock once READY is set.
+
+| Event | Gated clock edge after PD falls | Time at 50 MHz | Outputs high |
+|---|---|---|---|
+| Release seen by the synchroniser | 1 and 2 | 0 to 40 ns | none |
+| Bias released | 3 | 40 to 60 ns | EN_BIAS |
+| References released | 19 | 360 to 380 ns | EN_BIAS, EN_REF |
+| Buffer released | 51 | 1000 to 1020 ns | EN_BIAS, EN_REF, EN_BUF |
+| Ready | 83 | 1640 to 1660 ns | all, and READY |
+
+The time range is set by where PD falls within the clock period. The bias phase is 16 cycles, and the
+reference and buffer phases are 32 cycles each. An illegal state returns to OFF on the next edge. The
+sequencer and its timing are checked by `seq_bench` (Icarus, around the real-number model) and `seq_flow`
+(the stock OpenROAD flow on sky130hd, timed at the slow and fast corners with a 5 % derate).
+
+VOUT is within 2 LSB of its final value 1954 ns after PD falls, worst at slow_cold and code 1023 (`wake`
+bench, CI run of 5100f83, schematic cells with the extracted core). At slow_cold refp_amp takes about
+1.5 us after EN_REF to bring VREFP up, so the margin against the 2 us of the specification is thin
+there.
+
+## Electrical characteristics
+
+Every figure in this section comes from the CI run of commit 5100f83 (`.ci/run` on a clean clone,
+`signoff run signoff/dac.toml`). The leaf cells are simulated from their schematics with the kit's
+models, the upper levels carry estimated wire loads, and the sequencer runs as kit standard cells. The
+coarse ladder core is drawn, and every macro bench simulates its extraction in place of its sheet, so
+the figures that depend on the ladder, the tap matrix and BUS are on the extracted core. The corners are
+tt (3.3 V, DVDD 1.8 V, 27 C), slow_cold (ss, 3.0 V, DVDD 1.62 V, -40 C, resistors and capacitors high)
+and fast_hot (ff, 3.6 V, DVDD 1.98 V, 100 C, resistors and capacitors low).
+
+Each cell holds the worst figure of the row at that corner. INL and reference symmetry are taken under
+mismatch (16 and 20 samples), and the other rows on the nominal devices. The table is printed by
+`scripts/datasheet_table.tcl` from the run's values.csv. Its Netlist column is the sign-off tool's label
+for the leaf cells, whose sheets are simulated, and the ladder core inside them is the extraction. The
+sequencer rows run at no analog corner and are listed under tt, where the specification places them.
+seq_slack is the worst of setup and hold at the digital slow and fast corners.
+
+The commits after 5100f83 change the model's mismatch draw, which no nominal run uses, and add the
+buffer offset's three correlations to the model's parameter files. They also change the code that runs
+the decks of the `dnl`, `inl` and `model` benches, the plot script and documents.
+
+| Row | Limit | tt | slow_cold | fast_hot | Netlist |
+|---|---|---|---|---|---|
+| DNL at all 1024 codes, transistors | within +-0.5 LSB | -0.0002643 | 7.302e-05 | -0.0004627 | schematic |
+| INL, endpoint fit at the 33 coarse boundaries, under mismatch | within +-2 LSB | -0.9719 | -0.9739 | -0.9376 | schematic |
+| INL stretch goal, same run (stretch) | within +-1 LSB | -0.9719 | -0.9739 | -0.9376 | schematic |
+| Vrefp + Vrefn - 2 VCM under mismatch | within +-10 mV | -2.174 | -2.381 | -2.124 | schematic |
+| full-scale rising step to within 1 LSB, 5 pF | at most 300 ns | 184.5 | 230.9 | 158.3 | schematic |
+| full-scale falling step to within 1 LSB, 5 pF | at most 300 ns | 192.7 | 234.3 | 151.3 | schematic |
+| power-down release to output within 2 LSB, with the sequencer | at most 2000 ns | 1343 | 1954 | 1234 | schematic |
+| active supply current at 3.3 V | at most 1.3 mA | 0.8236 |  |  | schematic |
+| power-down supply current at 3.6 V and 100 C | at most 2 uA |  |  | 0.6284 | schematic |
+| whole macro woken by the sequencer, output error against the ideal transfer, typical | at most 4 LSB | 0.428 |  |  | schematic |
+| whole macro woken by the sequencer, output error against the ideal transfer | at most 4 LSB | 0.428 | 0.7414 | 0.4083 | schematic |
+| phase margin of the Vrefp buffer loop | at least 60 deg | 87.95 | 90.78 | 85.05 | schematic |
+| phase margin of the Vrefn amplifier loop | at least 60 deg | 71.99 | 74.87 | 69.01 | schematic |
+| phase margin of the output buffer loop into 5 pF | at least 60 deg | 65.74 | 67.96 | 60.18 | schematic |
+| bias start-up time from enable and from a supply ramp | at most 300 ns | 114.9 | 126.4 | 184.2 | schematic |
+| real-number model against the transistors at 32 codes | at most 0.5 LSB | 0.01133 | 0.01337 | 0.01208 | schematic |
+| sequencer self-checking bench around the model, failures | at most 0 | 0 |  |  | configured |
+| sequencer reset test in Icarus, unknown outputs | at most 0 | 0 |  |  | configured |
+| sequencer setup and hold slack at the slow and fast corners, 5% derate | at least 0 ns | 0.1037 |  |  | configured |
+| sequencer routed with no violation | at most 0 | 0 |  |  | configured |
+| step from code 0 to 557 and back to within 1 LSB, 5 pF | at most 300 ns | 170.4 | 207.1 | 149.3 | schematic |
+| largest enable level at the shifter outputs, AVDD ramp with DVDD at 0 V, then DVDD ramp with PD high | at most 0.3 V |  | 6.652e-05 | 5.457e-05 | schematic |
+| largest AVDD current after the ramp, DVDD absent then ramping, PD high | at most 2 uA |  | 0.1018 | 0.2447 | schematic |
+| largest VOUT during the AVDD ramp and the DVDD ramp, PD high | at most 100 mV |  | 35.54 | 24.41 | schematic |
+
+## Curves
+
+The curves below are drawn by `make plots` (scripts/plots.tcl, gnuplot) from the folders of the CI run of
+5100f83, except the model's distribution, which comes from `make model-mc`.
+
+![DNL against code](plots/dnl.png)
+
+DNL at all 1024 codes on the nominal devices (`dnl` bench, schematic cells with the extracted core). The
+whole transfer comes from one operating point of the macro for the taps and the buffer's DC transfer at
+each tap voltage.
+
+![INL against code](plots/inl.png)
+
+INL against the endpoint line on the nominal devices, from the same transfer. It stays within 0.05 LSB.
+The INL row of the table is the worst of 16 mismatch samples at the 33 coarse boundaries (-0.97 LSB),
+and most of it is the buffer's offset changing between its PMOS and NMOS pairs, since the taps alone
+(`ladder_inl_lsb`) stayed within -0.29 to +0.26 LSB in the same samples.
+
+![Full-scale steps](plots/settle.png)
+
+Full-scale steps into 5 pF at the three corners, with the error against the final value and the 1 LSB
+band (`settle` bench, schematic cells with the extracted core). The slowest, slow_cold, settles in
+231 ns rising and 234 ns falling.
+
+![Tap switch resistance](plots/switch_r.png)
+
+Resistance of the selected column and row switches in series against code at -40, 27 and 100 C (`model`
+bench, from the drop across the selected path with a small current drawn from BUS, schematic cells with the extracted
+core). At slow_cold it peaks at about 10 kOhm near code 640, where the tap is near 1.7 V and neither
+device of the gates has much overdrive on a 3.0 V supply. At tt and fast_hot it stays below 5.5 kOhm.
+
+![Reference symmetry](plots/symmetry.png)
+
+VREFP, VREFN and VREFP + VREFN - 2 VCM across the 20 mismatch samples at each corner (`symmetry` bench,
+schematic cells with the extracted core). refp_amp's offset moves VREFP and VREFN by equal and opposite
+amounts, so it leaves the symmetry alone. The symmetry error is about twice refn_amp's offset, which
+moves the midpoint about which VREFN mirrors VREFP, plus the mismatch of the two ladder halves.
+
+![Wake-up](plots/wake.png)
+
+VOUT at code 1023 after PD falls, with PD and the three enables (`wake` bench, the whole macro with the
+sequencer as kit cells, schematic cells with the extracted core).
+
+![Supply current](plots/supply.png)
+
+AVDD current at code 512 through a wake-up at 0.3 us and a power-down at 2.7 us (`supply` bench,
+schematic cells with the extracted core). The active current of AVDD and DVDD together is 0.824 mA at tt
+and 1.30 mA at fast_hot (3.6 V, 100 C). In power-down it is 0.43 uA at tt and 0.63 uA at fast_hot.
+
+## Schematics
+
+The leaf cells are xschem sheets drawn in signal-flow order, with the reason for each size beside the
+device. The pictures are made by `make sheets-png`.
+
+![bias](sheets/bias.png)
+
+Beta-multiplier bias with its start-up leg and the enable switches.
+
+![refp_amp](sheets/refp_amp.png)
+
+refp_amp, the two-stage Miller buffer that copies VREFIN to VREFP.
+
+![refn_amp](sheets/refn_amp.png)
+
+refn_amp, the two-stage Miller amplifier that drives VREFN and holds the ladder midpoint at VCM.
+
+![outbuf](sheets/outbuf.png)
+
+outbuf, the class-AB buffer with complementary folded input pairs, steered from VCM.
+
+![level_shift](sheets/level_shift.png)
+
+level_shift, the DVDD to AVDD shifter, which settles disabled while DVDD is absent.
+
+## Layout
+
+The coarse ladder core (ladder_core) is drawn in Magic by a Tcl script. The 128 strips of the 32
+segments are interleaved so that a linear gradient moves every segment alike, with two dummy strips at
+each end and the CB units placed in common centroid. It passes Magic's and KLayout's DRC decks with no
+error and matches its schematic in Netgen, and every macro bench simulates its extraction.
+
+![ladder_core layout](ladder_core_layout.png)
+
+## Real-number model
+
+`model/dac10_model.sv` is a real-number SystemVerilog model of the macro for system simulation. It solves
+the loaded ladder from the 32 segment and 1024 unit resistances, sets VREFN from refn_amp's loop
+equation with the actual halves, and adds the buffer's offset against input level, its slew, its
+settling time constant, the tap switch resistance, the recovery of VREFN after a BUS charge step and
+the three enables.
+
+| Port or parameter | Type | Function |
+|---|---|---|
+| code | input logic [9:0] | code |
+| en_bias, en_ref, en_buf | input logic | enables from the sequencer |
+| vout | output real | output voltage |
+| vrefp, vrefn | output real | references |
+| PARAMS | string | parameter file, such as model/params_tt.txt |
+| SEED | int | 0 for the nominal devices, otherwise the seed of the mismatch draw |
+
+The parameter file of each corner is written by the `model` bench from block runs at that corner.
+model/params_tt.txt is committed. The mismatch sigmas are in model/sigmas.txt (`make model-sigmas`), from
+8 ladder samples and from the 20 samples of the buffer's offset bench. The buffer's offsets at 0.7, 1.5
+and 2.3 V are drawn with their measured correlation (0.99, 0.90 and 0.94), since the same devices set
+all three.
+
+The `model` bench compares the model with the transistor macro at 32 codes that cover the whole range
+and the carries at the binary boundaries (CI run of 5100f83, schematic cells with the extracted core):
+
+| Corner | err_lsb, largest difference | Code | Model DNL / INL, nominal | Largest tap switch resistance |
+|---|---|---|---|---|
+| tt | 0.0113 LSB | 0 | 0.00008 / 0.0050 LSB | 5.4 kOhm |
+| slow_cold | 0.0134 LSB | 0 | 0.00007 / -0.0034 LSB | 10.1 kOhm |
+| fast_hot | 0.0121 LSB | 0 | -0.00044 / 0.056 LSB | 3.9 kOhm |
+
+The specification's limit is 0.5 LSB. The largest difference falls at code 0 at every corner, the
+bottom of the buffer's range.
+
+`make model-mc` draws 1000 seeds at each corner and takes INL at the 33 coarse boundaries and DNL at all
+codes. These figures come from the model, run outside CI on this revision's parameter files, which the
+`model` bench wrote at each corner:
+
+| Corner | Worst INL over the seeds | Within 2 LSB | Within 1 LSB | Worst DNL |
+|---|---|---|---|---|
+| tt | 1.15 LSB | 100 % | 99.9 % | 0.035 LSB |
+| slow_cold | 1.15 LSB | 100 % | 99.9 % | 0.035 LSB |
+| fast_hot | 1.20 LSB | 100 % | 99.9 % | 0.035 LSB |
+
+![Model INL distribution](plots/model_mc.png)
+
+The nominal parameters differ by corner, but the sigmas are the same at every corner, from the tt ladder
+samples and the slow_cold buffer samples, so the three distributions nearly coincide. The buffer's
+sigmas come from 20 samples and carry about 16 % of sampling error. The 16 transistor samples of the
+`inl` row gave -0.97 LSB at worst, within the model's distribution.
