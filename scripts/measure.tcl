@@ -258,3 +258,40 @@ proc measure::run_deck {caller folder name text} {
     }
     return $log
 }
+
+# Runs several decks at once in the folder, each on its own ngspice, and returns their logs in order.
+proc measure::run_decks {caller folder names texts} {
+    set jobs {}
+    foreach name $names text $texts {
+        set fd [open [file join $folder $name.sp] w]
+        puts $fd $text
+        close $fd
+        file delete -force [file join $folder $name.rc]
+        lappend jobs "(ngspice -b '$name.sp' > '$name.log' 2>&1; echo \$? > '$name.rc') &"
+    }
+    if {[catch {exec sh -c "cd '$folder' || exit 1\n[join $jobs \n]\nwait"} message]} {
+        error "$caller: the decks [join $names {, }] did not run: $message"
+    }
+    set logs {}
+    foreach name $names {
+        set rc_path [file join $folder $name.rc]
+        if {![file exists $rc_path]} {
+            error "$caller: ngspice left no exit status for $name"
+        }
+        set fd [open $rc_path]
+        set status [string trim [read $fd]]
+        close $fd
+        set log [file join $folder $name.log]
+        if {$status ne "0"} {
+            error "$caller: ngspice failed on $name with status $status, see $log"
+        }
+        set fd [open $log]
+        set text [read $fd]
+        close $fd
+        if {[regexp -line -nocase {^\s*error.*$|^.*(no convergence|singular matrix|timestep too small).*$} $text line]} {
+            error "$caller: $name: $line"
+        }
+        lappend logs $log
+    }
+    return $logs
+}

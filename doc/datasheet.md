@@ -165,8 +165,7 @@ band (`settle` bench, schematic cells with the extracted core). The slowest, slo
 ![Tap switch resistance](plots/switch_r.png)
 
 Resistance of the selected column and row switches in series against code at -40, 27 and 100 C (`model`
-bench, from the drop across the selected path with a small current drawn from BUS, schematic cells with the extracted
-core). At slow_cold it peaks at about 10 kOhm near code 640, where the tap is near 1.7 V and neither
+bench, the ladder array with 1 MOhm from BUS to ground, schematic cells with the extracted core). At slow_cold it peaks at about 10 kOhm near code 640, where the tap is near 1.7 V and neither
 device of the gates has much overdrive on a 3.0 V supply. At tt and fast_hot it stays below 5.5 kOhm.
 
 ![Reference symmetry](plots/symmetry.png)
