@@ -16,7 +16,7 @@ set started [clock milliseconds]
 set compare_codes {0 1 2 31 32 33 63 64 65 127 128 129 191 255 256 257 319 383 447 511 512 513 575 639
     703 767 768 831 895 959 1022 1023}
 set switch_codes {0 100 255 380 512 640 767 900 1023}
-set macro_decks 4
+set macro_decks 1  ;# see MACRO AT THE SAME CODES
 set buffer_levels {}
 for {set step 0} {$step <= 32} {incr step} {
     lappend buffer_levels [expr {0.7 + 0.05 * $step}]
@@ -318,8 +318,8 @@ set static_out [measure::indexed $model_log static 1024]
 
 # MACRO AT THE SAME CODES
 # The macro with the bench's code drivers, one operating point a code, as the linearity benches build it.
-# The codes are split over four decks that run at once, since each operating point of the macro
-# is a cold start of about 20 s and they share nothing.
+# The codes can be split over macro_decks decks that run at once. In CI four decks a corner, beside the
+# 2 GB transients of the function bench, ran the machine out of memory, so the bench keeps one deck.
 set head [deck_head "model: macro operating points"]
 lappend head ".include $root/spice/dac10_analog.spice"
 lappend head ".include $root/benches/common/macro_bench.spice" ".include $root/benches/common/code_bits.spice"

@@ -288,9 +288,11 @@ compares the model with 32 operating points of the transistor macro. Single runs
 
 The 32 macro operating points take about 20 s each and set the run time. `noopiter` and `itl1=15`
 saved nothing. In the CI run of 5100f83 the bench took 18.3 minutes at tt against its 20, and in the CI
-run of 6909061 it ran past them at tt and the spec check failed. The 32 points now run as four decks
-of eight at once, each on its own ngspice. On an otherwise idle machine the bench then took 7.4
-minutes at tt (3.6 minutes of block decks) and gave the same err_lsb.
+run of 6909061 it ran past them at tt and the spec check failed. Running the 32 points as four decks of
+eight at once took the bench to 7.4 minutes at tt on an otherwise idle machine, with the same err_lsb.
+In the CI run of 3e2a5dc, though, the twelve macro decks of the three corners ran beside the 2 GB
+transients of the `function` bench, the machine ran out of memory and the kernel killed the three
+`function` runs. The bench is back to one deck, and its time-out is 40 minutes.
 
 The first `make model-mc` (1000 seeds a corner) gave a worst INL of -5.1 LSB and a yield of 78 % within
 2 LSB. The model drew the buffer's offset independently at 0.7, 1.5 and 2.3 V, and the difference of
