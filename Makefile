@@ -148,8 +148,8 @@ sheets-png:
 
 # MODEL
 # The real-number model's parameters at tt, the mismatch sigmas and the Monte Carlo of the model at the
-# three corners, outside CI. The buffer's sigmas and correlations come from the samples of make buffer. The parameter files of slow_cold and fast_hot come from the model bench,
-# about 15 minutes a corner.
+# three corners, outside CI. The buffer's sigmas and correlations come from the samples of make buffer.
+# The parameter files of slow_cold and fast_hot come from the model bench, about 15 minutes a corner.
 .PHONY: model-params model-sigmas model-mc
 
 MODEL_OUT := build/model

@@ -16,7 +16,6 @@ set started [clock milliseconds]
 set compare_codes {0 1 2 31 32 33 63 64 65 127 128 129 191 255 256 257 319 383 447 511 512 513 575 639
     703 767 768 831 895 959 1022 1023}
 set switch_codes {0 100 255 380 512 640 767 900 1023}
-set macro_decks 1  ;# see MACRO AT THE SAME CODES
 set buffer_levels {}
 for {set step 0} {$step <= 32} {incr step} {
     lappend buffer_levels [expr {0.7 + 0.05 * $step}]
@@ -318,44 +317,29 @@ set static_out [measure::indexed $model_log static 1024]
 
 # MACRO AT THE SAME CODES
 # The macro with the bench's code drivers, one operating point a code, as the linearity benches build it.
-# The codes can be split over macro_decks decks that run at once. In CI four decks a corner, beside the
-# 2 GB transients of the function bench, ran the machine out of memory, so the bench keeps one deck.
-set head [deck_head "model: macro operating points"]
-lappend head ".include $root/spice/dac10_analog.spice"
-lappend head ".include $root/benches/common/macro_bench.spice" ".include $root/benches/common/code_bits.spice"
-lappend head "vcode CODE_VALUE 0 [lindex $compare_codes 0]"
-lappend head "ven_source EN_SOURCE 0 {dvdd}" "ren EN_SOURCE EN 1k"
-lappend head "xdut AVDD DVDD 0 VREFIN VCM CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 CODE8 CODE9"
-lappend head "+ EN EN EN VOUT dac10_analog"
-lappend head "* The floating inner nodes of the off stacks in the shifters and decoders need a path to ground at DC."
-lappend head ".options rshunt=1e12" ".control"
-set per_deck [expr {([llength $compare_codes] + $macro_decks - 1) / $macro_decks}]
-set names {}
-set texts {}
-set counts {}
-for {set deck 0} {$deck * $per_deck < [llength $compare_codes]} {incr deck} {
-    set codes [lrange $compare_codes [expr {$deck * $per_deck}] [expr {($deck + 1) * $per_deck - 1}]]
-    set lines $head
-    set index 0
-    foreach code $codes {
-        lappend lines "alter vcode dc = $code" "op"
-        lappend lines "let macro_$index = v(vout)" "print macro_$index"
-        if {$deck == 0 && $index == 0} {
-            lappend lines "let refs_0 = v(xdut.vrefp)" "print refs_0" "let refs_1 = v(xdut.vrefn)" "print refs_1"
-        }
-        lappend lines "destroy all"
-        incr index
+set lines [deck_head "model: macro operating points at [llength $compare_codes] codes"]
+lappend lines ".include $root/spice/dac10_analog.spice"
+lappend lines ".include $root/benches/common/macro_bench.spice" ".include $root/benches/common/code_bits.spice"
+lappend lines "vcode CODE_VALUE 0 [lindex $compare_codes 0]"
+lappend lines "ven_source EN_SOURCE 0 {dvdd}" "ren EN_SOURCE EN 1k"
+lappend lines "xdut AVDD DVDD 0 VREFIN VCM CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 CODE8 CODE9"
+lappend lines "+ EN EN EN VOUT dac10_analog"
+lappend lines "* The floating inner nodes of the off stacks in the shifters and decoders need a path to ground at DC."
+lappend lines ".options rshunt=1e12" ".control"
+set index 0
+foreach code $compare_codes {
+    lappend lines "alter vcode dc = $code" "op"
+    lappend lines "let macro_$index = v(vout)" "print macro_$index"
+    if {$index == 0} {
+        lappend lines "let refs_0 = v(xdut.vrefp)" "print refs_0" "let refs_1 = v(xdut.vrefn)" "print refs_1"
     }
-    lappend lines ".endc" ".end"
-    lappend names macro_$deck
-    lappend texts [join $lines \n]
-    lappend counts [llength $codes]
+    lappend lines "destroy all"
+    incr index
 }
-set macro_out {}
-foreach log [measure::run_decks model_bench $folder $names $texts] count $counts {
-    lappend macro_out {*}[measure::indexed $log macro $count]
-}
-lassign [measure::indexed [file join $folder macro_0.log] refs 2] macro_vrefp macro_vrefn
+lappend lines ".endc" ".end"
+set log [run_deck macro $lines]
+set macro_out [measure::indexed $log macro [llength $compare_codes]]
+lassign [measure::indexed $log refs 2] macro_vrefp macro_vrefn
 
 # FIGURES
 lassign [model::worst_error $compare_codes $model_out $macro_out] err_lsb err_code

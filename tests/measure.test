@@ -212,31 +212,4 @@ test taps-2 {code 1024 has no tap} -body {
     measure::tap_node 1024
 } -returnCodes error -result {measure: no tap for code 1024}
 
-# DECK RUNS
-proc run_with_stand_in {body} {
-    set path $::env(PATH)
-    set ::env(PATH) "[file join $::cases deck_sim]:$path"
-    set code [catch {uplevel 1 $body} result]
-    set ::env(PATH) $path
-    return -code $code $result
-}
-
-test decks-1 {three decks run at once, and their logs come back in order} -body {
-    set folder [makeDirectory decks_1]
-    set started [clock milliseconds]
-    set logs [run_with_stand_in {measure::run_decks bench $folder {one two three} {"t\n* ok" "t\n* ok" "t\n* ok"}}]
-    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
-    list [lmap log $logs {string trim [tcltest::viewFile $log]}] [expr {$seconds < 2.5}]
-} -result {{{ran one.sp} {ran two.sp} {ran three.sp}} 1}
-
-test decks-2 {a deck whose simulator exits with an error status fails, naming it} -body {
-    set folder [makeDirectory decks_2]
-    run_with_stand_in {measure::run_decks bench $folder {good bad} {"t\n* ok" "t\n* status"}}
-} -returnCodes error -match glob -result {bench: ngspice failed on bad with status 3, see *bad.log}
-
-test decks-3 {an error line in a log fails} -body {
-    set folder [makeDirectory decks_3]
-    run_with_stand_in {measure::run_decks bench $folder {good bad} {"t\n* ok" "t\n* error"}}
-} -returnCodes error -result {bench: bad: Error: no such vector}
-
 cleanupTests

@@ -292,7 +292,8 @@ run of 6909061 it ran past them at tt and the spec check failed. Running the 32 
 eight at once took the bench to 7.4 minutes at tt on an otherwise idle machine, with the same err_lsb.
 In the CI run of 3e2a5dc, though, the twelve macro decks of the three corners ran beside the 2 GB
 transients of the `function` bench, the machine ran out of memory and the kernel killed the three
-`function` runs. The bench is back to one deck, and its time-out is 40 minutes.
+`function` runs. The bench is back to one deck, the code that split the points is removed, and the bench's time-out is
+40 minutes.
 
 The first `make model-mc` (1000 seeds a corner) gave a worst INL of -5.1 LSB and a yield of 78 % within
 2 LSB. The model drew the buffer's offset independently at 0.7, 1.5 and 2.3 V, and the difference of
