@@ -30,8 +30,9 @@ leaf cells are simulated from their schematics, the upper levels carry estimated
 sequencer runs as kit cells. The coarse ladder core (ladder_core) is drawn and every macro bench
 simulates its extraction, so the figures that depend on the ladder, the tap matrix and BUS are on the
 extracted core. The commits after 5100f83 change the model's mismatch draw, which no CI bench uses, the
-code that runs the decks of three benches, the plot script and documents. The datasheet
-(doc/datasheet.md) gives every row at every corner, with the curves.
+code that runs the decks of three benches, the plot script and documents. The CI run of c54b8dd,
+which carries those changes, printed the same worst figure for every row at every corner and caught
+the same faults. The datasheet (doc/datasheet.md) gives every row at every corner, with the curves.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|

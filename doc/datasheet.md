@@ -109,7 +109,8 @@ seq_slack is the worst of setup and hold at the digital slow and fast corners.
 
 The commits after 5100f83 change the model's mismatch draw, which no nominal run uses, and add the
 buffer offset's three correlations to the model's parameter files. They also change the code that runs
-the decks of the `dnl`, `inl` and `model` benches, the plot script and documents.
+the decks of the `dnl`, `inl` and `model` benches, the `model` bench's time-out, the plot script and
+documents. The CI run of c54b8dd, which carries those changes, printed this same table.
 
 | Row | Limit | tt | slow_cold | fast_hot | Netlist |
 |---|---|---|---|---|---|
