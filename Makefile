@@ -12,10 +12,12 @@ all: views bench-tt
 views: generated netlists sequencer layout
 
 # GENERATED SHEETS
-# The ladder sheets, the ladder array netlist and the decoder sheet are typed out by scripts and committed.
+# The ladder sheets, the ladder array netlist, the decoder sheet and the resistor mismatch deck are typed
+# out by scripts and committed.
 generated:
 	tclsh xschem/ladder_gen.tcl .
 	tclsh xschem/decoder5.tcl
+	tclsh model/ladder_mismatch_gen.tcl .
 
 netlists: $(CELLS:%=build/xschem/%.spice)
 

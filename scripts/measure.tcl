@@ -1,7 +1,9 @@
 # Linearity and settling figures from tables that ngspice's wrdata writes.
 package provide measure 1.0
 
-namespace eval measure {}
+namespace eval measure {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+}
 
 # TABLES
 # A table has a header of vector names (set wr_vecnames, wr_singlescale) and one row of numbers a point.
@@ -257,4 +259,69 @@ proc measure::run_deck {caller folder name text} {
         error "$caller: $name: $line"
     }
     return $log
+}
+
+# MACRO AND BUFFER DECKS
+# At DC no current flows through the selected tap switches, so every tap of the macro comes from one
+# operating point, and the output at any code is the buffer's DC transfer at that tap's voltage.
+# The macro's operating point at one code prints VOUT as macro_0, VREFP as macro_1 and every tap as tap_K.
+proc measure::macro_taps_deck {title code} {
+    set lines [list $title ".include $::env(SIGNOFF_HEADER)" ".include $::env(SIGNOFF_NETLIST)"]
+    lappend lines ".include $::measure::root/spice/dac10_analog.spice"
+    lappend lines ".include $::measure::root/benches/common/macro_bench.spice"
+    lappend lines ".include $::measure::root/benches/common/code_bits.spice"
+    lappend lines "vcode CODE_VALUE 0 $code"
+    lappend lines "ven_source EN_SOURCE 0 {dvdd}" "ren EN_SOURCE EN 1k"
+    lappend lines "xdut AVDD DVDD 0 VREFIN VCM CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 CODE8 CODE9"
+    lappend lines "+ EN EN EN VOUT dac10_analog"
+    lappend lines "* The floating inner nodes of the off stacks in the shifters and decoders need a path to ground at DC."
+    lappend lines ".options rshunt=1e12"
+    lappend lines ".control" "op"
+    lappend lines "let macro_0 = v(vout)" "print macro_0" "let macro_1 = v(xdut.vrefp)" "print macro_1"
+    for {set tap 0} {$tap < 1024} {incr tap} {
+        lappend lines "let tap_$tap = v([measure::tap_node $tap])" "print tap_$tap"
+    }
+    lappend lines ".endc" ".end"
+    return [join $lines \n]
+}
+
+# The buffer with its own bias block and enable shifter, in unity gain behind the tap path and BUS load of
+# the budget, at each input level; prints the input as in_I and the output as out_I. The buffer's ports are
+# wired by name from the netlist's own subcircuit line.
+proc measure::buffer_deck {title levels} {
+    set fd [open $::env(SIGNOFF_NETLIST)]
+    set netlist [read $fd]
+    close $fd
+    if {![regexp -nocase -line {^\.subckt\s+outbuf\s+(.*)$} $netlist -> ports]} {
+        error "measure: the netlist has no outbuf"
+    }
+    set wiring {AVDD AVDD VSS 0 EN EN EN_B EN_B IBIAS IBUF INP BUS INN VOUT OUT VOUT VCM VCM}
+    set instance xbuf
+    foreach port [string toupper $ports] {
+        if {![dict exists $wiring $port]} {
+            error "measure: outbuf has a port $port that the buffer deck does not wire"
+        }
+        append instance " " [dict get $wiring $port]
+    }
+    append instance " outbuf"
+
+    set lines [list $title ".include $::env(SIGNOFF_HEADER)" ".include $::env(SIGNOFF_NETLIST)"]
+    lappend lines ".include $::measure::root/benches/common/supplies.spice"
+    lappend lines "xlsen AVDD DVDD 0 DVDD EN EN_B level_shift"
+    lappend lines "xbias AVDD 0 EN EN_B IREFP IREFN IBUF bias"
+    foreach net {IREFP IREFN} {
+        lappend lines "xdiode_[string tolower $net] $net $net 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0"
+    }
+    lappend lines "vsource SOURCE 0 dc 1.5" "rsource SOURCE BUS 5k" "cbus BUS 0 1.2p"
+    lappend lines $instance "cload VOUT 0 5p"
+    lappend lines ".options rshunt=1e12"
+    lappend lines ".control"
+    set index 0
+    foreach level $levels {
+        lappend lines "alter vsource dc = [format %.9f $level]" "op"
+        lappend lines "let in_$index = v(bus)" "print in_$index" "let out_$index = v(vout)" "print out_$index"
+        incr index
+    }
+    lappend lines ".endc" ".end"
+    return [join $lines \n]
 }

@@ -16,6 +16,7 @@ set started [clock milliseconds]
 set compare_codes {0 1 2 31 32 33 63 64 65 127 128 129 191 255 256 257 319 383 447 511 512 513 575 639
     703 767 768 831 895 959 1022 1023}
 set switch_codes {0 100 255 380 512 640 767 900 1023}
+set check_code 557
 set buffer_levels {}
 for {set step 0} {$step <= 32} {incr step} {
     lappend buffer_levels [expr {0.7 + 0.05 * $step}]
@@ -147,33 +148,39 @@ foreach code $switch_codes vtap $switch_v ohms $switch_r {
 }
 close $fd
 
-# BUFFER OFFSET AND RANGE
-# The buffer with its own bias in unity gain, as in the linearity benches, at every 50 mV of the range
-# and at two levels beyond each rail of it for the output range.
+# MACRO TAPS
+# One operating point of the macro gives every tap, since no current flows through the selected switches
+# at DC. The output at each compared code is then the buffer alone at that tap, as in the linearity benches.
+set log [run_deck macro [split [measure::macro_taps_deck \
+    "model: macro operating point at code $check_code, with every fine tap" $check_code] \n]]
+set taps [measure::indexed $log tap 1024]
+lassign [measure::indexed $log macro 2] macro_check macro_vrefp
+set macro_vrefn [lindex $taps 0]
+
+# BUFFER OFFSET, RANGE AND TRANSFER
+# The buffer with its own bias in unity gain at every 50 mV of the range, at two levels beyond each rail
+# of it for the output range, at the taps of the compared codes and at the check code's tap.
 set range_levels [list 0.1 [expr {$::env(SIGNOFF_VDD) - 0.1}]]
-set lines [deck_head "model: outbuf offset from 0.7 to 2.3 V and output range"]
-lappend lines ".include $root/benches/common/supplies.spice"
-lappend lines {*}[bias_lines DVDD {IREFP IREFN}]
-lappend lines "xlsbuf AVDD DVDD 0 DVDD EN EN_B level_shift"
-lappend lines "vsource SOURCE 0 dc 1.5" "rsource SOURCE BUS 5k" "cbus BUS 0 1.2p"
-lappend lines "xbuf AVDD 0 EN EN_B IBUF VCM BUS VOUT VOUT outbuf" "cload VOUT 0 5p"
-lappend lines ".options rshunt=1e12" ".control"
-set index 0
-foreach level [concat $buffer_levels $range_levels] {
-    lappend lines "alter vsource dc = [format %.6f $level]" "op"
-    lappend lines "let in_$index = v(bus)" "print in_$index" "let out_$index = v(vout)" "print out_$index"
-    incr index
-}
-lappend lines ".endc" ".end"
-set log [run_deck buffer $lines]
-set count [expr {[llength $buffer_levels] + 2}]
+set tap_levels [lmap code [concat $compare_codes $check_code] {lindex $taps $code}]
+set levels [concat $buffer_levels $range_levels $tap_levels]
+set log [run_deck buffer [split [measure::buffer_deck "model: outbuf offset, output range and transfer at the taps" $levels] \n]]
+set count [llength $levels]
 set inputs [measure::indexed $log in $count]
 set outputs [measure::indexed $log out $count]
+set grid [llength $buffer_levels]
 set buffer_offset {}
-foreach input [lrange $inputs 0 end-2] output [lrange $outputs 0 end-2] {
+foreach input [lrange $inputs 0 $grid-1] output [lrange $outputs 0 $grid-1] {
     lappend buffer_offset [expr {$output - $input}]
 }
-lassign [lrange $outputs end-1 end] out_min out_max
+lassign [lrange $outputs $grid $grid+1] out_min out_max
+set macro_out [lrange $outputs $grid+2 end-1]
+
+# The buffer alone must give the macro's own output at the check code.
+set compose_error [expr {([lindex $outputs end] - $macro_check) / $lsb}]
+if {abs($compose_error) > 0.05} {
+    error "model_bench: the buffer alone gives [format %.5f [lindex $outputs end]] V at code $check_code\
+        against the macro's [format %.5f $macro_check] V"
+}
 
 # BUFFER DYNAMICS
 # Bias enable, then buffer enable at 0.7 V, a step to 2.3 V and back, then buffer disable.
@@ -315,37 +322,12 @@ if {[catch {exec vvp -n $binary +codes=[file join $folder codes.txt] > $model_lo
 set model_out [measure::indexed $model_log model [llength $compare_codes]]
 set static_out [measure::indexed $model_log static 1024]
 
-# MACRO AT THE SAME CODES
-# The macro with the bench's code drivers, one operating point a code, as the linearity benches build it.
-set lines [deck_head "model: macro operating points at [llength $compare_codes] codes"]
-lappend lines ".include $root/spice/dac10_analog.spice"
-lappend lines ".include $root/benches/common/macro_bench.spice" ".include $root/benches/common/code_bits.spice"
-lappend lines "vcode CODE_VALUE 0 [lindex $compare_codes 0]"
-lappend lines "ven_source EN_SOURCE 0 {dvdd}" "ren EN_SOURCE EN 1k"
-lappend lines "xdut AVDD DVDD 0 VREFIN VCM CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 CODE8 CODE9"
-lappend lines "+ EN EN EN VOUT dac10_analog"
-lappend lines "* The floating inner nodes of the off stacks in the shifters and decoders need a path to ground at DC."
-lappend lines ".options rshunt=1e12" ".control"
-set index 0
-foreach code $compare_codes {
-    lappend lines "alter vcode dc = $code" "op"
-    lappend lines "let macro_$index = v(vout)" "print macro_$index"
-    if {$index == 0} {
-        lappend lines "let refs_0 = v(xdut.vrefp)" "print refs_0" "let refs_1 = v(xdut.vrefn)" "print refs_1"
-    }
-    lappend lines "destroy all"
-    incr index
-}
-lappend lines ".endc" ".end"
-set log [run_deck macro $lines]
-set macro_out [measure::indexed $log macro [llength $compare_codes]]
-lassign [measure::indexed $log refs 2] macro_vrefp macro_vrefn
-
 # FIGURES
 lassign [model::worst_error $compare_codes $model_out $macro_out] err_lsb err_code
 figure err_lsb $err_lsb
 figure err_code $err_code
 set static_compare [lmap code $compare_codes {lindex $static_out $code}]
+figure compose_error_lsb $compose_error
 figure static_err_lsb [lindex [model::worst_error $compare_codes $static_compare $macro_out] 0]
 lassign [measure::extremes [measure::dnl $static_out]] high low
 figure model_dnl_lsb [model::signed_worst [list $high $low]]

@@ -212,4 +212,33 @@ test taps-2 {code 1024 has no tap} -body {
     measure::tap_node 1024
 } -returnCodes error -result {measure: no tap for code 1024}
 
+# DECKS
+proc with_netlist {name body} {
+    set ::env(SIGNOFF_HEADER) header.spice
+    set ::env(SIGNOFF_NETLIST) [file join $::cases decks $name]
+    set result [uplevel 1 $body]
+    unset ::env(SIGNOFF_HEADER) ::env(SIGNOFF_NETLIST)
+    return $result
+}
+
+test decks-1 {the buffer is wired by its own port order, one operating point a level} -body {
+    set deck [with_netlist outbuf_swapped.spice {measure::buffer_deck title {0.7 2.3}}]
+    list [lsearch -inline [split $deck \n] xbuf*] [regexp -all -line {^op$} $deck] \
+        [regexp -line {^alter vsource dc = 2\.300000000$} $deck]
+} -result {{xbuf VOUT VOUT BUS VCM IBUF EN_B EN 0 AVDD outbuf} 2 1}
+
+test decks-2 {a buffer port that the deck does not know fails} -body {
+    with_netlist outbuf_extra_port.spice {measure::buffer_deck title {1.5}}
+} -returnCodes error -result {measure: outbuf has a port TRIM that the buffer deck does not wire}
+
+test decks-3 {a netlist without the buffer fails} -body {
+    with_netlist no_outbuf.spice {measure::buffer_deck title {1.5}}
+} -returnCodes error -result {measure: the netlist has no outbuf}
+
+test decks-4 {the macro deck selects its code and prints every tap once} -body {
+    set deck [with_netlist no_outbuf.spice {measure::macro_taps_deck title 557}]
+    list [regexp -line {^vcode CODE_VALUE 0 557$} $deck] [regexp -all -line {^print tap_\d+$} $deck] \
+        [regexp -line {^let tap_1023 = v\(xdut\.xladder\.xfine31\.t31\)$} $deck]
+} -result {1 1024 1}
+
 cleanupTests
