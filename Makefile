@@ -1,5 +1,4 @@
 CELLS := bias refp_amp refn_amp outbuf ladder_core fine_segment decoder5 level_shift
-BENCHES := dnl inl symmetry settle wake supply function stab_refp stab_refn stab_buf startup
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM := xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -35,8 +34,20 @@ build/seq/dac_sequencer.spice: rtl/dac_sequencer.sv scripts/synth_sequencer.tcl 
 	tclsh scripts/netlist_spice.tcl build/seq/dac_sequencer.json dac_sequencer $@
 
 # BENCHES AT THE TYPICAL CORNER
+# Every bench of the macro at tt, in three groups side by side, eight decks at most. signoff schedules a
+# call's runs in the order of the rows, so the two longest transients get their own calls and start at once.
+BENCH_GROUPS := function:1 supply,supply_ramp:2 dnl,inl,symmetry,settle,wake,stab_refp,stab_refn,stab_buf,startup,model,seq_bench,seq_reset,seq_flow:5
+BENCH_OUT := build/bench-tt
+
 bench-tt: views
-	@for bench in $(BENCHES); do signoff sim signoff/dac.toml $$bench --corner tt || exit 1; done
+	@rm -rf $(BENCH_OUT) && mkdir -p $(BENCH_OUT)
+	@pids=; for group in $(BENCH_GROUPS); do \
+	benches=$${group%:*}; name=$${benches%%,*}; \
+	signoff sim signoff/dac.toml $$(echo $$benches | tr , ' ') --corner tt -j $${group#*:} \
+	--out $(BENCH_OUT)/$$name > $(BENCH_OUT)/$$name.log 2>&1 & pids="$$pids $$!"; done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for group in $(BENCH_GROUPS); do benches=$${group%:*}; cat $(BENCH_OUT)/$${benches%%,*}.log; done; \
+	exit $$status
 
 # CI
 measure-tests:

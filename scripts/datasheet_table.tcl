@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
-# Usage: tclsh scripts/datasheet_table.tcl VALUES_CSV LIMITS_TOML...
+# Usage: tclsh scripts/datasheet_table.tcl [-summary] VALUES_CSV LIMITS_TOML...
 # Prints the worst figure of each row at each corner as a Markdown table, from a signoff run's values.csv.
+# With -summary it prints each row's worst figure over the corners, where it fell, and its margin.
 
 set corners {tt slow_cold fast_hot}
 
@@ -90,9 +91,32 @@ proc limit_text {row} {
     return "at least [dict get $row min]$unit"
 }
 
+# Distance from a figure to the nearer limit that it must hold, in the row's unit and as a percentage of
+# that limit. It is negative where the limit is missed.
+proc margin {row value} {
+    set margins {}
+    if {[dict exists $row max]} {
+        set limit [dict get $row max]
+        lappend margins [list [expr {$limit - $value}] $limit]
+    }
+    if {[dict exists $row min]} {
+        set limit [dict get $row min]
+        lappend margins [list [expr {$value - $limit}] $limit]
+    }
+    lassign [lindex [lsort -real -index 0 $margins] 0] distance limit
+    if {$limit == 0} {
+        return [list $distance ""]
+    }
+    return [list $distance [expr {100.0 * $distance / abs($limit)}]]
+}
+
 # VALUES
+set summary [expr {[lindex $argv 0] eq "-summary"}]
+if {$summary} {
+    set argv [lrange $argv 1 end]
+}
 if {[llength $argv] < 2} {
-    fail "usage: datasheet_table.tcl VALUES_CSV LIMITS_TOML..."
+    fail "usage: datasheet_table.tcl \[-summary\] VALUES_CSV LIMITS_TOML..."
 }
 set rows [read_rows [lrange $argv 1 end]]
 if {[catch {open [lindex $argv 0]} fd]} {
@@ -116,6 +140,43 @@ foreach line [lrange $lines 1 end] {
     }
     dict lappend values $name,$corner $value
     dict set netlists $name $netlist
+}
+
+# SUMMARY
+if {$summary} {
+    puts "| Row | Limit | Worst | Where | Margin |"
+    puts "|---|---|---|---|---|"
+    foreach row $rows {
+        set name [dict get $row name]
+        if {![dict exists $netlists $name]} {
+            continue
+        }
+        set all {}
+        foreach corner $corners {
+            if {[dict exists $values $name,$corner]} {
+                lappend all {*}[dict get $values $name,$corner]
+            }
+        }
+        set value [worst $row $all]
+        set where {}
+        foreach corner $corners {
+            if {[dict exists $values $name,$corner] && [worst $row [dict get $values $name,$corner]] == $value} {
+                lappend where $corner
+            }
+        }
+        lassign [margin $row $value] distance percent
+        set unit [expr {[dict exists $row unit] ? " [dict get $row unit]" : ""}]
+        set text [format %.4g $distance]$unit
+        if {$percent ne ""} {
+            append text [format " (%.1f %%)" $percent]
+        }
+        set about [expr {[dict exists $row about] ? [dict get $row about] : $name}]
+        if {[dict exists $row stretch]} {
+            append about " (stretch)"
+        }
+        puts "| $about | [limit_text $row] | [format %.4g $value]$unit | [join $where {, }] | $text |"
+    }
+    exit 0
 }
 
 # TABLE

@@ -18,16 +18,12 @@ foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
         exit 1
     }
 }
-set root [pwd]
 set folder $::env(SIGNOFF_DIR)
 set lsb_nominal [expr {1.6 / 1024}]
 set check_code 557
 
 if {$mode eq "dnl"} {
-    set codes {}
-    for {set code 0} {$code < 1024} {incr code} {
-        lappend codes $code
-    }
+    set codes [measure::codes 1024]
 } else {
     set codes {}
     for {set segment 0} {$segment < 32} {incr segment} {
@@ -48,70 +44,17 @@ proc figure {name value} {
 }
 
 # MACRO OPERATING POINT
-set lines {}
-lappend lines "linearity: macro operating point at code $check_code, with every fine tap"
-lappend lines ".include $::env(SIGNOFF_HEADER)" ".include $::env(SIGNOFF_NETLIST)"
-lappend lines ".include $root/spice/dac10_analog.spice"
-lappend lines ".include $root/benches/common/macro_bench.spice" ".include $root/benches/common/code_bits.spice"
-lappend lines "vcode CODE_VALUE 0 $check_code"
-lappend lines "ven_source EN_SOURCE 0 {dvdd}" "ren EN_SOURCE EN 1k"
-lappend lines "xdut AVDD DVDD 0 VREFIN VCM CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 CODE8 CODE9"
-lappend lines "+ EN EN EN VOUT dac10_analog"
-lappend lines "* The floating inner nodes of the off stacks in the shifters and decoders need a path to ground at DC."
-lappend lines ".options rshunt=1e12"
-lappend lines ".control" "op"
-lappend lines "let macro_0 = v(vout)" "print macro_0" "let macro_1 = v(xdut.vrefp)" "print macro_1"
-for {set code 0} {$code < 1024} {incr code} {
-    lappend lines "let tap_$code = v([measure::tap_node $code])" "print tap_$code"
-}
-lappend lines ".endc" ".end"
-set macro_log [run_deck macro [join $lines \n]]
-set taps [measure::indexed $macro_log tap 1024]
+set macro_log [run_deck macro [measure::macro_taps_deck \
+    "linearity: macro operating point at code $check_code, with every fine tap" $check_code]]
+set taps [measure::macro_taps [file join $folder taps.raw]]
 lassign [measure::indexed $macro_log macro 2] macro_out vrefp
 
 # BUFFER TRANSFER
 # The buffer with its own bias block and enable shifter, in unity gain, at each tap voltage that the
 # codes need and at the check code's tap.
-set fd [open $::env(SIGNOFF_NETLIST)]
-set netlist [read $fd]
-close $fd
-if {![regexp -nocase -line {^\.subckt\s+outbuf\s+(.*)$} $netlist -> ports]} {
-    error "linearity: the netlist has no outbuf"
-}
-set wiring {AVDD AVDD VSS 0 EN EN EN_B EN_B IBIAS IBUF INP BUS INN VOUT OUT VOUT VCM VCM}
-set instance xbuf
-foreach port [string toupper $ports] {
-    if {![dict exists $wiring $port]} {
-        error "linearity: outbuf has a port $port that the buffer deck does not wire"
-    }
-    append instance " " [dict get $wiring $port]
-}
-append instance " outbuf"
-set levels {}
-foreach code $codes {
-    lappend levels [lindex $taps $code]
-}
-lappend levels [lindex $taps $check_code]
-
-set lines {}
-lappend lines "linearity: output buffer's DC transfer at [llength $levels] tap voltages"
-lappend lines ".include $::env(SIGNOFF_HEADER)" ".include $::env(SIGNOFF_NETLIST)"
-lappend lines ".include $root/benches/common/supplies.spice"
-lappend lines "xlsen AVDD DVDD 0 DVDD EN EN_B level_shift"
-lappend lines "xbias AVDD 0 EN EN_B IREFP IREFN IBUF bias"
-lappend lines "xdiode_refp IREFP IREFP 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0"
-lappend lines "xdiode_refn IREFN IREFN 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0"
-lappend lines "vsource SOURCE 0 dc 1.5" "rsource SOURCE BUS 5k" "cbus BUS 0 1.2p"
-lappend lines $instance "cload VOUT 0 5p"
-lappend lines ".options rshunt=1e12"
-lappend lines ".control"
-set index 0
-foreach level $levels {
-    lappend lines "alter vsource dc = [format %.9f $level]" "op" "let out_$index = v(vout)" "print out_$index"
-    incr index
-}
-lappend lines ".endc" ".end"
-set outputs [measure::indexed [run_deck buffer [join $lines \n]] out [llength $levels]]
+set levels [lmap code [concat $codes $check_code] {lindex $taps $code}]
+set outputs [measure::indexed [run_deck buffer [measure::buffer_deck \
+    "linearity: output buffer's DC transfer at [llength $levels] tap voltages" $levels]] out [llength $levels]]
 
 # CHECK OF THE COMPOSITION
 # At the nominal point the buffer alone must give the macro's own output at the check code. Under mismatch

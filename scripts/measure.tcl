@@ -278,11 +278,63 @@ proc measure::macro_taps_deck {title code} {
     lappend lines ".options rshunt=1e12"
     lappend lines ".control" "op"
     lappend lines "let macro_0 = v(vout)" "print macro_0" "let macro_1 = v(xdut.vrefp)" "print macro_1"
-    for {set tap 0} {$tap < 1024} {incr tap} {
-        lappend lines "let tap_$tap = v([measure::tap_node $tap])" "print tap_$tap"
-    }
+    lappend lines "* One look-up of a node takes about 15 ms in a plot of 12k vectors, so the taps leave in one file."
+    lappend lines "set filetype=ascii" "write taps.raw"
     lappend lines ".endc" ".end"
     return [join $lines \n]
+}
+
+# Every tap voltage, by code, from the operating point that the macro deck wrote.
+proc measure::macro_taps {path} {
+    return [measure::raw_op $path [lmap code [measure::codes 1024] {string cat v( [measure::tap_node $code] )}]]
+}
+
+proc measure::codes {count} {
+    set codes {}
+    for {set code 0} {$code < $count} {incr code} {
+        lappend codes $code
+    }
+    return $codes
+}
+
+# Values of the named vectors in an ASCII raw file of one operating point. Every name must be there.
+proc measure::raw_op {path names} {
+    if {![file exists $path]} {
+        error "measure: no raw file $path"
+    }
+    set fd [open $path]
+    set lines [split [string trim [read $fd]] \n]
+    close $fd
+    set start [lsearch -exact $lines Variables:]
+    set data [lsearch -exact $lines Values:]
+    if {$start < 0 || $data < $start || ![regexp {^No\. Points: 1$} [lsearch -inline -glob $lines {No. Points:*}]]} {
+        error "measure: $path is no raw file of one operating point"
+    }
+    set index [dict create]
+    foreach line [lrange $lines $start+1 $data-1] {
+        if {[llength $line] != 3 || ![string is integer -strict [lindex $line 0]]} {
+            error "measure: $path has a garbled variable line '$line'"
+        }
+        dict set index [string tolower [lindex $line 1]] [lindex $line 0]
+    }
+    set values [lrange $lines $data+1 $data+[dict size $index]]
+    set values [lreplace $values 0 0 [lindex [lindex $values 0] 1]]
+    if {[llength $values] != [dict size $index]} {
+        error "measure: $path has [llength $values] values for [dict size $index] variables"
+    }
+    set found {}
+    foreach name $names {
+        set key [string tolower $name]
+        if {![dict exists $index $key]} {
+            error "measure: $path has no $name"
+        }
+        set value [string trim [lindex $values [dict get $index $key]]]
+        if {![string is double -strict $value]} {
+            error "measure: $path has '$value' for $name"
+        }
+        lappend found $value
+    }
+    return $found
 }
 
 # The buffer with its own bias block and enable shifter, in unity gain behind the tap path and BUS load of

@@ -153,7 +153,7 @@ close $fd
 # at DC. The output at each compared code is then the buffer alone at that tap, as in the linearity benches.
 set log [run_deck macro [split [measure::macro_taps_deck \
     "model: macro operating point at code $check_code, with every fine tap" $check_code] \n]]
-set taps [measure::indexed $log tap 1024]
+set taps [measure::macro_taps [file join $folder taps.raw]]
 lassign [measure::indexed $log macro 2] macro_check macro_vrefp
 set macro_vrefn [lindex $taps 0]
 

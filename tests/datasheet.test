@@ -50,4 +50,30 @@ test missing_file {a missing values file fails} {
     list [catch {table absent.csv} message] [string match *read* $message]
 } {1 1}
 
+# Summary with margins
+proc summary {values} {
+    exec tclsh $::script -summary [file join $::cases $values] [file join $::cases limits.toml] 2>@1
+}
+
+proc summary_cells {output about} {
+    regexp -line "^\\| $about \\|.*$" $output line
+    lmap cell [lrange [split $line |] 3 5] {string trim $cell}
+}
+
+test summary_band {a two-sided row gives its margin to the nearer limit, with where it fell} {
+    summary_cells [summary values.csv] DNL
+} {{-0.3 LSB} {tt, slow_cold} {0.2 LSB (40.0 %)}}
+
+test summary_max {a row with a maximum gives the limit less its largest value} {
+    summary_cells [summary values.csv] rise
+} {{240 ns} {tt, fast_hot} {60 ns (20.0 %)}}
+
+test summary_min {a row with a minimum gives its least value less the limit} {
+    summary_cells [summary values.csv] margin
+} {{62 deg} {tt, slow_cold} {2 deg (3.3 %)}}
+
+test summary_missed {a missed limit gives a negative margin} {
+    summary_cells [summary missed.csv] rise
+} {{330 ns} fast_hot {-30 ns (-10.0 %)}}
+
 cleanupTests

@@ -77,13 +77,13 @@ test linearity-3 {a sag gives a negative INL, largest printed first} -body {
     lmap value [figures $output inl_lsb] {format %.2f $value}
 } -result {0.00 -1.20}
 
-test linearity-4 {a tap missing from the macro's log fails} -body {
+test linearity-4 {a tap missing from the macro's raw file fails} -body {
     run_linearity dnl_missing dnl [ideal_taps] {FAKE_DROP 700}
-} -returnCodes error -match glob -result {*no tap_700*}
+} -returnCodes error -match glob -result {*taps.raw has no v(xdut.xladder.xfine21.t28)*}
 
 test linearity-5 {a garbled tap value fails} -body {
     run_linearity dnl_garbled dnl [ideal_taps] {FAKE_GARBLE 12}
-} -returnCodes error -match glob -result {*garbled*}
+} -returnCodes error -match glob -result {*taps.raw has '1.2.3' for v(xdut.xladder.xfine0.t12)*}
 
 test linearity-6 {at the nominal point the buffer alone must give the macro's output} -body {
     run_linearity inl_apart inl [ideal_taps] {FAKE_MACRO_SHIFT 0.5e-3}

@@ -235,10 +235,31 @@ test decks-3 {a netlist without the buffer fails} -body {
     with_netlist no_outbuf.spice {measure::buffer_deck title {1.5}}
 } -returnCodes error -result {measure: the netlist has no outbuf}
 
-test decks-4 {the macro deck selects its code and prints every tap once} -body {
+test decks-4 {the macro deck selects its code and writes every node in one raw file} -body {
     set deck [with_netlist no_outbuf.spice {measure::macro_taps_deck title 557}]
-    list [regexp -line {^vcode CODE_VALUE 0 557$} $deck] [regexp -all -line {^print tap_\d+$} $deck] \
-        [regexp -line {^let tap_1023 = v\(xdut\.xladder\.xfine31\.t31\)$} $deck]
-} -result {1 1024 1}
+    list [regexp -line {^vcode CODE_VALUE 0 557$} $deck] [regexp -line {^write taps.raw$} $deck] \
+        [regexp -all -line {^print macro_\d$} $deck]
+} -result {1 1 2}
+
+# RAW FILES
+test raw-1 {values by name, in the order asked, whatever the case} -body {
+    measure::raw_op [file join $cases raw op.raw] {i(vavdd) V(XDUT.VREFN) v(avdd)}
+} -result {-1.250000000000000e-04 6.979464782714365e-01 3.300000000000000e+00}
+
+test raw-2 {a name that the file lacks fails} -body {
+    measure::raw_op [file join $cases raw op.raw] {v(avdd) v(xdut.vmid)}
+} -returnCodes error -match glob -result {*op.raw has no v(xdut.vmid)}
+
+test raw-3 {a file of more than one point fails} -body {
+    measure::raw_op [file join $cases raw tran.raw] {v(out)}
+} -returnCodes error -match glob -result {*tran.raw is no raw file of one operating point}
+
+test raw-4 {a file cut short fails} -body {
+    measure::raw_op [file join $cases raw short.raw] {v(avdd)}
+} -returnCodes error -match glob -result {*short.raw has 2 values for 3 variables}
+
+test raw-5 {a missing file fails} -body {
+    measure::raw_op [file join $cases raw none.raw] {v(avdd)}
+} -returnCodes error -match glob -result {measure: no raw file *none.raw}
 
 cleanupTests
