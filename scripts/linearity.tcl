@@ -93,6 +93,13 @@ foreach code $codes {
 }
 lappend levels [lindex $taps $check_code]
 
+# The buffer's own offset at the bottom, middle and top of its range, as the block bench takes it
+set probes {}
+if {$mode eq "inl"} {
+    set probes {low 0.7 mid 1.5 high 2.3}
+    lappend levels {*}[dict values $probes]
+}
+
 set lines {}
 lappend lines "linearity: output buffer's DC transfer at [llength $levels] tap voltages"
 lappend lines ".include $::env(SIGNOFF_HEADER)" ".include $::env(SIGNOFF_NETLIST)"
@@ -116,7 +123,8 @@ set outputs [measure::indexed [run_deck buffer [join $lines \n]] out [llength $l
 # CHECK OF THE COMPOSITION
 # At the nominal point the buffer alone must give the macro's own output at the check code. Under mismatch
 # the two buffers are separate draws, so their difference is printed but not held to the bound.
-set composed [lindex $outputs end]
+set count [llength $codes]
+set composed [lindex $outputs $count]
 set error_lsb [expr {($composed - $macro_out) / $lsb_nominal}]
 figure compose_error_lsb $error_lsb
 set nominal [expr {![info exists ::env(SIGNOFF_SEED)] || $::env(SIGNOFF_SEED) eq ""}]
@@ -125,7 +133,8 @@ if {$nominal && abs($error_lsb) > 0.05} {
 }
 
 # FIGURES
-set outputs [lrange $outputs 0 end-1]
+set probe_outputs [lrange $outputs [expr {$count + 1}] end]
+set outputs [lrange $outputs 0 [expr {$count - 1}]]
 set fd [open [file join $folder transfer.txt] w]
 puts $fd "code tap_v vout_v"
 foreach code $codes output $outputs {
@@ -152,6 +161,10 @@ if {$mode eq "dnl"} {
     figure ladder_inl_lsb $high
     figure ladder_inl_lsb $low
     figure tap256_error_lsb [lindex $ladder 8]
+
+    foreach {name level} $probes output $probe_outputs {
+        figure buffer_offset_${name}_mv [expr {1000 * ($output - $level)}]
+    }
 }
 figure vrefp_v $vrefp
 figure vrefn_v [lindex $taps 0]

@@ -29,7 +29,7 @@ proc ideal_taps {{extra {}}} {
 proc run_linearity {name mode taps settings} {
     set folder [makeDirectory $name]
     write_taps [file join $folder taps.txt] $taps
-    foreach variable {FAKE_OFFSET FAKE_MACRO_SHIFT FAKE_DROP FAKE_GARBLE FAKE_ERROR SIGNOFF_SEED} {
+    foreach variable {FAKE_OFFSET FAKE_SLOPE FAKE_MACRO_SHIFT FAKE_DROP FAKE_GARBLE FAKE_ERROR SIGNOFF_SEED} {
         unset -nocomplain ::env($variable)
     }
     set ::env(FAKE_TAPS) [file join $folder taps.txt]
@@ -103,5 +103,24 @@ test linearity-9 {the ladder's own INL and the quarter-scale tap, apart from the
     list [lmap value [figures $output ladder_inl_lsb] {format %.2f $value}] \
         [format %.2f [lindex [figures $output tap256_error_lsb] 0]]
 } -result {{0.70 0.00} 0.70}
+
+test linearity-10 {the buffer's own offset at 0.7, 1.5 and 2.3 V, low to high, with a tilted offset} -body {
+    set output [run_linearity inl_buffer inl [ideal_taps] {FAKE_OFFSET 1e-3 FAKE_SLOPE 2e-3 SIGNOFF_SEED 3}]
+    lmap name {low mid high} {format %.3f [lindex [figures $output buffer_offset_${name}_mv] 0]}
+} -result {-0.600 1.000 2.600}
+
+test linearity-11 {the buffer points leave INL alone, and the tilt shows at the check code's tap only} -body {
+    set output [run_linearity inl_buffer_inl inl [ideal_taps {512 -1.2}] {FAKE_OFFSET -2e-3 FAKE_SLOPE -1e-3}]
+    list [lmap value [figures $output inl_lsb] {format %.2f $value}] \
+        [format %.3f [lindex [figures $output compose_error_lsb] 0]]
+} -result {{0.00 -1.20} -0.045}
+
+test linearity-12 {dnl takes no buffer points and prints no buffer offset} -body {
+    set output [run_linearity dnl_buffer dnl [ideal_taps] {FAKE_OFFSET 1e-3}]
+    set fd [open [file join $::env(SIGNOFF_DIR) buffer.sp]]
+    set deck [read $fd]
+    close $fd
+    list [llength [figures $output buffer_offset_low_mv]] [regexp -all -line {^alter vsource} $deck]
+} -result {0 1025}
 
 cleanupTests

@@ -1,7 +1,8 @@
 # Stands in for ngspice in the tests of scripts/linearity.tcl. It answers the two decks of that script
 # from the environment: FAKE_TAPS names a file of 1024 tap voltages, FAKE_OFFSET is the buffer's offset
-# in volts, FAKE_MACRO_SHIFT moves the macro's own output, FAKE_DROP leaves one tap out, FAKE_GARBLE
-# spoils one tap's value and FAKE_ERROR adds a simulator error line.
+# in volts, FAKE_SLOPE tilts the buffer's offset about 1.5 V in volts a volt, FAKE_MACRO_SHIFT moves the
+# macro's own output, FAKE_DROP leaves one tap out, FAKE_GARBLE spoils one tap's value and FAKE_ERROR adds
+# a simulator error line.
 set deck [lindex $argv end]
 set fd [open $deck]
 set text [read $fd]
@@ -35,7 +36,8 @@ if {[string match "linearity: macro*" $text]} {
 } else {
     set index 0
     foreach {-> level} [regexp -all -inline -line {^alter vsource dc = (\S+)$} $text] {
-        puts [format "out_%d = %.10e" $index [expr {$level + $offset}]]
+        set tilt [expr {[setting FAKE_SLOPE 0.0] * ($level - 1.5)}]
+        puts [format "out_%d = %.10e" $index [expr {$level + $offset + $tilt}]]
         incr index
     }
 }
