@@ -18,6 +18,7 @@ module dac10_model #(
     localparam int  SEGMENTS = 32;
     localparam int  UNITS = 32;
     localparam int  TABLE_MAX = 64;
+    localparam int  MODES_MAX = 32;
 
     // MEASURED PARAMETERS
     real vrefin_v, vcm_v, refp_offset_v, refn_offset_v;
@@ -35,12 +36,16 @@ module dac10_model #(
     real sigma_segment, sigma_unit, sigma_refp_v, sigma_refn_v;
     real sigma_buffer_low_v, sigma_buffer_mid_v, sigma_buffer_high_v;
     real rho_low_mid, rho_low_high, rho_mid_high;     // buffer offset correlation between the levels
+    int  shape_points, shape_modes;
+    real shape_level_v [TABLE_MAX];
+    real shape_mode_v [MODES_MAX][TABLE_MAX];         // one measured sample's deviation a mode, over sqrt(n - 1)
 
     // DRAWN VALUES AND THE SOLVED LADDER
     real segment_r [SEGMENTS];
     real unit_r [SEGMENTS * UNITS];
     real refp_error_v, refn_error_v;
     real buffer_error_low_v, buffer_error_mid_v, buffer_error_high_v;
+    real shape_error_v [TABLE_MAX];
     real vrefp_dc, vrefn_dc, vmid_dc;
     real fraction [SEGMENTS * UNITS];                  // tap position between VREFN and VREFP
 
@@ -70,7 +75,7 @@ module dac10_model #(
         int fd, index, position, found, numbers;
         string line, name, stem;
         real value;
-        int segments_found, units_found, switch_found, buffer_found, scalars_found;
+        int segments_found, units_found, switch_found, buffer_found, scalars_found, shape_found;
 
         fd = $fopen(path, "r");
         if (fd == 0) $fatal(1, "dac10_model: cannot open %s", path);
@@ -79,6 +84,9 @@ module dac10_model #(
         switch_found = 0;
         buffer_found = 0;
         scalars_found = 0;
+        shape_found = 0;
+        shape_points = 0;
+        shape_modes = 0;
         switch_points = 0;
         buffer_points = 0;
         while (!$feof(fd)) begin
@@ -89,7 +97,7 @@ module dac10_model #(
             if (found != 2) $fatal(1, "dac10_model: %s: unreadable line '%s'", path, line);
             split_name(name, stem, index, position, numbers);
             if (numbers > 0 && (index < 0 || index >= (numbers == 2 || stem == "segment_r_ohm" ? SEGMENTS : TABLE_MAX)
-                                || (numbers == 2 && position >= UNITS)))
+                                || (numbers == 2 && position >= (stem == "buffer_shape_v" ? TABLE_MAX : UNITS))))
                 $fatal(1, "dac10_model: %s: %s out of range", path, name);
             if (numbers == 2 && stem == "unit_r_ohm") begin
                 unit_r_nominal[index * UNITS + position] = value;
@@ -111,6 +119,14 @@ module dac10_model #(
             end else if (numbers == 1 && stem == "buffer_offset_v") begin
                 buffer_offset[index] = value;
                 buffer_found++;
+            end else if (numbers == 1 && stem == "buffer_shape_level_v") begin
+                shape_level_v[index] = value;
+                shape_found++;
+                if (index + 1 > shape_points) shape_points = index + 1;
+            end else if (numbers == 2 && stem == "buffer_shape_v") begin
+                shape_mode_v[index][position] = value;
+                shape_found++;
+                if (index + 1 > shape_modes) shape_modes = index + 1;
             end else begin
                 scalars_found++;
                 if (name == "vrefin_v") vrefin_v = value;
@@ -151,6 +167,8 @@ module dac10_model #(
             $fatal(1, "dac10_model: %s has an incomplete switch table", path);
         if (buffer_points < 2 || buffer_found != 2 * buffer_points)
             $fatal(1, "dac10_model: %s has an incomplete buffer table", path);
+        if (shape_found > 0 && (shape_points < 2 || shape_modes < 1 || shape_found != (shape_modes + 1) * shape_points))
+            $fatal(1, "dac10_model: %s has an incomplete buffer shape table", path);
         if (scalars_found != 26)
             $fatal(1, "dac10_model: %s has %0d of 26 scalar parameters", path, scalars_found);
     endtask
@@ -188,9 +206,22 @@ module dac10_model #(
     endtask
 
     // The same devices set the buffer's offset at all three levels, so the three draws are correlated
-    // through the Cholesky factor of their measured correlation matrix.
+    // through the Cholesky factor of their measured correlation matrix. A shape table replaces them.
+    // Each of its modes is one measured sample's offset curve about the mean, so a normal weight on each
+    // gives a curve with the measured covariance at every level, the handover between the pairs included.
     task automatic draw_buffer(input int seed);
-        real first, second, third, l21, l22, l31, l32, l33;
+        real first, second, third, l21, l22, l31, l32, l33, weight;
+        if (shape_modes > 0) begin
+            for (int i = 0; i < shape_points; i++) shape_error_v[i] = 0.0;
+            for (int m = 0; m < shape_modes; m++) begin
+                weight = seed == 0 ? 0.0 : gaussian();
+                for (int i = 0; i < shape_points; i++) shape_error_v[i] += weight * shape_mode_v[m][i];
+            end
+            buffer_error_low_v = shape_error(0.7);
+            buffer_error_mid_v = shape_error(1.5);
+            buffer_error_high_v = shape_error(2.3);
+            return;
+        end
         first = gaussian();
         second = gaussian();
         third = gaussian();
@@ -260,8 +291,18 @@ module dac10_model #(
         return switch_r[switch_points - 1];
     endfunction
 
+    function automatic real shape_error(input real level);
+        if (level <= shape_level_v[0]) return shape_error_v[0];
+        for (int i = 1; i < shape_points; i++)
+            if (level <= shape_level_v[i])
+                return shape_error_v[i - 1] + (shape_error_v[i] - shape_error_v[i - 1])
+                       * (level - shape_level_v[i - 1]) / (shape_level_v[i] - shape_level_v[i - 1]);
+        return shape_error_v[shape_points - 1];
+    endfunction
+
     // Drawn buffer offset, spread between the three levels that the mismatch runs give
     function automatic real buffer_error(input real level);
+        if (shape_modes > 0) return shape_error(level);
         if (level <= 0.7) return buffer_error_low_v;
         if (level <= 1.5) return buffer_error_low_v + (buffer_error_mid_v - buffer_error_low_v) * (level - 0.7) / 0.8;
         if (level <= 2.3) return buffer_error_mid_v + (buffer_error_high_v - buffer_error_mid_v) * (level - 1.5) / 0.8;

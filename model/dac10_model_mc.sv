@@ -22,12 +22,13 @@ module dac10_model_mc #(
     dac10_model #(.PARAMS(`MODEL_PARAMS), .SEED(0)) dut (.*);
 
     real levels [1024];
+    real taps [1024];
 
     function automatic real magnitude(input real value);
         return value < 0.0 ? -value : value;
     endfunction
 
-    real boundary_inl, full_inl, worst_dnl;
+    real boundary_inl, full_inl, worst_dnl, ladder_inl, tap256_error;
 
     // Signed worst INL at the 33 coarse boundaries and at every code, and signed worst DNL
     task automatic linearity();
@@ -52,6 +53,20 @@ module dac10_model_mc #(
         end
     endtask
 
+    // The ladder's own INL at the 33 boundaries, from the taps without the buffer
+    task automatic ladder_linearity();
+        real step, error;
+        step = (taps[1023] - taps[0]) / 1023.0;
+        ladder_inl = 0.0;
+        for (int j = 0; j <= 32; j++) begin
+            int k;
+            k = j == 32 ? 1023 : 32 * j;
+            error = (taps[k] - taps[0]) / step - k;
+            if (magnitude(error) > magnitude(ladder_inl)) ladder_inl = error;
+            if (k == 256) tap256_error = error;
+        end
+    endtask
+
     initial begin
         int fd, within_two, within_one;
         real worst_boundary, worst_full, worst_step;
@@ -66,7 +81,7 @@ module dac10_model_mc #(
 
         fd = $fopen(`MODEL_MC_OUT, "w");
         if (fd == 0) $fatal(1, "dac10_model_mc: cannot write %s", `MODEL_MC_OUT);
-        $fdisplay(fd, "seed inl_worst_lsb dnl_worst_lsb");
+        $fdisplay(fd, "seed inl_worst_lsb dnl_worst_lsb ladder_inl_lsb tap256_error_lsb buffer_low_mv buffer_mid_mv buffer_high_mv refp_mv refn_mv");
         within_two = 0;
         within_one = 0;
         worst_boundary = 0.0;
@@ -75,8 +90,12 @@ module dac10_model_mc #(
         for (int seed = 1; seed <= SEEDS; seed++) begin
             dut.draw(seed);
             for (int k = 0; k < 1024; k++) levels[k] = dut.vout_dc(k);
+            for (int k = 0; k < 1024; k++) taps[k] = dut.tap_dc(k);
             linearity();
-            $fdisplay(fd, "%0d %.6f %.6f", seed, boundary_inl, worst_dnl);
+            ladder_linearity();
+            $fdisplay(fd, "%0d %.6f %.6f %.6f %.6f %.6f %.6f %.6f %.6f %.6f", seed, boundary_inl, worst_dnl, ladder_inl,
+                      tap256_error, 1e3 * dut.buffer_error_low_v, 1e3 * dut.buffer_error_mid_v,
+                      1e3 * dut.buffer_error_high_v, 1e3 * dut.refp_error_v, 1e3 * dut.refn_error_v);
             if (magnitude(boundary_inl) <= 2.0) within_two++;
             if (magnitude(boundary_inl) <= 1.0) within_one++;
             if (magnitude(boundary_inl) > magnitude(worst_boundary)) worst_boundary = boundary_inl;

@@ -1,24 +1,47 @@
 #!/usr/bin/env tclsh
-# Usage: tclsh scripts/model_mc.tcl PARAMS OUT SEEDS, from the project's root.
+# Usage: tclsh scripts/model_mc.tcl PARAMS SIGMAS OUT SEEDS, from the project's root.
 source [file join [file dirname [file normalize [info script]]] model_measure.tcl]
+source [file join [file dirname [file normalize [info script]]] statistics.tcl]
 
-lassign $argv params out seeds
-if {$params eq "" || $out eq "" || ![string is integer -strict $seeds] || $seeds < 1} {
-    puts stderr "usage: model_mc.tcl PARAMS OUT SEEDS"
+lassign $argv params sigmas out seeds
+if {$params eq "" || $sigmas eq "" || $out eq "" || ![string is integer -strict $seeds] || $seeds < 1} {
+    puts stderr "usage: model_mc.tcl PARAMS SIGMAS OUT SEEDS"
     exit 1
 }
-if {![file exists $params]} {
-    puts stderr "model_mc: no parameter file $params"
-    exit 1
+foreach path [list $params $sigmas] {
+    if {![file exists $path]} {
+        puts stderr "model_mc: no parameter file $path"
+        exit 1
+    }
 }
-model::read_params $params
+
+# PARAMETERS OF THE CORNER
+# The corner's own sigmas replace those that the model bench copied into its parameter file.
+set nominal [model::read_params $params]
+set spread [model::read_params $sigmas]
+set merged {}
+dict for {name value} $nominal {
+    if {![regexp {^(sigma_|rho_|buffer_shape_)} $name]} {
+        lappend merged $name $value
+    }
+}
+foreach name {sigma_segment_rel sigma_unit_rel sigma_refp_v sigma_refn_v sigma_buffer_low_v sigma_buffer_mid_v
+        sigma_buffer_high_v rho_buffer_low_mid rho_buffer_low_high rho_buffer_mid_high} {
+    if {![dict exists $spread $name]} {
+        puts stderr "model_mc: $sigmas has no $name"
+        exit 1
+    }
+}
+lappend merged "# MISMATCH ([file tail $sigmas])" {} {*}$spread
+file mkdir [file dirname $out]
+set corner_params [file rootname $out]_params.txt
+model::write_params $corner_params "Written by scripts/model_mc.tcl from [file tail $params] and [file tail $sigmas]" $merged
 
 # ICARUS RUN
-file mkdir [file dirname $out]
 file delete -force $out
 set binary [file rootname $out].vvp
 if {[catch {exec iverilog -g2012 -o $binary -s dac10_model_mc -Pdac10_model_mc.SEEDS=$seeds \
-        -DMODEL_PARAMS="[file normalize $params]" -DMODEL_MC_OUT="[file normalize $out]" \
+        -DMODEL_PARAMS="[file normalize $corner_params]" -DMODEL_MC_OUT="[file normalize $out]" \
         model/dac10_model.sv model/dac10_model_mc.sv 2>@1} message]} {
     puts stderr "model_mc: iverilog failed: $message"
     exit 1
@@ -44,3 +67,37 @@ foreach name {nominal_inl_lsb nominal_full_inl_lsb nominal_dnl_lsb inl_worst_lsb
     }
 }
 puts $output
+
+# YIELD
+# Clopper-Pearson intervals, 95 %, of the share of seeds with INL within each bound
+set inl [measure::column $table inl_worst_lsb]
+foreach bound {1 2} {
+    set passed 0
+    foreach value $inl {
+        if {abs($value) <= $bound} {
+            incr passed
+        }
+    }
+    lassign [statistics::clopper_pearson $passed $seeds] lower upper
+    puts [format "yield_inl_%dlsb_seeds = %d" $bound $passed]
+    puts [format "yield_inl_%dlsb_low_pct = %.2f" $bound [expr {100.0 * $lower}]]
+    puts [format "yield_inl_%dlsb_high_pct = %.2f" $bound [expr {100.0 * $upper}]]
+}
+
+# SPREAD OF THE DRAW
+set low [measure::column $table buffer_low_mv]
+set high [measure::column $table buffer_high_mv]
+set columns [dict create \
+    buffer_low_mv $low \
+    buffer_mid_mv [measure::column $table buffer_mid_mv] \
+    buffer_high_mv $high \
+    buffer_pair_mv [lmap a $low b $high {expr {$b - $a}}] \
+    tap256_error_lsb [measure::column $table tap256_error_lsb] \
+    ladder_inl_lsb [measure::column $table ladder_inl_lsb] \
+    inl_lsb $inl \
+    refp_mv [measure::column $table refp_mv] \
+    refn_mv [measure::column $table refn_mv]]
+dict for {name values} $columns {
+    puts [format "sigma_%s = %.4g" $name [statistics::sigma $values]]
+}
+puts [format "mean_abs_inl_lsb = %.4f" [statistics::mean [lmap value $inl {expr {abs($value)}}]]]
