@@ -5,7 +5,7 @@ XSCHEM := xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all views netlists generated sequencer bench-tt test measure-tests signoff clean
-.PHONY: crossings buffer
+.PHONY: crossings buffer buffer-offset
 
 all: views bench-tt
 
@@ -89,10 +89,16 @@ clean:
 	rm -rf build spec
 
 # BUFFER BLOCK BENCHES
-# The buffer's transfer at the three corners and its offset under mismatch, outside CI.
+# The buffer's transfer and its offset under mismatch at the three corners, outside CI.
+BUFFER_JOBS ?= 4
+BUFFER_RUN ?= build/runs/outbuf_offset
+
 buffer: views
 	signoff sim benches/blocks/blocks.toml outbuf_transfer --corner tt,slow_cold,fast_hot --out build/blocks/transfer
-	signoff sim benches/blocks/blocks.toml outbuf_offset -j 4 --corner slow_cold --out build/blocks/offset
+	$(MAKE) --no-print-directory buffer-offset
+
+buffer-offset:
+	signoff sim benches/blocks/blocks.toml outbuf_offset -j $(BUFFER_JOBS) --corner tt,slow_cold,fast_hot --out $(BUFFER_RUN)
 
 # SHEETS AND PLOTS
 # The block sheets are checked against their netlists at SHEETS_REV, device for device with properties, by
@@ -148,21 +154,27 @@ sheets-png:
 
 # MODEL
 # The real-number model's parameters at tt, the mismatch sigmas and the Monte Carlo of the model at the
-# three corners, outside CI. The buffer's sigmas and correlations come from the samples of make buffer.
+# three corners, outside CI. Each corner's sigmas come from its own samples: the buffer's from make buffer,
+# the reference amplifiers' from the symmetry runs of make mismatch-runs, the ladder's from its own bench.
 # The parameter files of slow_cold and fast_hot come from the model bench, about 15 minutes a corner.
 .PHONY: model-params model-sigmas model-mc
 
 MODEL_OUT := build/model
 MODEL_SEEDS := 1000
 MODEL_SAMPLES := 8
-BUFFER_RUN ?= build/blocks/offset
+MODEL_SIGMAS_tt := model/sigmas.txt
+MODEL_SIGMAS_slow_cold := model/sigmas_slow_cold.txt
+MODEL_SIGMAS_fast_hot := model/sigmas_fast_hot.txt
+MODEL_PARAMS_tt := model/params_tt.txt
+MODEL_PARAMS_slow_cold := $(MODEL_OUT)/slow_cold/spec/model/slow_cold/params.txt
+MODEL_PARAMS_fast_hot := $(MODEL_OUT)/fast_hot/spec/model/fast_hot/params.txt
 
 model-params:
 	signoff sim signoff/dac.toml model --corner tt --out $(MODEL_OUT)/tt
 	cp $(MODEL_OUT)/tt/spec/model/tt/params.txt model/params_tt.txt
 
 model-sigmas:
-	tclsh scripts/model_sigmas.tcl $(MODEL_OUT)/sigmas $(MODEL_SAMPLES) $(BUFFER_RUN)
+	tclsh scripts/model_sigmas.tcl $(MODEL_OUT)/sigmas $(MODEL_SAMPLES) $(BUFFER_RUN) $(MISMATCH_RUNS)
 
 $(MODEL_OUT)/slow_cold/spec/model/slow_cold/params.txt:
 	signoff sim signoff/dac.toml model --corner slow_cold --out $(MODEL_OUT)/slow_cold
@@ -170,10 +182,10 @@ $(MODEL_OUT)/slow_cold/spec/model/slow_cold/params.txt:
 $(MODEL_OUT)/fast_hot/spec/model/fast_hot/params.txt:
 	signoff sim signoff/dac.toml model --corner fast_hot --out $(MODEL_OUT)/fast_hot
 
-model-mc: $(MODEL_OUT)/slow_cold/spec/model/slow_cold/params.txt $(MODEL_OUT)/fast_hot/spec/model/fast_hot/params.txt
-	tclsh scripts/model_mc.tcl model/params_tt.txt $(MODEL_OUT)/mc_tt.txt $(MODEL_SEEDS)
-	tclsh scripts/model_mc.tcl $(MODEL_OUT)/slow_cold/spec/model/slow_cold/params.txt $(MODEL_OUT)/mc_slow_cold.txt $(MODEL_SEEDS)
-	tclsh scripts/model_mc.tcl $(MODEL_OUT)/fast_hot/spec/model/fast_hot/params.txt $(MODEL_OUT)/mc_fast_hot.txt $(MODEL_SEEDS)
+model-mc: $(MODEL_PARAMS_slow_cold) $(MODEL_PARAMS_fast_hot)
+	tclsh scripts/model_mc.tcl $(MODEL_PARAMS_tt) $(MODEL_SIGMAS_tt) $(MODEL_OUT)/mc_tt.txt $(MODEL_SEEDS)
+	tclsh scripts/model_mc.tcl $(MODEL_PARAMS_slow_cold) $(MODEL_SIGMAS_slow_cold) $(MODEL_OUT)/mc_slow_cold.txt $(MODEL_SEEDS)
+	tclsh scripts/model_mc.tcl $(MODEL_PARAMS_fast_hot) $(MODEL_SIGMAS_fast_hot) $(MODEL_OUT)/mc_fast_hot.txt $(MODEL_SEEDS)
 
 # The datasheet plots from a signoff run's folders. DATA can hold several folders, such as one a bench
 # from signoff sim --out, and PLOTS names a few of them (dnl inl model_mc settle switch_r symmetry wake supply).
@@ -184,3 +196,22 @@ plots:
 	@command -v gnuplot >/dev/null || \
 	{ apt-get update -q && DEBIAN_FRONTEND=noninteractive apt-get install -y -q gnuplot-nox; }
 	tclsh scripts/plots.tcl -data "$(DATA)" -model $(MODEL_DATA) -out doc/plots -work build/plots $(PLOTS)
+
+# MISMATCH SPREAD
+# The macro's own mismatch samples at the three corners, outside CI, after make views: the inl row's 16
+# samples and the symmetry row's 20, two macro decks at once. make model-sigmas takes the reference
+# amplifiers' sigmas from the symmetry runs, and make mismatch-spread sets the samples beside the model.
+.PHONY: mismatch-runs mismatch-spread
+
+MISMATCH_RUNS ?= build/runs
+MACRO_JOBS ?= 2
+MODEL_CORNERS := tt slow_cold fast_hot
+
+mismatch-runs:
+	@for corner in $(MODEL_CORNERS); do \
+	signoff sim signoff/dac.toml inl --corner $$corner -j $(MACRO_JOBS) --out $(MISMATCH_RUNS)/inl_$$corner || exit 1; done
+	@for corner in $(MODEL_CORNERS); do \
+	signoff sim signoff/dac.toml symmetry --corner $$corner -j $(MACRO_JOBS) --out $(MISMATCH_RUNS)/symmetry_$$corner || exit 1; done
+
+mismatch-spread:
+	tclsh scripts/mismatch_spread.tcl $(MISMATCH_RUNS) $(BUFFER_RUN) $(MODEL_OUT) | tee $(MISMATCH_RUNS)/mismatch_spread.md

@@ -1,12 +1,16 @@
 #!/usr/bin/env tclsh
-# Usage: tclsh scripts/model_sigmas.tcl OUT_FOLDER SAMPLES BUFFER_RUN, from the project's root; writes model/sigmas.txt.
+# Usage: tclsh scripts/model_sigmas.tcl OUT_FOLDER SAMPLES BUFFER_RUN SYMMETRY_RUNS, from the project's root;
+# writes model/sigmas.txt (tt), model/sigmas_slow_cold.txt and model/sigmas_fast_hot.txt.
 source [file join [file dirname [file normalize [info script]]] model_measure.tcl]
+source [file join [file dirname [file normalize [info script]]] statistics.tcl]
 
-lassign $argv out samples buffer_run
-if {$out eq "" || ![string is integer -strict $samples] || $samples < 2 || $buffer_run eq ""} {
-    puts stderr "usage: model_sigmas.tcl OUT_FOLDER SAMPLES BUFFER_RUN"
+lassign $argv out samples buffer_run symmetry_runs
+if {$out eq "" || ![string is integer -strict $samples] || $samples < 2 || $buffer_run eq "" || $symmetry_runs eq ""} {
+    puts stderr "usage: model_sigmas.tcl OUT_FOLDER SAMPLES BUFFER_RUN SYMMETRY_RUNS"
     exit 1
 }
+set corners {tt slow_cold fast_hot}
+set files {tt model/sigmas.txt slow_cold model/sigmas_slow_cold.txt fast_hot model/sigmas_fast_hot.txt}
 
 proc log_figure {log name} {
     set fd [open $log]
@@ -19,69 +23,113 @@ proc log_figure {log name} {
     return $value
 }
 
+proc sample_logs {folder bench corner least} {
+    set logs [lsort -dictionary [glob -nocomplain [file join $folder spec $bench ${corner}_sample_* run.log]]]
+    if {[llength $logs] < $least} {
+        puts stderr "model_sigmas: $folder holds [llength $logs] $bench samples at $corner, not $least or more"
+        exit 1
+    }
+    return $logs
+}
+
 # BUFFER OFFSET
-# Each sample of make buffer gives the offset at 0.7, 1.5 and 2.3 V from the same devices, so the run gives
-# the correlation between the levels as well as their sigmas.
-set buffer_logs [lsort [glob -nocomplain [file join $buffer_run spec outbuf_offset slow_cold_sample_* run.log]]]
-if {[llength $buffer_logs] < 10} {
-    puts stderr "model_sigmas: $buffer_run holds [llength $buffer_logs] outbuf_offset samples at slow_cold, not 10 or more (make buffer)"
-    exit 1
+# Each sample of the buffer's offset bench gives the offset at 0.7, 1.5 and 2.3 V from the same devices,
+# and the whole curve every 50 mV, which gives the model's draw its modes.
+set shape_points 33
+set buffer {}
+foreach corner $corners {
+    set levels {low mid high}
+    set rows {}
+    set curves {}
+    foreach log [sample_logs $buffer_run outbuf_offset $corner 10] {
+        set row [lmap level $levels {expr {1e-3 * [log_figure $log offset_${level}_mv]}}]
+        set curve {}
+        for {set point 0} {$point < $shape_points} {incr point} {
+            lappend curve [expr {1e-3 * [log_figure $log shape_${point}_mv]}]
+        }
+        foreach value $row point {0 16 32} {
+            if {abs($value - [lindex $curve $point]) > 50e-6} {
+                puts stderr "model_sigmas: $log: the swept offset at point $point differs from its operating point"
+                exit 1
+            }
+        }
+        lappend rows $row
+        lappend curves $curve
+    }
+    lassign [model::correlated_spread $levels $rows] sigma rho
+    dict set buffer $corner [list [llength $curves] $sigma $rho [statistics::modes $curves]]
 }
-set levels {low mid high}
-set rows {}
-foreach log $buffer_logs {
-    lappend rows [lmap level $levels {expr {1e-3 * [log_figure $log offset_${level}_mv]}}]
+
+# REFERENCE AMPLIFIERS
+set reference {}
+foreach corner $corners {
+    set logs [sample_logs [file join $symmetry_runs symmetry_$corner] symmetry $corner 10]
+    set refp [lmap log $logs {expr {1e-3 * [log_figure $log refp_offset_mv]}}]
+    set refn [lmap log $logs {expr {1e-3 * [log_figure $log refn_offset_mv]}}]
+    dict set reference $corner [list [llength $logs] [statistics::sigma $refp] [statistics::sigma $refn]]
 }
-set count [llength $rows]
-lassign [model::correlated_spread $levels $rows] buffer_sigma buffer_rho
 
 # RESISTOR SPREAD
 # Each draw gives the spread of its 32 coarse segments and of its 1024 fine units about their own means.
 # The sigma is the root mean square of those spreads over the fixed-seed samples, each corrected for the
 # degree of freedom that its own mean takes.
 file delete -force $out
-if {[catch {exec signoff sim model/ladder_mismatch.toml ladder_spread --corner tt --samples $samples -j 1 \
-        --out $out >@stdout 2>@stderr} message]} {
+if {[catch {exec signoff sim model/ladder_mismatch.toml ladder_spread --corner [join $corners ,] --samples $samples \
+        -j 1 --out $out >@stdout 2>@stderr} message]} {
     puts stderr "model_sigmas: the mismatch run failed: $message"
     exit 1
 }
-set logs [lsort [glob -nocomplain [file join $out spec ladder_spread tt_sample_* run.log]]]
-if {[llength $logs] != $samples} {
-    puts stderr "model_sigmas: [llength $logs] sample logs for $samples samples"
-    exit 1
-}
-set spreads [dict create segment_spread {} unit_spread {}]
-foreach log $logs {
-    foreach name [dict keys $spreads] {
-        dict lappend spreads $name [log_figure $log $name]
+set ladder {}
+foreach corner $corners {
+    set logs [sample_logs $out ladder_spread $corner $samples]
+    if {[llength $logs] != $samples} {
+        puts stderr "model_sigmas: [llength $logs] sample logs at $corner for $samples samples"
+        exit 1
     }
-}
-set sigma {}
-foreach name [dict keys $spreads] members {32 1024} {
-    set sum 0.0
-    foreach value [dict get $spreads $name] {
-        set sum [expr {$sum + $value * $value}]
+    set sigma {}
+    foreach name {segment_spread unit_spread} members {32 1024} {
+        set sum 0.0
+        foreach log $logs {
+            set sum [expr {$sum + [log_figure $log $name] ** 2}]
+        }
+        dict set sigma $name [expr {sqrt($sum / $samples * $members / ($members - 1.0))}]
     }
-    dict set sigma $name [expr {sqrt($sum / $samples * $members / ($members - 1.0))}]
+    dict set ladder $corner $sigma
 }
 
-# PARAMETER FILE
-# The amplifier offsets are the sample sigmas of the mismatch records in the design notes (Linearity).
-set values [list \
-    "# sigma_segment_rel and sigma_unit_rel: ladder_spread (model/ladder_mismatch.sp), tt, $samples fixed-seed samples" {} \
-    sigma_segment_rel [dict get $sigma segment_spread] \
-    sigma_unit_rel [dict get $sigma unit_spread] \
-    "# sigma_refp_v and sigma_refn_v: symmetry bench, tt, 20 samples (refp_offset_mv, refn_offset_mv)" {} \
-    sigma_refp_v 2.06e-3 \
-    sigma_refn_v 0.56e-3 \
-    "# sigma_buffer_* and rho_buffer_*: outbuf_offset block bench (make buffer), slow_cold, $count samples, at 0.7, 1.5 and 2.3 V" {} \
-    sigma_buffer_low_v [dict get $buffer_sigma low] \
-    sigma_buffer_mid_v [dict get $buffer_sigma mid] \
-    sigma_buffer_high_v [dict get $buffer_sigma high] \
-    rho_buffer_low_mid [dict get $buffer_rho low_mid] \
-    rho_buffer_low_high [dict get $buffer_rho low_high] \
-    rho_buffer_mid_high [dict get $buffer_rho mid_high]]
-model::write_params model/sigmas.txt "Generated by scripts/model_sigmas.tcl (make model-sigmas); do not edit." $values
-puts [format "sigma_segment_rel = %.4g\nsigma_unit_rel = %.4g" [dict get $sigma segment_spread] [dict get $sigma unit_spread]]
-puts [format "buffer sigma %.3g / %.3g / %.3g mV, correlation %.3f / %.3f / %.3f" \
-    {*}[lmap level $levels {expr {1e3 * [dict get $buffer_sigma $level]}}] {*}[dict values $buffer_rho]]
+# PARAMETER FILES
+foreach corner $corners {
+    set sigma [dict get $ladder $corner]
+    lassign [dict get $reference $corner] reference_count refp refn
+    lassign [dict get $buffer $corner] count buffer_sigma buffer_rho modes
+    set values [list \
+        "# sigma_segment_rel and sigma_unit_rel: ladder_spread (model/ladder_mismatch.sp), $corner, $samples fixed-seed samples" {} \
+        sigma_segment_rel [dict get $sigma segment_spread] \
+        sigma_unit_rel [dict get $sigma unit_spread] \
+        "# sigma_refp_v and sigma_refn_v: symmetry bench, $corner, $reference_count samples (refp_offset_mv, refn_offset_mv)" {} \
+        sigma_refp_v $refp \
+        sigma_refn_v $refn \
+        "# sigma_buffer_*, rho_buffer_* and buffer_shape_*: outbuf_offset block bench (make buffer), $corner, $count samples" {} \
+        sigma_buffer_low_v [dict get $buffer_sigma low] \
+        sigma_buffer_mid_v [dict get $buffer_sigma mid] \
+        sigma_buffer_high_v [dict get $buffer_sigma high] \
+        rho_buffer_low_mid [dict get $buffer_rho low_mid] \
+        rho_buffer_low_high [dict get $buffer_rho low_high] \
+        rho_buffer_mid_high [dict get $buffer_rho mid_high]]
+    for {set point 0} {$point < $shape_points} {incr point} {
+        lappend values buffer_shape_level_v_$point [expr {0.7 + 0.05 * $point}]
+    }
+    set index 0
+    foreach mode $modes {
+        set point 0
+        foreach value $mode {
+            lappend values buffer_shape_v_${index}_$point $value
+            incr point
+        }
+        incr index
+    }
+    model::write_params [dict get $files $corner] "Generated by scripts/model_sigmas.tcl (make model-sigmas); do not edit." $values
+    puts [format "%s: segment %.4g, unit %.4g, refp %.3g mV, refn %.3g mV, buffer %.3g / %.3g / %.3g mV, correlation %.3f / %.3f / %.3f" \
+        $corner [dict get $sigma segment_spread] [dict get $sigma unit_spread] [expr {1e3 * $refp}] [expr {1e3 * $refn}] \
+        {*}[lmap level {low mid high} {expr {1e3 * [dict get $buffer_sigma $level]}}] {*}[dict values $buffer_rho]]
+}
