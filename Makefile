@@ -89,16 +89,21 @@ clean:
 	rm -rf build spec
 
 # BUFFER BLOCK BENCHES
-# The buffer's transfer and its offset under mismatch at the three corners, outside CI.
+# The buffer's transfer and its offset under mismatch at the three corners, outside CI. Samples 1 to 16 of
+# the offset bench draw the same buffer devices as the inl row's samples of the same seed, so the model's
+# buffer draw takes samples BUFFER_FIRST on and the inl row stays an independent check of it.
 BUFFER_JOBS ?= 4
 BUFFER_RUN ?= build/runs/outbuf_offset
+BUFFER_SAMPLES := 60
+BUFFER_FIRST := 17
 
 buffer: views
 	signoff sim benches/blocks/blocks.toml outbuf_transfer --corner tt,slow_cold,fast_hot --out build/blocks/transfer
 	$(MAKE) --no-print-directory buffer-offset
 
 buffer-offset:
-	signoff sim benches/blocks/blocks.toml outbuf_offset -j $(BUFFER_JOBS) --corner tt,slow_cold,fast_hot --out $(BUFFER_RUN)
+	signoff sim benches/blocks/blocks.toml outbuf_offset -j $(BUFFER_JOBS) --corner tt,slow_cold,fast_hot \
+	--samples $(BUFFER_SAMPLES) --out $(BUFFER_RUN)
 
 # SHEETS AND PLOTS
 # The block sheets are checked against their netlists at SHEETS_REV, device for device with properties, by
@@ -174,7 +179,7 @@ model-params:
 	cp $(MODEL_OUT)/tt/spec/model/tt/params.txt model/params_tt.txt
 
 model-sigmas:
-	tclsh scripts/model_sigmas.tcl $(MODEL_OUT)/sigmas $(MODEL_SAMPLES) $(BUFFER_RUN) $(MISMATCH_RUNS)
+	tclsh scripts/model_sigmas.tcl $(MODEL_OUT)/sigmas $(MODEL_SAMPLES) $(BUFFER_RUN) $(BUFFER_FIRST) $(MISMATCH_RUNS)
 
 $(MODEL_OUT)/slow_cold/spec/model/slow_cold/params.txt:
 	signoff sim signoff/dac.toml model --corner slow_cold --out $(MODEL_OUT)/slow_cold
@@ -214,4 +219,4 @@ mismatch-runs:
 	signoff sim signoff/dac.toml symmetry --corner $$corner -j $(MACRO_JOBS) --out $(MISMATCH_RUNS)/symmetry_$$corner || exit 1; done
 
 mismatch-spread:
-	tclsh scripts/mismatch_spread.tcl $(MISMATCH_RUNS) $(BUFFER_RUN) $(MODEL_OUT) | tee $(MISMATCH_RUNS)/mismatch_spread.md
+	tclsh scripts/mismatch_spread.tcl $(MISMATCH_RUNS) $(BUFFER_RUN) $(BUFFER_FIRST) $(MODEL_OUT) | tee $(MISMATCH_RUNS)/mismatch_spread.md

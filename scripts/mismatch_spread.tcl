@@ -1,12 +1,12 @@
 #!/usr/bin/env tclsh
-# Usage: tclsh scripts/mismatch_spread.tcl RUNS BUFFER_RUN MODEL_OUT, from the project's root, after make
-# mismatch-runs, make buffer-offset and make model-mc.
+# Usage: tclsh scripts/mismatch_spread.tcl RUNS BUFFER_RUN FIRST MODEL_OUT, from the project's root, after
+# make mismatch-runs, make buffer-offset and make model-mc.
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
 source [file join [file dirname [file normalize [info script]]] statistics.tcl]
 
-lassign $argv runs buffer_run model_out
-if {$runs eq "" || $buffer_run eq "" || $model_out eq ""} {
-    puts stderr "usage: mismatch_spread.tcl RUNS BUFFER_RUN MODEL_OUT"
+lassign $argv runs buffer_run first model_out
+if {$runs eq "" || $buffer_run eq "" || ![string is integer -strict $first] || $model_out eq ""} {
+    puts stderr "usage: mismatch_spread.tcl RUNS BUFFER_RUN FIRST MODEL_OUT"
     exit 1
 }
 set corners {tt slow_cold fast_hot}
@@ -25,10 +25,16 @@ proc log_values {log name} {
     return $values
 }
 
-proc sample_folders {folder bench corner count} {
-    set found [lsort -dictionary [glob -nocomplain -type d [file join $folder spec $bench ${corner}_sample_*]]]
-    if {[llength $found] != $count} {
-        error "mismatch_spread: $folder holds [llength $found] $bench samples at $corner, not $count"
+# Sample folders from number first on, at least count of them
+proc sample_folders {folder bench corner count {first 1}} {
+    set found {}
+    foreach path [lsort -dictionary [glob -nocomplain -type d [file join $folder spec $bench ${corner}_sample_*]]] {
+        if {[regexp {_sample_(\d+)$} $path -> number] && $number >= $first} {
+            lappend found $path
+        }
+    }
+    if {[llength $found] < $count} {
+        error "mismatch_spread: $folder holds [llength $found] $bench samples at $corner from sample $first, not $count"
     }
     return $found
 }
@@ -64,7 +70,7 @@ foreach corner $corners {
     dict set samples buffer_pair_mv [lmap a [dict get $samples buffer_low_mv] b [dict get $samples buffer_high_mv] {expr {$b - $a}}]
 
     set block [dict create]
-    foreach folder [sample_folders $buffer_run outbuf_offset $corner 20] {
+    foreach folder [sample_folders $buffer_run outbuf_offset $corner 10 $first] {
         foreach level {low mid high} {
             dict lappend block buffer_${level}_mv [lindex [log_values [file join $folder run.log] offset_${level}_mv] 0]
         }

@@ -1,12 +1,13 @@
 #!/usr/bin/env tclsh
-# Usage: tclsh scripts/model_sigmas.tcl OUT_FOLDER SAMPLES BUFFER_RUN SYMMETRY_RUNS, from the project's root;
-# writes model/sigmas.txt (tt), model/sigmas_slow_cold.txt and model/sigmas_fast_hot.txt.
+# Usage: tclsh scripts/model_sigmas.tcl OUT_FOLDER SAMPLES BUFFER_RUN FIRST SYMMETRY_RUNS, from the project's
+# root; writes model/sigmas.txt (tt), model/sigmas_slow_cold.txt and model/sigmas_fast_hot.txt.
 source [file join [file dirname [file normalize [info script]]] model_measure.tcl]
 source [file join [file dirname [file normalize [info script]]] statistics.tcl]
 
-lassign $argv out samples buffer_run symmetry_runs
-if {$out eq "" || ![string is integer -strict $samples] || $samples < 2 || $buffer_run eq "" || $symmetry_runs eq ""} {
-    puts stderr "usage: model_sigmas.tcl OUT_FOLDER SAMPLES BUFFER_RUN SYMMETRY_RUNS"
+lassign $argv out samples buffer_run first symmetry_runs
+if {$out eq "" || ![string is integer -strict $samples] || $samples < 2 || $buffer_run eq ""
+        || ![string is integer -strict $first] || $first < 1 || $symmetry_runs eq ""} {
+    puts stderr "usage: model_sigmas.tcl OUT_FOLDER SAMPLES BUFFER_RUN FIRST SYMMETRY_RUNS"
     exit 1
 }
 set corners {tt slow_cold fast_hot}
@@ -23,8 +24,13 @@ proc log_figure {log name} {
     return $value
 }
 
-proc sample_logs {folder bench corner least} {
-    set logs [lsort -dictionary [glob -nocomplain [file join $folder spec $bench ${corner}_sample_* run.log]]]
+proc sample_logs {folder bench corner least {first 1}} {
+    set logs {}
+    foreach log [lsort -dictionary [glob -nocomplain [file join $folder spec $bench ${corner}_sample_* run.log]]] {
+        if {[regexp {_sample_(\d+)$} [file dirname $log] -> number] && $number >= $first} {
+            lappend logs $log
+        }
+    }
     if {[llength $logs] < $least} {
         puts stderr "model_sigmas: $folder holds [llength $logs] $bench samples at $corner, not $least or more"
         exit 1
@@ -34,14 +40,16 @@ proc sample_logs {folder bench corner least} {
 
 # BUFFER OFFSET
 # Each sample of the buffer's offset bench gives the offset at 0.7, 1.5 and 2.3 V from the same devices,
-# and the whole curve every 50 mV, which gives the model's draw its modes.
+# and the whole curve every 50 mV, which gives the model's draw its modes. The samples below FIRST draw the
+# same buffer devices as the inl row's samples of the same seed, so they are left out, which keeps that
+# row an independent check of the model.
 set shape_points 33
 set buffer {}
 foreach corner $corners {
     set levels {low mid high}
     set rows {}
     set curves {}
-    foreach log [sample_logs $buffer_run outbuf_offset $corner 10] {
+    foreach log [sample_logs $buffer_run outbuf_offset $corner 10 $first] {
         set row [lmap level $levels {expr {1e-3 * [log_figure $log offset_${level}_mv]}}]
         set curve {}
         for {set point 0} {$point < $shape_points} {incr point} {
@@ -109,7 +117,7 @@ foreach corner $corners {
         "# sigma_refp_v and sigma_refn_v: symmetry bench, $corner, $reference_count samples (refp_offset_mv, refn_offset_mv)" {} \
         sigma_refp_v $refp \
         sigma_refn_v $refn \
-        "# sigma_buffer_*, rho_buffer_* and buffer_shape_*: outbuf_offset block bench (make buffer), $corner, $count samples" {} \
+        "# sigma_buffer_*, rho_buffer_* and buffer_shape_*: outbuf_offset block bench (make buffer), $corner, $count samples from sample $first" {} \
         sigma_buffer_low_v [dict get $buffer_sigma low] \
         sigma_buffer_mid_v [dict get $buffer_sigma mid] \
         sigma_buffer_high_v [dict get $buffer_sigma high] \
