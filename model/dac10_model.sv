@@ -18,7 +18,7 @@ module dac10_model #(
     localparam int  SEGMENTS = 32;
     localparam int  UNITS = 32;
     localparam int  TABLE_MAX = 64;
-    localparam int  MODES_MAX = 32;
+    localparam int  MODES_MAX = 64;
 
     // MEASURED PARAMETERS
     real vrefin_v, vcm_v, refp_offset_v, refn_offset_v;
@@ -96,8 +96,11 @@ module dac10_model #(
             found = $sscanf(line, "%s = %f", name, value);
             if (found != 2) $fatal(1, "dac10_model: %s: unreadable line '%s'", path, line);
             split_name(name, stem, index, position, numbers);
-            if (numbers > 0 && (index < 0 || index >= (numbers == 2 || stem == "segment_r_ohm" ? SEGMENTS : TABLE_MAX)
-                                || (numbers == 2 && position >= (stem == "buffer_shape_v" ? TABLE_MAX : UNITS))))
+            if (stem == "buffer_shape_v" && numbers == 2) begin
+                if (index < 0 || index >= MODES_MAX || position < 0 || position >= TABLE_MAX)
+                    $fatal(1, "dac10_model: %s: %s out of range", path, name);
+            end else if (numbers > 0 && (index < 0 || index >= (numbers == 2 || stem == "segment_r_ohm" ? SEGMENTS : TABLE_MAX)
+                                || (numbers == 2 && position >= UNITS)))
                 $fatal(1, "dac10_model: %s: %s out of range", path, name);
             if (numbers == 2 && stem == "unit_r_ohm") begin
                 unit_r_nominal[index * UNITS + position] = value;

@@ -64,6 +64,10 @@ foreach corner $corners {
         lappend rows $row
         lappend curves $curve
     }
+    if {[llength $curves] > 64} {
+        puts stderr "model_sigmas: [llength $curves] buffer samples at $corner, more than the model's 64 modes"
+        exit 1
+    }
     lassign [model::correlated_spread $levels $rows] sigma rho
     dict set buffer $corner [list [llength $curves] $sigma $rho [statistics::modes $curves]]
 }
