@@ -193,7 +193,8 @@ model-mc: $(MODEL_PARAMS_slow_cold) $(MODEL_PARAMS_fast_hot)
 	tclsh scripts/model_mc.tcl $(MODEL_PARAMS_fast_hot) $(MODEL_SIGMAS_fast_hot) $(MODEL_OUT)/mc_fast_hot.txt $(MODEL_SEEDS)
 
 # The datasheet plots from a signoff run's folders. DATA can hold several folders, such as one a bench
-# from signoff sim --out, and PLOTS names a few of them (dnl inl model_mc settle switch_r symmetry wake supply).
+# from signoff sim --out, and PLOTS names a few of them (dnl inl model_mc settle switch_r symmetry wake supply
+# buffer_shape, the last from the folder of make buffer-offset).
 MODEL_DATA ?= build/model
 PLOTS ?=
 

@@ -7,7 +7,7 @@ namespace eval plots {
     variable temperature {slow_cold -40 tt 27 fast_hot 100}
     variable colour {slow_cold #1f4e9c tt #2a9d3a fast_hot #d1495b}
     variable lsb_nominal [expr {1.6 / 1024}]
-    variable names {dnl inl model_mc settle switch_r symmetry wake supply}
+    variable names {dnl inl model_mc settle switch_r symmetry wake supply buffer_shape}
 }
 
 # READERS
@@ -278,6 +278,45 @@ proc plots::plot_switch_r {roots work out} {
     gnuplot $work switch_r $out 640 360 "set xlabel 'code'\nset ylabel 'tap switch resistance (kOhm)'
 set xrange \[0:1023\]\nset yrange \[0:*\]\nset title 'Tap switch resistance against code'\nset key top left
 plot [join $curves ", \\\n    "]"
+}
+
+# Departure of a curve from the straight line through its first and last points, in LSB
+proc plots::departure {levels values} {
+    if {[llength $levels] != [llength $values] || [llength $levels] < 2} {
+        error "plots: a curve needs as many values as levels, at least two"
+    }
+    variable lsb_nominal
+    set first [lindex $values 0]
+    set slope [expr {([lindex $values end] - $first) / double([lindex $levels end] - [lindex $levels 0])}]
+    lmap level $levels value $values {
+        expr {($value - $first - $slope * ($level - [lindex $levels 0])) / $lsb_nominal}
+    }
+}
+
+# The buffer's offset curve of each mismatch sample of the offset bench, less its endpoint line: the
+# buffer's own part of INL
+proc plots::plot_buffer_shape {roots work out} {
+    set levels {}
+    for {set point 0} {$point < 33} {incr point} {
+        lappend levels [format %.2f [expr {0.7 + 0.05 * $point}]]
+    }
+    set names [lmap point [lsearch -all [lrepeat 33 x] x] {set point shape_${point}_mv}]
+    set folders [lsort -dictionary [run_folders $roots outbuf_offset slow_cold_sample_*]]
+    if {[llength $folders] < 2} {
+        error "plots: no outbuf_offset samples at slow_cold under $roots"
+    }
+    set curves {}
+    foreach folder $folders {
+        lappend curves [departure $levels [lmap value [log_figures [file join $folder run.log] $names] {expr {1e-3 * $value}}]]
+    }
+    set rows {}
+    foreach level $levels index [lsearch -all $levels *] {
+        lappend rows [list $level {*}[lmap curve $curves {format %.4f [lindex $curve $index]}]]
+    }
+    write_data [file join $work buffer_shape.dat] $rows
+    gnuplot $work buffer_shape $out 640 360 "set title 'Buffer offset less its endpoint line, [llength $curves] samples, slow\\_cold'
+set xlabel 'input level (V)'\nset ylabel 'LSB'\nunset key
+plot for \[column = 2:[expr {[llength $curves] + 1}]\] '[file join $work buffer_shape.dat]' using 1:column with lines lw 1 lc rgb '#1f4e9c'"
 }
 
 proc plots::plot_symmetry {roots work out} {

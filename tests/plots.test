@@ -84,4 +84,14 @@ test folders-layout {signoff's spec/BENCH/CORNER under the given folder, and a b
     file delete -force $root
 } -result {2 tt tt {}}
 
+test departure-line {a step of 2 LSB at mid-range departs by -0.875 and +0.875 LSB about the endpoint line} -body {
+    set lsb [expr {1.6 / 1024}]
+    set departure [plots::departure {0.7 1.4 1.6 2.3} [list 0.0 0.0 [expr {2 * $lsb}] [expr {2 * $lsb}]]]
+    lmap value $departure {format %.3f [expr {round($value * 1000) / 1000.0}]}
+} -result {0.000 -0.875 0.875 0.000}
+
+test departure-short {a curve short of a value fails} -body {
+    plots::departure {0.7 1.5 2.3} {0.0 0.1}
+} -returnCodes error -match glob -result {*as many values as levels*}
+
 cleanupTests
