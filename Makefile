@@ -207,7 +207,7 @@ plots:
 # The macro's own mismatch samples at the three corners, outside CI, after make views: the inl row's 16
 # samples and the symmetry row's 20, two macro decks at once. make model-sigmas takes the reference
 # amplifiers' sigmas from the symmetry runs, and make mismatch-spread sets the samples beside the model.
-.PHONY: mismatch-runs mismatch-spread
+.PHONY: mismatch mismatch-runs mismatch-spread
 
 MISMATCH_RUNS ?= build/runs
 MACRO_JOBS ?= 2
@@ -219,5 +219,16 @@ mismatch-runs:
 	@for corner in $(MODEL_CORNERS); do \
 	signoff sim signoff/dac.toml symmetry --corner $$corner -j $(MACRO_JOBS) --out $(MISMATCH_RUNS)/symmetry_$$corner || exit 1; done
 
+# Every figure of the comparison in one command, on a changed circuit. The offset bench exits non-zero while
+# its sigma rows stay missed, so its exit is not held here, and make model-sigmas fails on any sample that
+# it cannot read.
+mismatch:
+	$(MAKE) --no-print-directory mismatch-runs
+	-$(MAKE) --no-print-directory buffer-offset
+	$(MAKE) --no-print-directory model-params
+	$(MAKE) --no-print-directory -B -j 2 $(MODEL_PARAMS_slow_cold) $(MODEL_PARAMS_fast_hot)
+	$(MAKE) --no-print-directory model-sigmas model-mc mismatch-spread
+
 mismatch-spread:
-	tclsh scripts/mismatch_spread.tcl $(MISMATCH_RUNS) $(BUFFER_RUN) $(BUFFER_FIRST) $(MODEL_OUT) | tee $(MISMATCH_RUNS)/mismatch_spread.md
+	tclsh scripts/mismatch_spread.tcl $(MISMATCH_RUNS) $(BUFFER_RUN) $(BUFFER_FIRST) $(MODEL_OUT) > $(MISMATCH_RUNS)/mismatch_spread.md
+	@cat $(MISMATCH_RUNS)/mismatch_spread.md
