@@ -205,19 +205,22 @@ plots:
 
 # MISMATCH SPREAD
 # The macro's own mismatch samples at the three corners, outside CI, after make views: the inl row's 16
-# samples and the symmetry row's 20, two macro decks at once. make model-sigmas takes the reference
+# samples and 60 of the symmetry bench, two macro decks at once. The symmetry row's own 20 are the first
+# 20 of those 60, and they understate refn_amp's spread, so the model takes all 60. make model-sigmas takes the reference
 # amplifiers' sigmas from the symmetry runs, and make mismatch-spread sets the samples beside the model.
 .PHONY: mismatch mismatch-runs mismatch-spread
 
 MISMATCH_RUNS ?= build/runs
 MACRO_JOBS ?= 2
+SYMMETRY_SAMPLES := 60
 MODEL_CORNERS := tt slow_cold fast_hot
 
 mismatch-runs:
 	@for corner in $(MODEL_CORNERS); do \
 	signoff sim signoff/dac.toml inl --corner $$corner -j $(MACRO_JOBS) --out $(MISMATCH_RUNS)/inl_$$corner || exit 1; done
 	@for corner in $(MODEL_CORNERS); do \
-	signoff sim signoff/dac.toml symmetry --corner $$corner -j $(MACRO_JOBS) --out $(MISMATCH_RUNS)/symmetry_$$corner || exit 1; done
+	signoff sim signoff/dac.toml symmetry --corner $$corner --samples $(SYMMETRY_SAMPLES) -j $(MACRO_JOBS) \
+	--out $(MISMATCH_RUNS)/symmetry_$$corner || exit 1; done
 
 # Every figure of the comparison in one command, on a changed circuit. The offset bench exits non-zero while
 # its sigma rows stay missed, so its exit is not held here, and make model-sigmas fails on any sample that

@@ -78,7 +78,8 @@ foreach corner $corners {
     dict set block buffer_pair_mv [lmap a [dict get $block buffer_low_mv] b [dict get $block buffer_high_mv] {expr {$b - $a}}]
 
     set symmetry [dict create]
-    foreach folder [sample_folders [file join $runs symmetry_$corner] symmetry $corner 20] {
+    set symmetry_folders [sample_folders [file join $runs symmetry_$corner] symmetry $corner 20]
+    foreach folder $symmetry_folders {
         foreach name {sym_mv refp_offset_mv refn_offset_mv} {
             dict lappend symmetry $name [lindex [log_values [file join $folder run.log] $name] 0]
         }
@@ -129,10 +130,15 @@ foreach corner $corners {
         [statistics::mean [lmap value [dict get $model inl_lsb] {expr {abs($value)}}]]]
 
     # REFERENCE SYMMETRY
-    set sym [dict get $symmetry sym_mv]
-    lappend reference [format "| %s | %.3f | %.3f | %.3f | %.2f | %.2f | %.3f |" $corner \
-        [statistics::mean $sym] [statistics::sigma $sym] [statistics::three_sigma $sym] [statistics::signed_worst $sym] \
-        [statistics::sigma [dict get $symmetry refp_offset_mv]] [statistics::sigma [dict get $symmetry refn_offset_mv]]]
+    # The symmetry row's own 20 samples, then every sample of the run
+    foreach count [lsort -unique -integer [list 20 [llength $symmetry_folders]]] {
+        set last [expr {$count - 1}]
+        set sym [lrange [dict get $symmetry sym_mv] 0 $last]
+        lappend reference [format "| %s | %d | %.3f | %.3f | %.3f | %.2f | %.2f | %.3f |" $corner $count \
+            [statistics::mean $sym] [statistics::sigma $sym] [statistics::three_sigma $sym] [statistics::signed_worst $sym] \
+            [statistics::sigma [lrange [dict get $symmetry refp_offset_mv] 0 $last]] \
+            [statistics::sigma [lrange [dict get $symmetry refn_offset_mv] 0 $last]]]
+    }
 }
 
 puts "Sigma over the transistor samples against the model's draw ($seeds seeds), with the chi-square 95 % interval of the samples' sigma"
@@ -149,8 +155,9 @@ puts "| Corner | Worst of 16, LSB | Seeds within | Worst of 16 seeds beyond | Me
 puts "|---|---|---|---|---|---|---|"
 puts [join $summary \n]
 puts ""
-puts "Reference symmetry, VREFP + VREFN - 2 VCM in mV, 20 samples; 3 sigma is |mean| + 3 sigma"
+puts "Reference symmetry, VREFP + VREFN - 2 VCM in mV, over the symmetry row's 20 samples and over the whole run;"
+puts "3 sigma is |mean| + 3 sigma"
 puts ""
-puts "| Corner | Mean | Sigma | 3 sigma | Worst of 20 | refp_amp offset sigma | refn_amp offset sigma |"
-puts "|---|---|---|---|---|---|---|"
+puts "| Corner | Samples | Mean | Sigma | 3 sigma | Worst | refp_amp offset sigma | refn_amp offset sigma |"
+puts "|---|---|---|---|---|---|---|---|"
 puts [join $reference \n]
