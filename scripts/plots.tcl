@@ -323,7 +323,7 @@ proc plots::plot_wake {roots work out} {
         if {$folder eq ""} continue
         set names {time v(vout) v(pd) v(xdut.en_bias) v(xdut.en_ref) v(xdut.en_buf)}
         set rows {}
-        lassign [read_columns [file join $folder wake_1023.txt] $names] times vout pd bias ref buf
+        lassign [read_columns [file join $folder wake.txt] $names] times vout pd bias ref buf
         foreach time $times v $vout p $pd b $bias r $ref u $buf {
             lappend rows [list [expr {1e6 * $time}] $v $p $b $r $u]
         }

@@ -68,39 +68,64 @@ switch -- [lindex $argv 0] {
         }
     }
     wake {
-        # One run for each code, from power-down. VOUT must enter 2 LSB of the code's ideal output and
-        # stay there to the end of the run, which must leave at least 100 ns to show it.
+        # One code a run, from power-down. VOUT must enter 2 LSB of the code's ideal output and stay there
+        # to the end of the run, which must leave at least 100 ns to show it. READY must rise once, and
+        # the VOUT error at that edge is signed (negative while VOUT is still below its code).
         set band [expr {2 * $lsb_nominal}]
-        foreach code {1023 512 557} {
-            set file wake_$code.txt
-            set data [table $file]
-            set times [measure::column $data time]
-            set vout [measure::column $data v(vout)]
-            set steps [measure::edges $times [measure::column $data v(pd)]]
-            if {[llength $steps] != 1 || [lindex $steps 0 1] != -1} {
-                error "post: $file has the PD edges {$steps}, not one falling edge"
-            }
-            set start [lindex $steps 0 0]
-            set ideal [expr {0.7 + $code * $lsb_nominal}]
-            if {abs([measure::value_at $times $vout $start] - $ideal) <= $band} {
-                error "post: $file has VOUT at code $code already when PD falls"
-            }
+        set data [table wake.txt]
+        set times [measure::column $data time]
+        set vout [measure::column $data v(vout)]
 
-            set stop [lindex $times end]
-            lassign [measure::settle $times $vout $start $stop $band $ideal] time
-            if {$time <= 0} {
-                error "post: $file has VOUT at code $code already when PD falls"
-            }
-            if {$time >= $stop - $start} {
-                error "post: in $file VOUT never stays within 2 LSB of [format %.6g $ideal] V\
-                    (it ends at [format %.6g [lindex $vout end]] V)"
-            }
-            if {$stop - ($start + $time) < 100e-9} {
-                error "post: in $file VOUT enters its band [format %.0f [expr {1e9 * $time}]] ns\
-                    after PD, too close to the end of the run to show that it stays"
-            }
-            figure t_wake_ns [expr {1e9 * $time}]
+        lassign [measure::extremes [measure::column $data v(code_value)]] high low
+        set code [expr {round($high)}]
+        if {$high - $low > 0.01 || abs($high - $code) > 0.01 || $code < 0 || $code > 1023} {
+            error "post: wake.txt has CODE_VALUE from [format %.4g $low] to [format %.4g $high] V, not one code"
         }
+        set ideal [expr {0.7 + $code * $lsb_nominal}]
+
+        set steps [measure::edges $times [measure::column $data v(pd)]]
+        if {[llength $steps] != 1 || [lindex $steps 0 1] != -1} {
+            error "post: wake.txt has the PD edges {$steps}, not one falling edge"
+        }
+        set start [lindex $steps 0 0]
+        if {abs([measure::value_at $times $vout $start] - $ideal) <= $band} {
+            error "post: wake.txt has VOUT at code $code already when PD falls"
+        }
+
+        set stop [lindex $times end]
+        lassign [measure::settle $times $vout $start $stop $band $ideal] time
+        if {$time <= 0} {
+            error "post: wake.txt has VOUT at code $code already when PD falls"
+        }
+        if {$time >= $stop - $start} {
+            error "post: in wake.txt VOUT never stays within 2 LSB of [format %.6g $ideal] V\
+                (it ends at [format %.6g [lindex $vout end]] V)"
+        }
+        if {$stop - ($start + $time) < 100e-9} {
+            error "post: in wake.txt VOUT enters its band [format %.0f [expr {1e9 * $time}]] ns\
+                after PD, too close to the end of the run to show that it stays"
+        }
+
+        # A READY that stays low can still wiggle, and its half swing would read as edges.
+        set ready [measure::column $data v(ready)]
+        lassign [measure::extremes $ready] high low
+        if {$high - $low < 1.0} {
+            error "post: in wake.txt READY never rises (it spans [format %.3g $low] to [format %.3g $high] V)"
+        }
+        set rises [measure::edges $times $ready]
+        if {[llength $rises] != 1 || [lindex $rises 0 1] != 1} {
+            error "post: wake.txt has the READY edges {$rises}, not one rising edge"
+        }
+        set ready_at [lindex $rises 0 0]
+        if {$ready_at <= $start} {
+            error "post: in wake.txt READY rises before PD falls"
+        }
+        set error_lsb [expr {([measure::value_at $times $vout $ready_at] - $ideal) / $lsb_nominal}]
+
+        puts "note: code $code"
+        figure t_wake_ns [expr {1e9 * $time}]
+        figure t_ready_ns [expr {1e9 * ($ready_at - $start)}]
+        figure ready_err_lsb $error_lsb
     }
     default {
         puts stderr "usage: post.tcl settle|wake"

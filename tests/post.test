@@ -97,76 +97,125 @@ test settle-5 {the VREFN kick on the falling step, in mV} -setup {
     list [format %.2f [lindex [figures $output vrefn_kick_mv] 1]] [format %.2f [lindex [figures $output vmid_kick_mv] 1]]
 } -result {4.00 0.00}
 
-# Wake-up from PD at 300 ns: VOUT held at 0 V, then from the given delay an exponential with tau to
-# the final value, a run of 2.5 us
-proc wake_rows {delay tau final} {
+# Wake-up from PD at 300 ns: VOUT held at 0 V, then from the given delay an exponential with tau to the
+# final value, a run of 2.5 us. READY rises at the given times after PD and falls again at the fall times.
+proc wake_rows {delay tau final code {ready_at 1.6e-6} {ready_falls {}}} {
     set rows {}
     for {set step 0} {$step <= 5000} {incr step} {
         set t [expr {$step * 0.5e-9}]
         set pd [expr {$t < 300e-9 ? 1.8 : 0.0}]
         set value [expr {$t < 300e-9 + $delay ? 0.0 : $final * (1 - exp(-($t - 300e-9 - $delay) / $tau))}]
-        lappend rows [list $t $value $pd]
+        set ready 0.0
+        foreach rise $ready_at fall [concat $ready_falls {{}}] {
+            if {$rise ne "" && $t >= 300e-9 + $rise && ($fall eq "" || $t < 300e-9 + $fall)} {
+                set ready 1.8
+            }
+        }
+        lappend rows [list $t $value $pd $ready $code]
     }
     return $rows
 }
 
-proc wake_case {name finals} {
+set wake_header "time v(vout) v(pd) v(ready) v(code_value)"
+
+proc wake_case {name code final args} {
     set folder [makeDirectory $name]
-    foreach code {1023 512 557} final $finals {
-        write_table [file join $folder wake_$code.txt] "time v(vout) v(pd)" [wake_rows 1.2e-6 50e-9 $final]
-    }
+    write_table [file join $folder wake.txt] $::wake_header [wake_rows 1.2e-6 50e-9 $final $code {*}$args]
     return $folder
 }
 
-test wake-1 {wake time to 2 LSB of the ideal output, not of the run's own end} -setup {
-    set lsb [expr {1.6 / 1024}]
-    set folder [wake_case wake_known [list [expr {0.7 + 1024 * $lsb}] [expr {0.7 + 511 * $lsb}] \
-        [expr {0.7 + 557 * $lsb}]]]
+proc wake_figure {output name} {
+    set values [lmap {all value} [figures $output $name] {set value}]
+    if {[llength $values] != 1} {
+        error "$name printed [llength $values] times"
+    }
+    return [lindex $values 0]
+}
+
+set lsb [expr {1.6 / 1024}]
+
+test wake-1 {wake time to 2 LSB of the ideal output, not of the run's own end} -body {
+    set found {}
+    # Final 1 LSB high: 3 LSB left at the crossing; 1 LSB low: 1 LSB left; on the ideal: 2 LSB left
+    foreach code {1023 512 557 0} final_lsb {1024 511 557 0} left {3 1 2 2} {
+        set folder [wake_case wake_known_$code $code [expr {0.7 + $final_lsb * $lsb}]]
+        set time [wake_figure [run_post $folder wake] t_wake_ns]
+        lappend found [expr {abs($time - (1200 + 50 * log((0.7 + $final_lsb * $lsb) / ($left * $lsb)))) < 1}]
+    }
+    set found
+} -result {1 1 1 1}
+
+test wake-2 {VOUT error at READY, in LSB, negative while VOUT is still rising to its code} -setup {
+    set final [expr {0.7 + 512 * $lsb}]
+    set folder [wake_case wake_ready_known 512 $final 1.35e-6]
 } -body {
     set output [run_post $folder wake]
-    lassign [lmap {all value} [figures $output t_wake_ns] {set value}] full half mid
-    # Final 1 LSB high: 3 LSB left at the crossing; 1 LSB low: 1 LSB left; on the ideal: 2 LSB left
-    list [expr {abs($full - (1200 + 50 * log((0.7 + 1024 * $lsb) / (3 * $lsb)))) < 1}] \
-        [expr {abs($half - (1200 + 50 * log((0.7 + 511 * $lsb) / $lsb))) < 1}] \
-        [expr {abs($mid - (1200 + 50 * log((0.7 + 557 * $lsb) / (2 * $lsb)))) < 1}]
-} -result {1 1 1}
+    set expected [expr {-$final * exp(-3) / $lsb}]
+    list [expr {abs([wake_figure $output ready_err_lsb] / $expected - 1) < 0.01}] \
+        [format %.1f [wake_figure $output t_ready_ns]]
+} -result {1 1350.0}
 
-test wake-2 {an output stuck at 0 V fails} -setup {
-    set folder [wake_case wake_stuck {0 0 0}]
+test wake-3 {READY after VOUT has settled 1 LSB high reads +1 LSB} -setup {
+    set folder [wake_case wake_ready_high 1023 [expr {0.7 + 1024 * $lsb}] 2.0e-6]
+} -body {
+    format %.2f [wake_figure [run_post $folder wake] ready_err_lsb]
+} -result {1.00}
+
+test wake-4 {READY long before VOUT moves reads the whole output as error} -setup {
+    set folder [wake_case wake_ready_early 1023 [expr {0.7 + 1023 * $lsb}] 0.5e-6]
+} -body {
+    format %.0f [wake_figure [run_post $folder wake] ready_err_lsb]
+} -result [format %.0f [expr {-(0.7 + 1023 * $lsb) / $lsb}]]
+
+test wake-5 {an output stuck at 0 V fails} -setup {
+    set folder [wake_case wake_stuck 1023 0.0]
 } -body {
     run_post $folder wake
-} -returnCodes error -match glob -result {*wake_1023.txt VOUT never stays within 2 LSB of 2.29844 V*}
+} -returnCodes error -match glob -result {*VOUT never stays within 2 LSB of 2.29844 V*}
 
-test wake-3 {an output 3 LSB from its code fails} -setup {
-    set lsb [expr {1.6 / 1024}]
-    set folder [wake_case wake_offset [list [expr {0.7 + 1023 * $lsb}] [expr {0.7 + 515 * $lsb}] \
-        [expr {0.7 + 557 * $lsb}]]]
+test wake-6 {an output 3 LSB from its code fails} -setup {
+    set folder [wake_case wake_offset 512 [expr {0.7 + 515 * $lsb}]]
 } -body {
     run_post $folder wake
-} -returnCodes error -match glob -result {*wake_512.txt VOUT never stays*}
+} -returnCodes error -match glob -result {*VOUT never stays*}
 
-test wake-4 {a garbled table fails} -setup {
-    set folder [wake_case wake_garbled [list 2.2984375 1.5 1.5703125]]
-    file copy -force [file join $here cases wake_garbled.txt] [file join $folder wake_557.txt]
+test wake-7 {a garbled table fails} -setup {
+    set folder [makeDirectory wake_garbled]
+    file copy -force [file join $here cases wake_garbled.txt] [file join $folder wake.txt]
 } -body {
     run_post $folder wake
-} -returnCodes error -match glob -result {*wake_557.txt line 5 has 2 values for 3 columns*}
+} -returnCodes error -match glob -result {*wake.txt line 5 has 4 values for 5 columns*}
 
-test wake-5 {a missing code fails} -setup {
-    set folder [wake_case wake_missing [list 2.2984375 1.5 1.5703125]]
-    file delete [file join $folder wake_512.txt]
+test wake-8 {a missing table fails} -setup {
+    set folder [makeDirectory wake_missing]
 } -body {
     run_post $folder wake
-} -returnCodes error -match glob -result {*no table*wake_512.txt*}
+} -returnCodes error -match glob -result {*no table*wake.txt*}
 
-test wake-6 {an output that arrives at the end of the run fails} -setup {
+test wake-9 {an output that arrives at the end of the run fails} -setup {
     set folder [makeDirectory wake_late]
-    foreach code {1023 512 557} {
-        write_table [file join $folder wake_$code.txt] "time v(vout) v(pd)" \
-            [wake_rows 2.0e-6 20e-9 [expr {0.7 + $code * 1.6 / 1024}]]
-    }
+    write_table [file join $folder wake.txt] $wake_header \
+        [wake_rows 2.0e-6 20e-9 [expr {0.7 + 1023 * $lsb}] 1023]
 } -body {
     run_post $folder wake
 } -returnCodes error -match glob -result {*too close to the end of the run*}
+
+test wake-10 {a READY that never rises fails} -setup {
+    set folder [wake_case wake_no_ready 1023 [expr {0.7 + 1023 * $lsb}] {}]
+} -body {
+    run_post $folder wake
+} -returnCodes error -match glob -result {*READY never rises*}
+
+test wake-11 {a READY that rises twice fails} -setup {
+    set folder [wake_case wake_ready_twice 1023 [expr {0.7 + 1023 * $lsb}] {1.0e-6 1.6e-6} {1.2e-6}]
+} -body {
+    run_post $folder wake
+} -returnCodes error -match glob -result {*not one rising edge*}
+
+test wake-12 {a code column that holds no single code fails} -setup {
+    set folder [wake_case wake_half_code 511.5 [expr {0.7 + 512 * $lsb}]]
+} -body {
+    run_post $folder wake
+} -returnCodes error -match glob -result {*not one code*}
 
 cleanupTests
