@@ -5,8 +5,8 @@ module seq_bench;
     localparam real PERIOD = 20.0;                     // 50 MHz
     localparam real LSB = 1.6 / 1024.0;
     localparam int  BIAS_CYCLES = 16;
-    localparam int  REF_CYCLES = 32;
-    localparam int  BUF_CYCLES = 32;
+    localparam int  REF_CYCLES = 16;
+    localparam int  BUF_CYCLES = 48;
     localparam int  SYNC_CYCLES = 3;                   // release to EN_BIAS, two synchroniser stages and the state
     localparam int  WAKE_CYCLES = SYNC_CYCLES + BIAS_CYCLES + REF_CYCLES + BUF_CYCLES;
     localparam real SETTLE_NS = 2000.0;
@@ -247,8 +247,8 @@ module seq_bench;
         // PD and RST_N in each phase
         interrupt("PD in the synchroniser", 1'b0, 1, 4'b0000);
         interrupt("PD in the bias phase", 1'b0, SYNC_CYCLES + 7, 4'b0001);
-        interrupt("PD in the reference phase", 1'b0, SYNC_CYCLES + BIAS_CYCLES + 20, 4'b0011);
-        interrupt("PD in the buffer phase", 1'b0, SYNC_CYCLES + BIAS_CYCLES + REF_CYCLES + 31, 4'b0111);
+        interrupt("PD in the reference phase", 1'b0, SYNC_CYCLES + BIAS_CYCLES + 12, 4'b0011);
+        interrupt("PD in the buffer phase", 1'b0, SYNC_CYCLES + BIAS_CYCLES + REF_CYCLES + 45, 4'b0111);
         interrupt("PD in READY", 1'b0, WAKE_CYCLES + 4, 4'b1111);
         interrupt("RST_N in the synchroniser", 1'b1, 2, 4'b0000);
         interrupt("RST_N in the bias phase", 1'b1, SYNC_CYCLES + 15, 4'b0001);
