@@ -1,8 +1,8 @@
 // Wake-up sequencer that releases the bias, the references and the output buffer in turn.
 module dac_sequencer #(
-    // READY comes from the count alone, 83 gated edges after PD (1640 to 1660 ns), and is set from the
-    // slowest wake, slow_cold, where VOUT reaches 2 LSB about 0.35 us earlier. The buffer starts 16 cycles
-    // after the references, because its own start-up overlaps their last approach.
+    // READY comes from the count alone, 83 gated edges after PD (1640 to 1660 ns). The count is set from
+    // the slowest wake, slow_cold, where VOUT is within 2 LSB about 0.4 us before READY. The buffer starts
+    // 16 cycles after the references, because its own start-up overlaps their last approach.
     parameter int BIAS_CYCLES = 16,
     parameter int REF_CYCLES  = 16,
     parameter int BUF_CYCLES  = 48
