@@ -27,11 +27,6 @@ xdut AVDD DVDD 0 VREFIN VCM CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 CODE
 + PD CLK RST_N VOUT READY dac10
 cready READY 0 20f
 
-* At ff, 100 C and DVDD 1.62 V the default reltol of 1e-3 lets the sequencer's counter drop edges (phases
-* of 10, 8 and 28 cycles in place of 16, 16 and 48), and a 0.5 ns step limit does not cure it. 1e-4 does,
-* and READY's time is what this bench judges.
-.options reltol=1e-4
-
 .control
 set wr_vecnames
 set wr_singlescale
