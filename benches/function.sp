@@ -4,9 +4,10 @@ function: macro woken by the sequencer, then codes 0, 1, 31, 32, 511, 512, 513, 
 .include common/control_drivers.spice
 
 * CODE SEQUENCE
-* Code 0 is held through the wake-up until 2.5 us, and every later code for 400 ns, to 5.7 us.
-* Each output is the mean of the last 50 ns of its code, so a code that has not settled reads as an error.
-.param t1=2.5u t2=2.9u t3=3.3u t4=3.7u t5=4.1u t6=4.5u t7=4.9u t8=5.3u edge=1n
+* Code 0 is held through the wake-up until 2.1 us, 150 ns after READY rises, and every later code for
+* 400 ns, to 5.3 us. Each output is the mean of the last 50 ns of its code, so a code that has not settled
+* reads as an error.
+.param t1=2.1u t2=2.5u t3=2.9u t4=3.3u t5=3.7u t6=4.1u t7=4.5u t8=4.9u edge=1n
 vd0 D0 0 pwl(0 0 {t1} 0 {t1+edge} {dvdd} {t3} {dvdd} {t3+edge} 0 {t4} 0 {t4+edge} {dvdd} {t5} {dvdd} {t5+edge} 0 {t6} 0 {t6+edge} {dvdd} {t7} {dvdd} {t7+edge} 0 {t8} 0 {t8+edge} {dvdd})
 vd1 D1 0 pwl(0 0 {t2} 0 {t2+edge} {dvdd} {t3} {dvdd} {t3+edge} 0 {t4} 0 {t4+edge} {dvdd} {t5} {dvdd} {t5+edge} 0 {t8} 0 {t8+edge} {dvdd})
 vd2 D2 0 pwl(0 0 {t2} 0 {t2+edge} {dvdd} {t3} {dvdd} {t3+edge} 0 {t4} 0 {t4+edge} {dvdd} {t5} {dvdd} {t5+edge} 0 {t8} 0 {t8+edge} {dvdd})
@@ -27,16 +28,16 @@ cready READY 0 20f
 
 .control
 save vout
-tran 1n 5.7u 0 2n
-meas tran v_0 avg v(vout) from=2450n to=2500n
-meas tran v_1 avg v(vout) from=2850n to=2900n
-meas tran v_31 avg v(vout) from=3250n to=3300n
-meas tran v_32 avg v(vout) from=3650n to=3700n
-meas tran v_511 avg v(vout) from=4050n to=4100n
-meas tran v_512 avg v(vout) from=4450n to=4500n
-meas tran v_513 avg v(vout) from=4850n to=4900n
-meas tran v_992 avg v(vout) from=5250n to=5300n
-meas tran v_1023 avg v(vout) from=5650n to=5700n
+tran 1n 5.3u 0 2n
+meas tran v_0 avg v(vout) from=2050n to=2100n
+meas tran v_1 avg v(vout) from=2450n to=2500n
+meas tran v_31 avg v(vout) from=2850n to=2900n
+meas tran v_32 avg v(vout) from=3250n to=3300n
+meas tran v_511 avg v(vout) from=3650n to=3700n
+meas tran v_512 avg v(vout) from=4050n to=4100n
+meas tran v_513 avg v(vout) from=4450n to=4500n
+meas tran v_992 avg v(vout) from=4850n to=4900n
+meas tran v_1023 avg v(vout) from=5250n to=5300n
 let error_0 = abs(v_0 - (0.7 + 0 * 1.6 / 1024)) / (1.6 / 1024)
 let error_1 = abs(v_1 - (0.7 + 1 * 1.6 / 1024)) / (1.6 / 1024)
 let error_31 = abs(v_31 - (0.7 + 31 * 1.6 / 1024)) / (1.6 / 1024)
