@@ -18,6 +18,22 @@ simulations at block level unless a note says otherwise.
   removed them and tied the fold nodes straight to the NMOS mirror. The DC sweep now converges at every
   point, and the loop margin moved by less than a degree (77.3, 79.3 and 75.1 degrees at tt,
   slow_cold and fast_hot in `stab_refn`).
+- Wake-up took 1954 ns at slow_cold (code 1023), against 2000 ns. One `wake` run at slow_cold with
+  VREFP, VREFN, VMID and both amplifiers' inner nodes saved showed two causes. refp_amp's first-stage
+  node sits at AVDD in power-down and took about 390 ns after EN_REF to slew down through the 6.1 pF
+  Miller capacitor, and VREFP then rose at 1.6 to 1.9 V/us, the tail current (about 12 uA at slow_cold)
+  over the Miller capacitor. refn_amp's PMOS bias node, also held at AVDD, carries about 2,900 um2 of
+  L=8 gate and was pulled down by one copy of the bias current, so it took about 1 us to settle. Until
+  then refn_amp's output stayed off and VREFN floated up with the ladder to 2.0 V, which made code 0 the
+  slowest case (1964 ns).
+- refp_amp's tail is now 4 IBIAS (M9 16/2) with its mirror load doubled (M3, M4 16/2) to keep the
+  current density of the output device. refn_amp's bias copy M1 is 16/2 and its PMOS diode M2 64/8, so
+  the bias node moves four times faster while every PMOS current stays the same. The Miller capacitor
+  stays at 6.1 pF, because 3.0 pF woke no faster and left 70.9 degrees at fast_hot. The two changes cost
+  about 50 uA at tt. Each step was tried in a start-up deck of the analog macro with the enables at the
+  sequencer's times (slow_cold, code 1023, time to 2 LSB): 1948 ns as built, 1729 ns with the refp tail
+  doubled, 1541 ns with the refn bias leg as well. With both references mended the buffer's own start
+  (about 540 ns after EN_BUF) set the wake-up.
 - A symmetric OTA for refn_amp was dropped on hand numbers. With devices large enough for the offset,
   its three mirror poles came out near 10 MHz. The folded first stage has one mirror in the signal path,
   and its output sits one NMOS Vgs above VSS, which is the level that the NMOS output gate needs, so no
@@ -94,6 +110,72 @@ The trade was run at block level with a ladder stand-in of kit resistors and lum
   offset sigma.
 - Resistor widths the kit can't draw (RS1 and RS2 at 0.5 um, the degeneration at 2 um) were replaced.
   The degeneration resistors are now W=2.85 L=21.88 (2.64 kOhm), and the AVDD divider is gone.
+
+### Ringing and margin
+
+- stab_buf gave 60.2 degrees at fast_hot, and the falling full-scale step at slow_cold rang at 100 to 120
+  MHz for its first 60 to 80 ns. One `settle` run at slow_cold with the class-AB nodes (GP, GN, B1, D1),
+  the fold nodes (A1, A2, C1, C2), the tail nodes and BUS saved showed that the fold rings. In the first
+  15 ns of a fall the NMOS pair dumps its tail into A1, the PMOS cascode MP5 cuts off and B1 falls onto
+  D1, so the mirror turns off. The PMOS pair then puts its whole tail into C2. The mirror sinks only the
+  cascode current (two IBIAS), so C2 rises from 0.26 to 0.52 V and cuts off the NMOS cascode MN10. CC2
+  then no longer reaches GN, and both output devices conduct together. GP - GN moved by less than 50 mV,
+  so the class-AB control held, and the cut-off pair changed the loop gain by only 2 to 3 dB. stab_buf
+  at slow_cold shows the same loop as a resonance at 126 to 141 MHz, 12 to 15 dB below 0 dB.
+- The fold now runs at three IBIAS a side (fold reference MB3 W=6), so the mirror sinks enough in a
+  falling slew to keep MN10 on (at least 3 uA in the block bench, against 0.3 uA before). The class-AB
+  references follow at 1.5 IBIAS (MB9 W=6, MB12 W=37.5), and MP7, MP8 and their replica MB11 are W=24,
+  because at W=8 the extra cascode current pushed B1 up until MP5 was in triode at 2.3 V and fast_hot,
+  and the transfer step there went to 0.71 LSB. CC1 and CC2 are W=L=26 for the margin where both pairs
+  conduct. Summed upward motion of VOUT in the first 150 ns of the fall at slow_cold, as a ringing
+  figure, went from 610 to 109 mV on the full-scale fall and from 2181 to 451 mV on 557 to 0.
+
+![Falling full-scale step before and after](plots/settle_fall_ringing.png)
+
+The falling full-scale step at slow_cold (`settle` bench, extracted core) as |VOUT - final| on a log
+scale, before (left) and after (right) the fold change, with the 1 LSB band. The mended buffer enters
+the band 187 ns after the code edge (234 ns before).
+
+### Steps through the pair handover
+
+- The rising step paused near 1.55 V because the tail current that the steering switch takes from the
+  PMOS pair first discharges TN. With the NMOS tail off, TN floats up to about 1.3 V and must fall by
+  about 0.3 V before the NMOS pair carries the tail (12 to 15 ns in the block bench at slow_cold). The
+  PMOS pair also lost about a third of its tail to charging TP, which follows VOUT.
+- The tail is now 6 IBIAS (MP0 W=150), for the slew current through the handover. A keep-alive current
+  of 0.5 IBIAS in the NMOS tail removed most of the pause at block level, but the step to 1.57 V then
+  dipped by 6 mV and took 236 ns, so it was not kept. The fold cannot carry a larger tail, since it must
+  take the whole NMOS tail on a fall from 2.3 V and the stack of fold source, cascode, floating source and
+  mirror leaves no room above three IBIAS at fast_hot. Seven IBIAS also needed gmin and source stepping
+  at one level at ss, -40 C, 3.6 V.
+
+Attempts, each with stab_buf's lowest margin over 0.7 to 2.3 V (tt / slow_cold / fast_hot, schematic)
+and the `settle` figures at slow_cold (rise, fall, mid, extracted core):
+
+| Attempt | Change | Margin | Steps at slow_cold |
+|---|---|---|---|
+| 0 | as built | 65.7 / 68.0 / 60.2 deg | 231, 234, 207 ns |
+| 1 | fold boost MNF W=15 | 65.5 / 67.9 / 53.3 deg | 238, 235, 209 ns |
+| 2 | 0.8 pF from GP to GN | not run | 231, 236, 207 ns |
+| 3 | CC1, CC2 W=L=26 alone | 69.2 / 71.1 / 65.9 deg | not run (block steps 275 ns) |
+| 4 | tail 6 IBIAS, MNF W=12, Cc 28, output 1.5x | 72.7 / 73.9 / 67.8 deg | 236, 231, 215 ns |
+| 6 | fold 3 IBIAS, tail 6 IBIAS, class-AB 1.5x, Cc 25, mirror L=3.5 | 66.7 / 68.4 / 67.6 deg | 178, 227, 205 ns |
+| 8 | as 6, tail 7 IBIAS, Cc 27 | 70.0 / 71.3 / 70.7 deg | 186, 226, 209 ns, gmin stepping at one crossing level |
+| 9 | as 6, Cc 26, mirror L=3.5 W=25 | 68.9 / 70.7 / 68.6 deg | 197, 226, 208 ns, transfer step 0.71 LSB at fast_hot |
+| 10 | as 9, mirror L=3 W=30, MP7, MP8, MB11 W=24 (kept) | 69.8 / 71.4 / 67.8 deg | 197.5, 226.3, 206.5 ns |
+
+- A longer bottom mirror lowers the offset (L=4 W=40 gave 2.44, 1.35 and 1.42 mV at slow_cold) but costs
+  1.3 to 2.3 degrees per half micron of length, so the mirror stays at L=3 W=30.
+- The kept circuit gives 67.3, 69.3, 69.9 and 71.6 degrees at the four crossings (62.8, 66.0, 66.0 and
+  68.0 before), so the 65 degree aim holds there too.
+- The full-scale steps at slow_cold now settle in 197.5 ns rising and 186.7 ns falling. The figures that
+  miss the 200 ns aim are partial falls. On 557 to 0 (206.5 ns) VREFN is still 16 mV high 60 ns after
+  the edge and 0.7 mV high at 200 ns, from the BUS charge, while the buffer alone settles the same step in
+  102 ns. On 1023 to 256 (226.3 ns) VOUT undershoots by 13 mV at 160 ns with VREFN 10 mV low, and BUS was
+  not saved in that run, so the tap's share of it was not traced. Both are held by the reference and the
+  tap path, not by the buffer, and stay as the aim's best figures after ten attempts.
+- outbuf's pair comments claimed 0.7 and 0.6 mV of offset, against 1.7 to 3.1 mV measured. They now give
+  the reason for the pair size instead.
 
 ## Bias, level shifter and decoder
 
@@ -220,6 +302,7 @@ back, 0 to 1023, and 1023 to 256. Each attempt at the falling step is recorded h
 | 2 | coarse strips half as long (250 Ohm segments) | schematic, slow_cold | 230 ns | 198 ns | 254 ns | 171, 188 ns |
 | 2 | the same, core extracted | extracted core, slow_cold | 230 ns | 197 ns | 254 ns | 177, 188 ns |
 | 3 | outbuf with its fold kept at two bias currents a side and its fold reference started from VSS | extracted core, slow_cold, CI run | 231 ns | 230 ns | 234 ns | 196, 207 ns |
+| 4 | outbuf fold at three bias currents a side, tail of six (Output buffer, attempt 10) | extracted core, slow_cold, single run | 197.5 ns | 186.7 ns | 226.3 ns | 137.5, 206.5 ns |
 
 - The first attempt's tail came from the charge that BUS returns to the ladder on a falling step. The
   settle bench now prints the kick on VREFN and VMID. At slow_cold VREFN jumps by about 113 mV and VMID by
@@ -233,13 +316,49 @@ back, 0 to 1023, and 1023 to 256. Each attempt at the falling step is recorded h
 - The aim of 250 ns on the schematic before extraction is met in attempt 3 at slow_cold, and the
   extracted core moves the figures by about 1 ns. The figures at every corner are in the README.
 
-## Wake-up margin
+## Wake-up and READY
 
-The wake row is met at every corner in the CI run of commit a09a000 (schematic cells, extracted core), but with little margin at slow_cold: 1954 ns at code
-1023 against 2000 ns (1855 ns at 512, 1824 ns at 557). At slow_cold refp_amp takes about 1.5 us after
-EN_REF to bring VREFP up, since the halved ladder resistance doubles the current that it must source
-while refn_amp pulls the ladder down. Code 0 has no case of its own in the wake bench. The `function`
-bench reads it 2.2 us after PD falls (0.74 LSB at slow_cold, within its 4 LSB).
+The wake-up row had 46 ns of margin at slow_cold (1954 ns at code 1023 in the CI run of a09a000), and
+READY, a fixed count of 83 gated edges, rose at about 1646 ns, when VOUT was still 143 LSB low at code
+1023 and 93 LSB high at code 0. With the references mended (see Reference amplifiers) the sequencer's
+phases are now 16 cycles of bias, 16 of references and 48 of buffer, so EN_BUF comes at gated edge 35
+(680 to 700 ns after PD) and READY stays at edge 83. Starting the buffer 0, 8 or 16 cycles after the
+references gave 1201 to 1206 ns at slow_cold, so 16 cycles were kept.
+
+`wake` now runs one code a run, with the code as a deck parameter. The locked row takes the default
+run (code 1023) and rows of our own take codes 0, 512 and 557, so signoff runs the four side by side.
+The post step also prints READY's rise after PD and the VOUT error at that rise, which rows of our own
+hold within 2 LSB and within 15 ns of the count. Runs with `signoff sim` before the buffer change
+(schematic cells, extracted core):
+
+| Corner | Code | t_wake before | t_wake after | VOUT error at READY, before | after |
+|---|---|---|---|---|---|
+| slow_cold | 1023 | 1954 ns | 1212 ns | -143 LSB | -0.55 LSB |
+| slow_cold | 0 | 1964 ns | 1187 ns | +93 LSB | +0.75 LSB |
+| slow_cold | 512, 557 | 1855, 1824 ns | 1216, 1196 ns | | +0.10, +0.04 LSB |
+| tt | 1023, 0, 512, 557 | 1343 ns at worst | 1019, 992, 1014, 1012 ns | | -0.30, +0.48, +0.09, +0.06 LSB |
+| fast_hot | 1023, 0, 512, 557 | 1234 ns at worst | 992, 928, 992, 966 ns | | -0.41, +0.13, -0.09, -0.12 LSB |
+
+READY still comes from a count, set by the slowest case, and VOUT is within 2 LSB about 430 ns before it
+at slow_cold. The CI figures with the final buffer are in the README.
+
+At the crossing ff, 100 C, AVDD 3.0 V, DVDD 1.62 V the sequencer as kit cells counted phases of 10, 8 and
+28 cycles, and READY rose at 966 ns. The sequencer alone at that crossing counted right with reltol 1e-4,
+with reltol 1e-5, or with a 0.2 ns step limit, and wrong with the default reltol of 1e-3 at a 1 or 0.5 ns
+step. The old counts (32 and 32) lost edges there too, which the `function` bench could not show. This is
+the simulator's tolerance and not the circuit, since STA and the Icarus bench agree on the counts. The
+crossings' configuration now runs at reltol 1e-4, which takes 1.6 to 4 times longer. The three corners
+of CI count right at the default, and the ready_time rows would fail if an edge were lost there.
+
+| Crossing (`make crossings`, wake) | t_wake 1023 / 0 | VOUT error at READY 1023 / 0 |
+|---|---|---|
+| ss, -40 C, 3.0 V, res/cap low | 970 / 932 ns | -0.64 / +0.80 LSB |
+| ff, 100 C, 3.0 V, DVDD 1.62 V, reltol 1e-4 | 1046 / 1084 ns | -0.44 / +0.64 LSB |
+| ss, -40 C, 3.6 V, DVDD 1.62 V | 1049 / 992 ns | -0.40 / +0.57 LSB |
+| ff, 100 C, 3.6 V, res/cap high | 1095 / 1053 ns | -0.28 / +0.58 LSB |
+
+These crossing runs were made before the buffer change and, apart from the one marked, at the default
+reltol.
 
 ## Bench run times
 
@@ -294,6 +413,15 @@ In the CI run of 3e2a5dc, though, the twelve macro decks of the three corners ra
 transients of the `function` bench, the machine ran out of memory and the kernel killed the three
 `function` runs. The bench is back to one deck, the code that split the points is removed, and the bench's time-out is
 40 minutes.
+
+The bench now takes its transistor side as the linearity benches do. One operating point of the macro
+at code 557 gives every tap, since no current flows through the selected switches at DC, and the buffer
+alone is solved at the taps of the 32 compared codes in the same deck as its 50 mV offset grid. The
+buffer alone must give the macro's own output at code 557 within 0.05 LSB, or the bench fails
+(0.0004 LSB at tt). A run at tt took 3.8 minutes with err_lsb at 0.0115 LSB, against 15 minutes and
+0.0113 LSB with 32 macro operating points. The taps leave the operating point in one raw file, because
+each `let` of a node in a plot of 12,000 vectors took about 15 ms, 16 s for the 1024 taps of every
+`dnl`, `inl` and `model` run.
 
 The first `make model-mc` (1000 seeds a corner) gave a worst INL of -5.1 LSB and a yield of 78 % within
 2 LSB. The model drew the buffer's offset independently at 0.7, 1.5 and 2.3 V, and the difference of
