@@ -49,7 +49,7 @@ references and the buffer in turn after power-down.
 | CLK | input | DVDD | sequencer clock, 50 MHz |
 | RST_N | input | DVDD | reset, active low, asynchronous |
 | VOUT | output | analog | threshold output, into the slicer's 5 pF |
-| READY | output | DVDD | high once the buffer is released |
+| READY | output | DVDD | high once VOUT is within 2 LSB of its code after a wake-up |
 
 ## Operating conditions
 
@@ -77,11 +77,14 @@ phases on the gated 50 MHz clock and stops the clock once READY is set.
 | Release seen by the synchroniser | 1 and 2 | 0 to 40 ns | none |
 | Bias released | 3 | 40 to 60 ns | EN_BIAS |
 | References released | 19 | 360 to 380 ns | EN_BIAS, EN_REF |
-| Buffer released | 51 | 1000 to 1020 ns | EN_BIAS, EN_REF, EN_BUF |
+| Buffer released | 35 | 680 to 700 ns | EN_BIAS, EN_REF, EN_BUF |
 | Ready | 83 | 1640 to 1660 ns | all, and READY |
 
-The time range is set by where PD falls within the clock period. The bias phase is 16 cycles, and the
-reference and buffer phases are 32 cycles each. An illegal state returns to OFF on the next edge. The
+The time range is set by where PD falls within the clock period. The bias and reference phases are 16
+cycles each and the buffer phase 48 cycles. READY is a count, not a measurement of VOUT. The count is set
+from the slowest wake-up, at slow_cold, where VOUT is within 2 LSB about 430 ns before READY rises, so a
+slicer may take its threshold as soon as READY is high. The `wake` bench holds the VOUT error at READY's
+rising edge within 2 LSB at every corner and at codes 0, 512, 557 and 1023. An illegal state returns to OFF on the next edge. The
 sequencer and its timing are checked by `seq_bench` (Icarus, around the real-number model) and `seq_flow`
 (the stock OpenROAD flow on sky130hd, timed at the slow and fast corners with a 5 % derate).
 

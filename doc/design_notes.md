@@ -174,6 +174,10 @@ and the `settle` figures at slow_cold (rise, fall, mid, extracted core):
   102 ns. On 1023 to 256 (226.3 ns) VOUT undershoots by 13 mV at 160 ns with VREFN 10 mV low, and BUS was
   not saved in that run, so the tap's share of it was not traced. Both are held by the reference and the
   tap path, not by the buffer, and stay as the aim's best figures after ten attempts.
+- Offset under mismatch at slow_cold (`outbuf_offset`, the same 20 fixed-seed samples) moved from 3.10,
+  1.98 and 1.73 mV to 3.19, 1.80 and 1.87 mV at 0.7, 1.5 and 2.3 V, within the sampling error of 20
+  samples. The transfer step after the endpoint line is 0.022, 0.014 and 0.105 LSB at tt, slow_cold and
+  fast_hot (0.009, 0.006 and 0.073 before), within its 0.2 LSB. The active current at tt rose by 122 uA.
 - outbuf's pair comments claimed 0.7 and 0.6 mV of offset, against 1.7 to 3.1 mV measured. They now give
   the reason for the pair size instead.
 
@@ -254,6 +258,41 @@ The tap's estimate leaves out the head term of the resistors, which accounts for
 A run of `symmetry` before the last buffer and shifter changes gave 1.05 mV for refn_amp with other
 draws, so that figure is uncertain by about a factor of two. Every class still spreads, so none of them
 reads as if it drew no mismatch, and the INL is not flattered that way.
+
+### The model's spread against the transistor samples
+
+The 16 transistor samples reached -0.97 LSB at every corner, while the model put 99.9 % of its 1000
+seeds within 1 LSB. The sigmas were not small. The fixed seeds draw the same devices in decks with the
+same instances, so the buffer of `inl` sample k is exactly that of `outbuf_offset` sample k, and the
+macro of `inl` sample k is that of `symmetry` sample k (same VREFP to six digits). The 20 slow_cold
+samples that the model's buffer sigmas came from therefore held the 16 INL samples' own buffers.
+
+What the model missed is the shape of the buffer's offset between its pairs. `outbuf_offset` now also
+sweeps the offset every 50 mV from 0.7 to 2.3 V. Every sample has the PMOS pair's offset, flat, up to
+about 1.2 V, moves to the NMOS pair's value between 1.3 and 1.7 V, often with a dip near 1.55 V, and is
+flat again above 1.8 V (doc/plots/buffer_shape.png). The old model spread the offset linearly between
+0.7, 1.5 and 2.3 V, so its only kink sat in the middle of the step. Rebuilding each transistor sample
+from its own three offsets in the old model's way cut the mean worst |INL| of the 16 samples from
+0.45 to 0.27 to 0.38 LSB, which is the part that the model left out.
+
+The model now draws the whole offset curve. Each mode is one offset-bench sample's curve at the 33
+levels, less the mean curve, divided by sqrt(n - 1), and the model puts a normal weight on each mode,
+so every drawn curve has the samples' covariance at every level. The modes come from samples 17 to 60,
+since samples 1 to 16 draw the same buffers as the `inl` row, which then stays an independent check.
+Each corner has its own sigma file (`make model-sigmas`). The reference amplifiers' sigmas come from 60
+symmetry samples of that corner, because the first 20 fixed seeds understate refn_amp's spread (1.14,
+1.65 and 2.17 mV of symmetry sigma for samples 1 to 20, 21 to 40 and 41 to 60 at slow_cold). The ladder's
+sigmas (0.116 % a segment, 0.72 % a unit) do not depend on the corner.
+
+With the corrected draw the model's INL sigma is 0.93 to 1.01 times that of the 16 samples at each
+corner, inside the samples' 95 % chi-square interval, and the transistors' worst of 16 lies at the 96th
+to 98th percentile of one seed, which the worst of 16 seeds reaches 26 to 45 % of the time. These
+figures come from `make mismatch` on the buffer before its fold change (Output buffer); the figures on
+the final buffer are in the next paragraph. The pair difference of the 16 `inl` samples (1.69 to
+1.74 mV) is wider than that of samples 17 to 60 (1.25 to 1.37 mV), since seeds 1 to 20 happen to draw
+wide pair differences. A model built from all 60 samples gave nearly the same yields.
+
+MISMATCH_FINAL
 
 ## Crossings
 
