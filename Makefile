@@ -53,8 +53,16 @@ bench-tt: views
 measure-tests:
 	tclsh tests/run.tcl
 
+# The small configurations run on one core beside the macro's, and their reports follow its own.
+SIDE_CONFIGS := $(filter-out signoff/dac.toml,$(CONFIGS))
+
 signoff: views
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@mkdir -p build/logs; pids=; for config in $(SIDE_CONFIGS); do \
+	signoff run $$config -j 1 > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; done; \
+	status=0; signoff run signoff/dac.toml || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(SIDE_CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 test: views measure-tests signoff
 

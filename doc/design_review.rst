@@ -7,7 +7,8 @@ calculation from the PDK's models. The plan carries every fix. The last column n
 run of this project that covers the finding, or says that the part is not built yet.
 
 A second reading of the plan added cases R2.1 and R2.2. Both were found by reading, not by
-simulation. A review of the first whole run added R3.1 to R3.9.
+simulation. A review of the first whole run added R3.1 to R3.9, and a review of the specification as
+built added R4.1 to R4.7, on margin, READY, the model's spread and CI time.
 
 .. list-table::
    :header-rows: 1
@@ -156,3 +157,60 @@ simulation. A review of the first whole run added R3.1 to R3.9.
        so the simulated time was cut where the figures allow. The sequencer gates its own clock once
        ready.
      - CI wall time in the design notes (43.9 minutes, over the 30 aimed at, with the reason).
+   * - R4.1
+     - Wake-up has no margin: 1954 ns at slow_cold, code 1023, against 2000 ns. refp_amp's first stage
+       slews its Miller capacitor on a small tail, and refn_amp's PMOS bias node takes about 1 us to
+       settle, so VREFN floats up with the ladder meanwhile.
+     - high
+     - refp_amp's tail doubled with its mirror load, refn_amp's bias leg four times stronger, and the
+       buffer released 16 cycles after the references. Code 0 is a case of the wake bench.
+     - ``wake`` at every corner, codes 1023, 0, 512 and 557 (rows wake and wake_codes): WAKE_WORST in the
+       CI run of CIREV. The four crossings in the design notes.
+   * - R4.2
+     - READY rises before VOUT is valid: at slow_cold VOUT is about 0.4 V short when READY rises.
+     - high
+     - READY stays a count of 83 gated edges, which the faster references now leave about 430 ns behind
+       VOUT at slow_cold. The datasheet states the pin as VOUT within 2 LSB.
+     - ``wake`` rows ready_error and ready_error_codes (VOUT error at READY's rise within 2 LSB, at
+       most READY_WORST in the CI run of CIREV), and ready_time, which fails if the simulated sequencer
+       drops an edge.
+   * - R4.3
+     - outbuf's loop has 60.2 degrees at fast_hot and the falling step rings at about 100 MHz at
+       slow_cold. The fold's mirror turns off in a falling slew and the NMOS cascode cuts off.
+     - high
+     - The fold runs at three bias currents a side, the class-AB references and stack follow, and the
+       Miller capacitors are larger.
+     - ``stab_buf`` at every corner (PM_WORST in the CI run of CIREV), the four crossings (67.3 degrees at
+       worst), the falling step's waveform before and after in the design notes.
+   * - R4.4
+     - The rising step stalls near 1.55 V where the tail passes between the pairs.
+     - medium
+     - The tail is six bias currents. The 200 ns aim at slow_cold is met by the full-scale rise and fall,
+       and missed by 1023 to 256 and 557 to 0, which VREFN's recovery and the tap path hold, after ten
+       recorded attempts.
+     - ``settle`` at every corner (STEP_FIGURES at slow_cold in the CI run of CIREV), with the margins in
+       the README.
+   * - R4.5
+     - The model's mismatch spread disagrees with the transistors: 99.9 % of the model's seeds within
+       1 LSB, while the 16 transistor samples reach -0.97 LSB.
+     - medium
+     - The model draws the buffer's whole offset curve from measured modes, with sigmas per corner, since
+       the step between the pairs sets INL. The yield within 1 and 2 LSB is given with its 95 %
+       Clopper-Pearson interval, and symmetry with its sigma and 3 sigma beside the worst of 20.
+     - ``make mismatch`` (outside CI) beside the ``inl`` and ``symmetry`` rows, in the design notes and
+       the datasheet.
+   * - R4.6
+     - CI takes 59 to 68 minutes on 8 cores, and ``make`` 48 minutes.
+     - high
+     - wake runs one code a run, side by side. The model bench takes its transistor side from one
+       operating point and the buffer alone. The taps leave an operating point in one raw file. The
+       function bench steps its codes from READY. ``make`` runs the benches at tt in three groups side by
+       side.
+     - CI wall time and the CPU table in the design notes (CIWALL minutes in the CI run of CIREV).
+   * - R4.7
+     - outbuf's pair comments claim offsets that were not met, and model/ladder_mismatch.sp repeats 32
+       instances by hand over 1.2k lines.
+     - low
+     - The comments give the reason for the pair size. The mismatch deck is typed out by
+       model/ladder_mismatch_gen.tcl and marked generated.
+     - ``make generated`` in CI, which fails if the committed deck differs from the script's.
