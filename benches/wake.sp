@@ -27,6 +27,12 @@ xdut AVDD DVDD 0 VREFIN VCM CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 CODE
 + PD CLK RST_N VOUT READY dac10
 cready READY 0 20f
 
+* The counter of the sequencer as kit cells counts short at the default reltol of 1e-3 at fast_hot and at
+* ff, 100 C, DVDD 1.62 V (29 to 31 and 35 to 37 in the buffer phase, so READY comes 20 to 40 ns early),
+* and whether it does moves with the step and the tolerances. At 1e-4 and 1e-5 it counts right at every
+* corner, and READY's time is what this bench judges.
+.options reltol=1e-4
+
 .control
 set wr_vecnames
 set wr_singlescale

@@ -384,10 +384,18 @@ at slow_cold. The CI figures with the final buffer are in the README.
 At the crossing ff, 100 C, AVDD 3.0 V, DVDD 1.62 V the sequencer as kit cells counted phases of 10, 8 and
 28 cycles, and READY rose at 966 ns. The sequencer alone at that crossing counted right with reltol 1e-4,
 with reltol 1e-5, or with a 0.2 ns step limit, and wrong with the default reltol of 1e-3 at a 1 or 0.5 ns
-step. The old counts (32 and 32) lost edges there too, which the `function` bench could not show. This is
-the simulator's tolerance and not the circuit, since STA and the Icarus bench agree on the counts. The
-crossings' configuration now runs at reltol 1e-4, which takes 1.6 to 4 times longer. The three corners
-of CI count right at the default, and the ready_time rows would fail if an edge were lost there.
+step. The old counts (32 and 32) lost edges there too, which the `function` bench could not show. The
+first whole run with the final buffer (`signoff run` in the work tree, default reltol) then put READY at
+1625 ns at fast_hot for all four codes, one edge early, which the ready_time rows caught. The sequencer
+alone at fast_hot counted right at the default reltol and skipped from 29 to 31 and from 35 to 37 in the
+buffer phase with chgtol at 1e-16: count_0 failed to fall in both, while the other bits took their new
+values. Which way it goes moves with the step and the tolerances, and at reltol 1e-4 and 1e-5 it counts
+right at every corner and crossing that was run, so we read it as the simulator's error on the kit
+flops' fast internal nodes, not as a race of the circuit (STA gives 0.1 ns of hold slack at the fast
+corner with a 5 % derate). The `wake` deck and the crossings now run at reltol 1e-4. The `function`,
+`supply` and `supply_ramp` benches keep the default, since none of their figures depends on the phase
+lengths. The hold slack of 0.1 ns is thin, and the sequencer's netlist in the macro benches is the one
+from synthesis, without the flow's clock tree and hold buffers.
 
 | Crossing (`make crossings`, wake) | t_wake 1023 / 0 | VOUT error at READY 1023 / 0 |
 |---|---|---|
