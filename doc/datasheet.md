@@ -242,10 +242,11 @@ the three enables.
 | SEED | int | 0 for the nominal devices, otherwise the seed of the mismatch draw |
 
 The parameter file of each corner is written by the `model` bench from block runs at that corner.
-model/params_tt.txt is committed. The mismatch sigmas are in model/sigmas.txt (`make model-sigmas`), from
-8 ladder samples and from the 20 samples of the buffer's offset bench. The buffer's offsets at 0.7, 1.5
-and 2.3 V are drawn with their measured correlation (0.99, 0.90 and 0.94), since the same devices set
-all three.
+model/params_tt.txt is committed. The mismatch sigmas of each corner are in model/sigmas.txt (tt),
+model/sigmas_slow_cold.txt and model/sigmas_fast_hot.txt (`make model-sigmas`), from 8 ladder samples,
+60 symmetry samples and 44 samples of the buffer's offset bench at that corner. The buffer's offset is
+drawn as a whole curve from 0.7 to 2.3 V, from the measured curves' modes, because the step between its
+pairs sets INL.
 
 The `model` bench compares the model with the transistor macro at 32 codes that cover the whole range
 and the carries at the binary boundaries (CI run of 5100f83, schematic cells with the extracted core):
@@ -260,18 +261,36 @@ The specification's limit is 0.5 LSB. The largest difference falls at code 0 at 
 bottom of the buffer's range.
 
 `make model-mc` draws 1000 seeds at each corner and takes INL at the 33 coarse boundaries and DNL at all
-codes. These figures come from the model, run outside CI on this revision's parameter files, which the
-`model` bench wrote at each corner:
+codes. These figures come from the model, run outside CI on the parameter files that the `model` bench
+of the whole `signoff run` of d7098ea wrote at each corner (the circuits of the CI run of cac775c), with
+each yield's 95 % Clopper-Pearson interval:
 
 | Corner | Worst INL over the seeds | Within 2 LSB | Within 1 LSB | Worst DNL |
 |---|---|---|---|---|
-| tt | 1.15 LSB | 100 % | 99.9 % | 0.035 LSB |
-| slow_cold | 1.15 LSB | 100 % | 99.9 % | 0.035 LSB |
-| fast_hot | 1.20 LSB | 100 % | 99.9 % | 0.035 LSB |
+| tt | -1.73 LSB | 100 % (99.63 to 100) | 95.1 % (93.57 to 96.35) | 0.038 LSB |
+| slow_cold | -1.69 LSB | 100 % (99.63 to 100) | 95.2 % (93.69 to 96.44) | 0.042 LSB |
+| fast_hot | -1.75 LSB | 100 % (99.63 to 100) | 93.5 % (91.79 to 94.95) | 0.036 LSB |
 
 ![Model INL distribution](plots/model_mc.png)
 
-The nominal parameters differ by corner, but the sigmas are the same at every corner, from the tt ladder
-samples and the slow_cold buffer samples, so the three distributions nearly coincide. The buffer's
-sigmas come from 20 samples and carry about 16 % of sampling error. The 16 transistor samples of the
-`inl` row gave -0.97 LSB at worst, within the model's distribution.
+The 16 transistor samples of the `inl` row gave -1.13, -1.13 and -1.08 LSB at worst, which 96.6, 97.7
+and 95.0 % of the model's seeds stay within. The model's INL sigma is 0.94 to 1.05 times that of the 16
+samples at each corner. The INL stretch row of 1 LSB is therefore held on about 95 % of dies and is
+missed by the fixed samples, while the 2 LSB row holds on every seed.
+
+## Mismatch summary
+
+| Figure | tt | slow_cold | fast_hot | Source |
+|---|---|---|---|---|
+| INL, worst of the 16 fixed samples | -1.13 LSB | -1.13 LSB | -1.08 LSB | `inl` row |
+| INL within 1 LSB, model | 95.1 % | 95.2 % | 93.5 % | `make model-mc`, 1000 seeds |
+| VREFP + VREFN - 2 VCM, worst of the row's 20 | -2.18 mV | -2.38 mV | -2.12 mV | `symmetry` row |
+| same, sigma over 60 samples | 1.62 mV | 1.70 mV | 1.56 mV | `make mismatch-runs` |
+| same, abs(mean) + 3 sigma over 60 samples | 5.1 mV | 5.3 mV | 4.8 mV | `make mismatch-runs` |
+| refp_amp offset sigma, 60 samples | 1.87 mV | 1.85 mV | 1.89 mV | `make mismatch-runs` |
+| refn_amp offset sigma, 60 samples | 0.79 mV | 0.84 mV | 0.76 mV | `make mismatch-runs` |
+| outbuf offset sigma at 0.7 / 1.5 / 2.3 V, 60 samples | 2.82 / 1.57 / 1.91 mV | 3.03 / 1.83 / 1.99 mV | 2.70 / 1.43 / 1.91 mV | `make buffer-offset` |
+
+The symmetry row's 20 fixed samples understate refn_amp's spread, and the 3 sigma figure over 60 samples
+is the one to budget against the 10 mV limit. Every sample figure is from schematic cells with the
+extracted core.

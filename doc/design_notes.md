@@ -292,7 +292,32 @@ the final buffer are in the next paragraph. The pair difference of the 16 `inl` 
 1.74 mV) is wider than that of samples 17 to 60 (1.25 to 1.37 mV), since seeds 1 to 20 happen to draw
 wide pair differences. A model built from all 60 samples gave nearly the same yields.
 
-MISMATCH_FINAL
+On the final buffer we ran the comparison again (`make model-sigmas`, `make model-mc` and
+`make mismatch-spread`, with the `inl` samples and the model bench's parameter files of the whole
+`signoff run` of d7098ea in the work tree, 60 samples of `outbuf_offset` and 60 of `symmetry` at each
+corner). The circuits of that run are those of the CI run of cac775c. The worst of the 16 transistor
+samples is now -1.13, -1.13 and -1.08 LSB at tt, slow_cold and fast_hot, past the 1 LSB stretch row,
+which gates nothing. The model's INL sigma is 1.05, 1.03 and 0.94 times that of the 16 samples, inside
+their 95 % interval, and the worst of 16 lies at the 97th, 98th and 95th percentile of one seed, which
+the worst of 16 seeds reaches 42, 31 and 56 % of the time. So the samples and the model agree, and the
+stretch row is held on about 95 % of dies:
+
+| Corner | Worst INL over 1000 seeds | Within 2 LSB | Within 1 LSB | Worst DNL |
+|---|---|---|---|---|
+| tt | -1.73 LSB | 100 % (99.63 to 100) | 95.1 % (93.57 to 96.35) | 0.038 LSB |
+| slow_cold | -1.69 LSB | 100 % (99.63 to 100) | 95.2 % (93.69 to 96.44) | 0.042 LSB |
+| fast_hot | -1.75 LSB | 100 % (99.63 to 100) | 93.5 % (91.79 to 94.95) | 0.036 LSB |
+
+The intervals are 95 % Clopper-Pearson intervals of the binomial yield. The pair difference of the 16
+`inl` samples (1.76 to 2.00 mV) is still wider than that of the block bench's samples 17 to 60 (1.34 to
+1.43 mV), and its interval misses the model at tt and fast_hot. The fold change moved the buffer's
+offset sigma at slow_cold from 2.96, 2.03 and 1.94 mV (44 samples) to 3.03, 1.89 and 2.08 mV, and with
+it the mean worst |INL| of the samples from 0.47 to 0.51 LSB, which took sample 2 past 1 LSB.
+
+Reference symmetry over 60 samples has a sigma of 1.62, 1.70 and 1.56 mV (|mean| + 3 sigma 5.1, 5.3 and
+4.8 mV), against 1.08, 1.14 and 1.04 mV over the row's own 20, whose worst is -2.18, -2.38 and -2.12 mV.
+refn_amp's offset sigma over 60 samples is 0.79, 0.84 and 0.76 mV, and refp_amp's 1.87, 1.85 and
+1.89 mV, whose share cancels.
 
 ## Crossings
 
