@@ -144,8 +144,8 @@ foreach line [lrange $lines 1 end] {
 
 # SUMMARY
 if {$summary} {
-    puts "| Row | Limit | Worst | Where | Margin |"
-    puts "|---|---|---|---|---|"
+    puts "| Row | Limit | Worst | Where | Margin | Status |"
+    puts "|---|---|---|---|---|---|"
     foreach row $rows {
         set name [dict get $row name]
         if {![dict exists $netlists $name]} {
@@ -174,7 +174,8 @@ if {$summary} {
         if {[dict exists $row stretch]} {
             append about " (stretch)"
         }
-        puts "| $about | [limit_text $row] | [format %.4g $value]$unit | [join $where {, }] | $text |"
+        set status [expr {$distance >= 0 ? "met" : "missed"}]
+        puts "| $about | [limit_text $row] | [format %.4g $value]$unit | [join $where {, }] | $text | $status |"
     }
     exit 0
 }

@@ -76,4 +76,9 @@ test summary_missed {a missed limit gives a negative margin} {
     summary_cells [summary missed.csv] rise
 } {{330 ns} fast_hot {-30 ns (-10.0 %)}}
 
+test summary_status {the status reads met or missed from the margin's sign} {
+    list [regexp -line {^\| rise \|.*\| met \|$} [summary values.csv]] \
+        [regexp -line {^\| rise \|.*\| missed \|$} [summary missed.csv]]
+} {1 1}
+
 cleanupTests
