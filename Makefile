@@ -34,9 +34,10 @@ build/seq/dac_sequencer.spice: rtl/dac_sequencer.sv scripts/synth_sequencer.tcl 
 	tclsh scripts/netlist_spice.tcl build/seq/dac_sequencer.json dac_sequencer $@
 
 # BENCHES AT THE TYPICAL CORNER
-# Every bench of the macro at tt, in three groups side by side, eight decks at most. signoff schedules a
-# call's runs in the order of the rows, so the two longest transients get their own calls and start at once.
-BENCH_GROUPS := function:1 supply,supply_ramp:2 dnl,inl,symmetry,settle,wake,stab_refp,stab_refn,stab_buf,startup,model,seq_bench,seq_reset,seq_flow:5
+# The macro's benches at tt, in four groups side by side, eight decks at most. signoff starts a call's runs
+# in the order of the rows, so the long transients get calls of their own and start at once. The model
+# bench and the supply ramp, whose rows sit at other corners, run in CI only.
+BENCH_GROUPS := function:1 supply:1 wake:4 dnl,inl,symmetry,settle,stab_refp,stab_refn,stab_buf,startup,seq_bench,seq_reset,seq_flow:2
 BENCH_OUT := build/bench-tt
 
 bench-tt: views

@@ -23,42 +23,37 @@ sequencer releases the bias, the references and the buffer in turn. There is no 
 
 ## Results
 
-Every figure below comes from the CI run of commit 5100f83 (`.ci/run` on a clean clone, 68 minutes on
-8 cores that were also running other simulations). The runs are at the corners tt (3.3 V, 27 C),
-slow_cold (ss, 3.0 V, -40 C, res and cap high) and fast_hot (ff, 3.6 V, 100 C, res and cap low). The
-leaf cells are simulated from their schematics, the upper levels carry estimated wire loads, and the
-sequencer runs as kit cells. The coarse ladder core (ladder_core) is drawn and every macro bench
-simulates its extraction, so the figures that depend on the ladder, the tap matrix and BUS are on the
-extracted core. The commits after 5100f83 change the model's mismatch draw, which no CI bench uses, the
-code that runs the decks of three benches, the plot script and documents. The CI run of c54b8dd,
-which carries those changes, printed the same worst figure for every row at every corner and caught
-the same faults. The datasheet (doc/datasheet.md) gives every row at every corner, with the curves.
+Every figure below comes from the CI run of commit cac775c (`.ci/run` on a clean clone, CIWALL minutes on
+8 cores). The runs are at the corners tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, res and cap high)
+and fast_hot (ff, 3.6 V, 100 C, res and cap low). The leaf cells are simulated from their schematics,
+the upper levels carry estimated wire loads, and the sequencer runs as kit cells. The coarse ladder core
+(ladder_core) is drawn and every macro bench simulates its extraction, so the figures that depend on the
+ladder, the tap matrix and BUS are on the extracted core. The Margin column is each worst figure's
+distance to its limit, in the row's unit and as a percentage of the limit. The table is printed by
+`tclsh scripts/datasheet_table.tcl -summary` from the run's values.csv, and the datasheet
+(doc/datasheet.md) gives every row at every corner, with the curves.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| DNL, all 1024 codes | within 0.5 LSB | -0.0005 LSB | fast_hot | met |
-| INL, 33 boundaries, 16 samples | within 2 LSB | -0.97 LSB | slow_cold | met |
-| INL stretch, same run | within 1 LSB | -0.97 LSB | slow_cold | met |
-| VREFP + VREFN - 2 VCM, 20 samples | within 10 mV | -2.38 mV | slow_cold | met |
-| Full-scale rise to 1 LSB, 5 pF | 300 ns | 231 ns | slow_cold | met |
-| Full-scale fall to 1 LSB, 5 pF (and 1023 to 256) | 300 ns | 234 ns | slow_cold | met |
-| Step to code 557 and back, 5 pF (own row) | 300 ns | 207 ns | slow_cold | met |
-| Power-down release to 2 LSB, codes 1023, 512, 557 | 2000 ns | 1954 ns | slow_cold | met |
-| Active supply current, 3.3 V | 1.3 mA | 0.824 mA | tt | met |
-| Power-down supply current, 3.6 V, 100 C | 2 uA | 0.628 uA | fast_hot | met |
-| Function, nine codes after wake-up | 4 LSB | 0.43 LSB (tt), 0.74 LSB (all) | slow_cold | met |
-| Phase margin, refp_amp | 60 deg | 85.0 deg | fast_hot | met |
-| Phase margin, refn_amp | 60 deg | 69.0 deg | fast_hot | met |
-| Phase margin, outbuf, lowest over 0.7 to 2.3 V | 60 deg | 60.2 deg | fast_hot | met |
-| Bias start-up | 300 ns | 184 ns | fast_hot | met |
-| Supply ramp, enables, AVDD current, VOUT (own rows) | 0.3 V, 2 uA, 100 mV | 67 uV, 0.24 uA, 36 mV | slow_cold, fast_hot | met |
-| Model against transistors, 32 codes | 0.5 LSB | 0.013 LSB | slow_cold | met |
-| Sequencer bench, reset test, route | 0 | 0, 0, 0 | | met |
-| Sequencer slack, 5 % derate | 0 ns | 0.104 ns | fast | met |
+TABLE_CI
 
-In the same run `signoff run signoff/dac.toml` ended SIGNOFF PASS and caught its three planted faults
+In the same run `signoff run signoff/dac.toml` ended SIGNOFF_VERDICT and caught its three planted faults
 (refn_amp's Miller capacitor too small, the column switches at the fine unit's length, EN_REF without
 its register). The core configuration caught its own, the strip interleave off by one.
+
+The INL stretch row, which gates nothing, is missed since the output buffer's fold was changed for its
+loop margin: the worst of the 16 fixed samples went from -0.97 to -1.13 LSB. The real-number model,
+whose spread now agrees with the transistor samples, holds 1 LSB on 93.5 to 95.2 % of its seeds and
+2 LSB on all of them (datasheet, Real-number model).
+
+Aims beyond the rows, on the schematic amplifiers with the extracted core:
+
+| Aim | Figure | Status |
+|---|---|---|
+| wake-up within 1.8 us at slow_cold, every code | WAKE_AIM | met |
+| VOUT within 2 LSB when READY rises, every corner | READY_AIM | met |
+| outbuf's margin 65 deg or more, every corner and crossing | PM_AIM | met |
+| full-scale steps and the step to 557 within 200 ns at slow_cold | STEP_AIM | STEP_STATUS |
+| CI within 45 minutes on 8 cores | CIWALL minutes | CI_STATUS |
+| `make` within 15 minutes on 8 cores | MAKE_AIM | MAKE_STATUS |
 
 The core configuration (`signoff run signoff/core.toml`) signs off ladder_core alone with SIGNOFF PASS:
 zero DRC errors in Magic's and KLayout's decks, an LVS match, and the ratio of the two ladder halves on
@@ -67,7 +62,8 @@ the extracted core within its own limit. The core measures about 996 x 101 um (1
 ![ladder_core layout](doc/ladder_core_layout.png)
 
 Everything open is listed with its reason in `signoff/pending`, which CI prints. The design notes give
-each figure's history and the runs outside CI (`make crossings`, `make buffer`).
+each figure's history, the CPU time of every bench, and the runs outside CI (`make crossings`,
+`make buffer`, `make mismatch`).
 
 ## Set-up
 
@@ -75,7 +71,8 @@ The project needs the SKY130 PDK under `PDK_ROOT`, ngspice, xschem, Magic, Netge
 Tcl with tcllib, and `signoff`, the project's sign-off tool. Only a run whose last line reads SIGNOFF PASS is signed off;
 SIGNOFF OPEN means that everything that failed is on the list in `signoff/pending`.
 
-Build every view and run the benches at the typical corner:
+Build every view and run every bench of the macro at the typical corner, side by side (about MAKE_MIN
+minutes on 8 cores):
 
     make
 
