@@ -91,6 +91,14 @@ proc limit_text {row} {
     return "at least [dict get $row min]$unit"
 }
 
+proc about_text {row} {
+    set about [expr {[dict exists $row about] ? [dict get $row about] : [dict get $row name]}]
+    if {[dict exists $row stretch]} {
+        append about " (stretch)"
+    }
+    return $about
+}
+
 # Distance from a figure to the nearer limit that it must hold, in the row's unit and as a percentage of
 # that limit. It is negative where the limit is missed.
 proc margin {row value} {
@@ -170,12 +178,8 @@ if {$summary} {
         if {$percent ne ""} {
             append text [format " (%.1f %%)" $percent]
         }
-        set about [expr {[dict exists $row about] ? [dict get $row about] : $name}]
-        if {[dict exists $row stretch]} {
-            append about " (stretch)"
-        }
         set status [expr {$distance >= 0 ? "met" : "missed"}]
-        puts "| $about | [limit_text $row] | [format %.4g $value]$unit | [join $where {, }] | $text | $status |"
+        puts "| [about_text $row] | [limit_text $row] | [format %.4g $value]$unit | [join $where {, }] | $text | $status |"
     }
     exit 0
 }
@@ -196,9 +200,5 @@ foreach row $rows {
             lappend cells ""
         }
     }
-    set about [expr {[dict exists $row about] ? [dict get $row about] : $name}]
-    if {[dict exists $row stretch]} {
-        append about " (stretch)"
-    }
-    puts "| $about | [limit_text $row] | [join $cells { | }] | [dict get $netlists $name] |"
+    puts "| [about_text $row] | [limit_text $row] | [join $cells { | }] | [dict get $netlists $name] |"
 }

@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # Usage: tclsh scripts/mismatch_spread.tcl RUNS BUFFER_RUN FIRST MODEL_OUT, from the project's root, after
 # make mismatch-runs, make buffer-offset and make model-mc.
-source [file join [file dirname [file normalize [info script]]] measure.tcl]
+source [file join [file dirname [file normalize [info script]]] model_measure.tcl]
 source [file join [file dirname [file normalize [info script]]] statistics.tcl]
 
 lassign $argv runs buffer_run first model_out
@@ -54,8 +54,8 @@ foreach corner $corners {
             dict lappend samples buffer_${level}_mv [lindex [log_values $log buffer_offset_${level}_mv] 0]
         }
         dict lappend samples tap256_error_lsb [lindex [log_values $log tap256_error_lsb] 0]
-        dict lappend samples ladder_inl_lsb [statistics::signed_worst [log_values $log ladder_inl_lsb]]
-        dict lappend samples inl_lsb [statistics::signed_worst [log_values $log inl_lsb]]
+        dict lappend samples ladder_inl_lsb [model::signed_worst [log_values $log ladder_inl_lsb]]
+        dict lappend samples inl_lsb [model::signed_worst [log_values $log inl_lsb]]
 
         # The sample's INL again, with its buffer's offset spread between 0.7, 1.5 and 2.3 V alone
         set table [measure::read_table [file join $folder transfer.txt]]
@@ -65,7 +65,7 @@ foreach corner $corners {
         set mid [expr {1e-3 * [lindex [log_values $log buffer_offset_mid_mv] 0]}]
         set high [expr {1e-3 * [lindex [log_values $log buffer_offset_high_mv] 0]}]
         set outputs [lmap tap $taps {expr {$tap + [statistics::three_level $low $mid $high $tap]}}]
-        dict lappend samples three_level_inl_lsb [statistics::signed_worst [measure::inl $codes $outputs]]
+        dict lappend samples three_level_inl_lsb [model::signed_worst [measure::inl $codes $outputs]]
     }
     dict set samples buffer_pair_mv [lmap a [dict get $samples buffer_low_mv] b [dict get $samples buffer_high_mv] {expr {$b - $a}}]
 
@@ -121,7 +121,7 @@ foreach corner $corners {
 
     # INL OF THE SAMPLES IN THE MODEL'S DISTRIBUTION
     set inl [dict get $samples inl_lsb]
-    set worst [statistics::signed_worst $inl]
+    set worst [model::signed_worst $inl]
     set share [expr {[statistics::percentile [dict get $model inl_lsb] [expr {abs($worst)}]] / 100.0}]
     set three [dict get $samples three_level_inl_lsb]
     lappend summary [format "| %s | %.3f | %.1f %% | %.3f | %.3f | %.3f | %.3f |" $corner $worst [expr {100 * $share}] \
@@ -135,7 +135,7 @@ foreach corner $corners {
         set last [expr {$count - 1}]
         set sym [lrange [dict get $symmetry sym_mv] 0 $last]
         lappend reference [format "| %s | %d | %.3f | %.3f | %.3f | %.2f | %.2f | %.3f |" $corner $count \
-            [statistics::mean $sym] [statistics::sigma $sym] [statistics::three_sigma $sym] [statistics::signed_worst $sym] \
+            [statistics::mean $sym] [statistics::sigma $sym] [statistics::three_sigma $sym] [model::signed_worst $sym] \
             [statistics::sigma [lrange [dict get $symmetry refp_offset_mv] 0 $last]] \
             [statistics::sigma [lrange [dict get $symmetry refn_offset_mv] 0 $last]]]
     }

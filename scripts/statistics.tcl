@@ -38,21 +38,6 @@ proc statistics::three_sigma {values} {
     return [expr {abs([mean $values]) + 3.0 * [sigma $values]}]
 }
 
-# Largest magnitude, with its sign
-proc statistics::signed_worst {values} {
-    if {[llength $values] == 0} {
-        error "statistics: no values"
-    }
-    numbers $values
-    set worst 0.0
-    foreach value $values {
-        if {abs($value) > abs($worst)} {
-            set worst $value
-        }
-    }
-    return $worst
-}
-
 # Share of the values whose magnitude is at or below bound, in percent
 proc statistics::percentile {values bound} {
     if {[llength $values] == 0} {

@@ -23,10 +23,6 @@ test statistics-3 {a value that is not a number fails} -body {
     statistics::sigma {1 2 x}
 } -returnCodes error -result {statistics: 'x' is not a number}
 
-test statistics-4 {signed worst by magnitude, in both orders} -body {
-    list [statistics::signed_worst {0.2 -0.97 0.6}] [statistics::signed_worst {-0.2 0.97 -0.6}]
-} -result {-0.97 0.97}
-
 test statistics-5 {share within a bound counts both signs and the bound itself} -body {
     rounded [statistics::percentile {-1.5 -1.0 -0.2 0.3 0.99 1.01 2.0 0.0} 1.0] 1
 } -result 62.5
