@@ -88,14 +88,14 @@ rising edge within 2 LSB at every corner and at codes 0, 512, 557 and 1023. An i
 sequencer and its timing are checked by `seq_bench` (Icarus, around the real-number model) and `seq_flow`
 (the stock OpenROAD flow on sky130hd, timed at the slow and fast corners with a 5 % derate).
 
-VOUT is within 2 LSB of its final value 1954 ns after PD falls, worst at slow_cold and code 1023 (`wake`
-bench, CI run of 5100f83, schematic cells with the extracted core). At slow_cold refp_amp takes about
-1.5 us after EN_REF to bring VREFP up, so the margin against the 2 us of the specification is thin
-there.
+VOUT is within 2 LSB of its code WAKE_DS after PD falls, worst at slow_cold, and its error when READY
+rises is at most READY_DS (`wake` bench at codes 0, 512, 557 and 1023, CI run of cac775c, schematic cells
+with the extracted core). The `wake` bench runs at reltol 1e-4, because at the default the simulated
+sequencer of kit cells can count short at fast_hot.
 
 ## Electrical characteristics
 
-Every figure in this section comes from the CI run of commit 5100f83 (`.ci/run` on a clean clone,
+Every figure in this section comes from the CI run of commit cac775c (`.ci/run` on a clean clone,
 `signoff run signoff/dac.toml`). The leaf cells are simulated from their schematics with the kit's
 models, the upper levels carry estimated wire loads, and the sequencer runs as kit standard cells. The
 coarse ladder core is drawn, and every macro bench simulates its extraction in place of its sheet, so
@@ -108,39 +108,10 @@ mismatch (16 and 20 samples), and the other rows on the nominal devices. The tab
 `scripts/datasheet_table.tcl` from the run's values.csv. Its Netlist column is the sign-off tool's label
 for the leaf cells, whose sheets are simulated, and the ladder core inside them is the extraction. The
 sequencer rows run at no analog corner and are listed under tt, where the specification places them.
-seq_slack is the worst of setup and hold at the digital slow and fast corners.
+seq_slack is the worst of setup and hold at the digital slow and fast corners. The wake rows of the
+project's own cover codes 0, 512 and 557 beside the locked row's code 1023.
 
-The commits after 5100f83 change the model's mismatch draw, which no nominal run uses, and add the
-buffer offset's three correlations to the model's parameter files. They also change the code that runs
-the decks of the `dnl`, `inl` and `model` benches, the `model` bench's time-out, the plot script and
-documents. The CI run of c54b8dd, which carries those changes, printed this same table.
-
-| Row | Limit | tt | slow_cold | fast_hot | Netlist |
-|---|---|---|---|---|---|
-| DNL at all 1024 codes, transistors | within +-0.5 LSB | -0.0002643 | 7.302e-05 | -0.0004627 | schematic |
-| INL, endpoint fit at the 33 coarse boundaries, under mismatch | within +-2 LSB | -0.9719 | -0.9739 | -0.9376 | schematic |
-| INL stretch goal, same run (stretch) | within +-1 LSB | -0.9719 | -0.9739 | -0.9376 | schematic |
-| Vrefp + Vrefn - 2 VCM under mismatch | within +-10 mV | -2.174 | -2.381 | -2.124 | schematic |
-| full-scale rising step to within 1 LSB, 5 pF | at most 300 ns | 184.5 | 230.9 | 158.3 | schematic |
-| full-scale falling step to within 1 LSB, 5 pF | at most 300 ns | 192.7 | 234.3 | 151.3 | schematic |
-| power-down release to output within 2 LSB, with the sequencer | at most 2000 ns | 1343 | 1954 | 1234 | schematic |
-| active supply current at 3.3 V | at most 1.3 mA | 0.8236 |  |  | schematic |
-| power-down supply current at 3.6 V and 100 C | at most 2 uA |  |  | 0.6284 | schematic |
-| whole macro woken by the sequencer, output error against the ideal transfer, typical | at most 4 LSB | 0.428 |  |  | schematic |
-| whole macro woken by the sequencer, output error against the ideal transfer | at most 4 LSB | 0.428 | 0.7414 | 0.4083 | schematic |
-| phase margin of the Vrefp buffer loop | at least 60 deg | 87.95 | 90.78 | 85.05 | schematic |
-| phase margin of the Vrefn amplifier loop | at least 60 deg | 71.99 | 74.87 | 69.01 | schematic |
-| phase margin of the output buffer loop into 5 pF | at least 60 deg | 65.74 | 67.96 | 60.18 | schematic |
-| bias start-up time from enable and from a supply ramp | at most 300 ns | 114.9 | 126.4 | 184.2 | schematic |
-| real-number model against the transistors at 32 codes | at most 0.5 LSB | 0.01133 | 0.01337 | 0.01208 | schematic |
-| sequencer self-checking bench around the model, failures | at most 0 | 0 |  |  | configured |
-| sequencer reset test in Icarus, unknown outputs | at most 0 | 0 |  |  | configured |
-| sequencer setup and hold slack at the slow and fast corners, 5% derate | at least 0 ns | 0.1037 |  |  | configured |
-| sequencer routed with no violation | at most 0 | 0 |  |  | configured |
-| step from code 0 to 557 and back to within 1 LSB, 5 pF | at most 300 ns | 170.4 | 207.1 | 149.3 | schematic |
-| largest enable level at the shifter outputs, AVDD ramp with DVDD at 0 V, then DVDD ramp with PD high | at most 0.3 V |  | 6.652e-05 | 5.457e-05 | schematic |
-| largest AVDD current after the ramp, DVDD absent then ramping, PD high | at most 2 uA |  | 0.1018 | 0.2447 | schematic |
-| largest VOUT during the AVDD ramp and the DVDD ramp, PD high | at most 100 mV |  | 35.54 | 24.41 | schematic |
+DATASHEET_TABLE
 
 ## Curves
 

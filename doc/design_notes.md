@@ -337,6 +337,12 @@ parallel). Every row was met:
 An earlier run, before the start-up change of outbuf and the shifter's power-up capacitor, gave the
 same function errors within 0.01 LSB and shifter delays of 1.8 to 2.3 ns.
 
+After the fold change of outbuf, stab_buf at the four crossings gives 67.3, 69.3, 69.9 and 71.6 degrees
+(same order as the table), against the 65 degree aim. The crossings of stab_refp, stab_refn, startup,
+level_shift and function were not run again after the reference and buffer changes. `make crossings`
+now also runs `wake` at codes 1023 and 0 (Wake-up and READY), and the whole configuration runs at
+reltol 1e-4.
+
 ## Supply ramp
 
 - The `supply_ramp` bench ramps AVDD to 3.6 V in 10 us with DVDD at 0 V, then ramps DVDD with PD high
