@@ -440,34 +440,38 @@ reltol.
 
 ## Bench run times
 
-Each figure is the wall time of one run in the CI run of commit a09a000 on a clean clone, eight runs at
-a time on 8 cores.
+CPU minutes by bench and corner in the CI run of CIREV on a clean clone, 8 cores, eight runs at a time.
+Each run uses one ngspice thread, so a run's wall time is its CPU time. The figure in brackets is the
+number of runs, and the last column gives when the bench's first run started and its last ended,
+counted from the start of the spec check.
 
-| Bench | tt | slow_cold | fast_hot | Runs |
-|---|---|---|---|---|
-| dnl | 5.6 min | 4.9 min | 5.2 min | 1 a corner |
-| inl | 88 s | 94 s | 87 s | 16 samples a corner |
-| symmetry | 47 s | 46 s | 37 s | 20 samples a corner |
-| settle | 4.5 min | 4.3 min | 4.8 min | 1 a corner |
-| wake | 19.2 min | 28.7 min | 21.7 min | 3 codes a run |
-| supply | 11.1 min | | 12.3 min | the rows' corners only |
-| function | 16.4 min | 19.0 min | 17.5 min | 1 a corner |
-| supply_ramp | | 13.4 min | 11.6 min | the rows' corners only |
-| stab_refp, stab_refn, stab_buf, startup | under 50 s each | | | |
+CPU_TABLE
 
-- The macro transients with the sequencer take about 1.4 time points a nanosecond, set by the edges of
-  the 50 MHz bench clock, at about 0.1 s a point. The settle bench, without the sequencer, takes one
-  point a nanosecond at about 0.07 s.
-- We cut the simulated time where the figures allow: `function` holds each code for 400 ns (700 ns
-  before) and `supply` ends at 4.2 us (5 us before). The sequencer now gates its own clock once READY
-  is set, which removes the flops' switching from every later time step.
-- The whole CI run took 43.9 minutes on 8 cores (300 CPU minutes). That is over the 30 minutes aimed
-  at, because wake at slow_cold alone takes 29 minutes and the new rows (dnl, inl, supply_ramp, the
-  extracted core, two faults) add about 90 CPU minutes.
-- With the model bench, the logic benches and two more faults the CI run of 5100f83 took 68 minutes.
-  Three runs of the `model` bench started beside it each ran past the bench's 20 minutes and failed,
-  against about 15 minutes on an idle machine. Runs outside CI should wait for it.
+The whole `.ci/run` took CIWALL minutes: SPEC_MIN minutes of spec check, FAULT_MIN minutes for the three
+planted faults, and the views, the measurement tests and the core configuration (beside the macro's)
+in the rest. That misses the 45 minutes aimed at. We cut where no figure needed the time:
 
+- The `model` bench takes its transistor side from one macro operating point and the buffer alone
+  (15 to 4.6 minutes a corner), and the taps leave every operating point in one raw file (16 s a run
+  of `dnl`, `inl` and `model`).
+- `wake` runs its four codes as separate runs side by side (29 minutes in series at slow_cold before).
+- `function` steps its codes from 150 ns after READY, 5.3 us in place of 5.7 us.
+- signoff starts the runs in the order of the rows, with the locked rows first. The supply ramp's two
+  long runs now come before the wake cases, and the core configuration runs beside the macro's.
+
+What took the time back is the sequencer. The whole run in the work tree at the default reltol (d7098ea,
+six runs at a time) spent 92 CPU minutes on `wake` and put READY one edge early at fast_hot. At reltol
+1e-4 the same twelve runs take the CPU minutes in the table, about twice as long at tt and slow_cold and
+more at fast_hot. The largest remaining costs are the wake cases, `function` and `supply`, each a whole
+wake-up of the macro with the sequencer as kit cells, at about 0.1 s a time point and 1.25 points a
+nanosecond from the 50 MHz clock. A faster path would simulate the sequencer's wake-up once and
+start the other runs from its state, or take the counts from a sequencer whose netlist holds more hold
+margin so that the default tolerance serves. The range-1 work was planned to fit in 60 minutes, and this
+run leaves ROOM_LEFT of that.
+
+`make` runs the benches at tt in four groups, eight runs at a time. It was not timed whole after the
+last change of the wake deck. Packing the tt runs of this CI run into its groups gives about MAKE_MIN
+minutes.
 
 ## Real-number model
 
