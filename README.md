@@ -71,8 +71,9 @@ The project needs the SKY130 PDK under `PDK_ROOT`, ngspice, xschem, Magic, Netge
 Tcl with tcllib, and `signoff`, the project's sign-off tool. Only a run whose last line reads SIGNOFF PASS is signed off;
 SIGNOFF OPEN means that everything that failed is on the list in `signoff/pending`.
 
-Build every view and run every bench of the macro at the typical corner, side by side (about MAKE_MIN
-minutes on 8 cores):
+Build every view and run the macro's benches at the typical corner, side by side (about MAKE_MIN minutes
+on 8 cores, estimated). The model bench and the supply ramp, whose rows sit at other corners, run in CI
+only:
 
     make
 
