@@ -116,7 +116,7 @@ DATASHEET_TABLE
 ## Curves
 
 The curves below are drawn by `make plots` (scripts/plots.tcl, gnuplot) from the folders of the CI run of
-5100f83, except the model's distribution, which comes from `make model-mc`.
+cac775c, except the model's distribution, which comes from `make model-mc`.
 
 ![DNL against code](plots/dnl.png)
 
@@ -127,7 +127,7 @@ each tap voltage.
 ![INL against code](plots/inl.png)
 
 INL against the endpoint line on the nominal devices, from the same transfer. It stays within 0.05 LSB.
-The INL row of the table is the worst of 16 mismatch samples at the 33 coarse boundaries (-0.97 LSB),
+The INL row of the table is the worst of 16 mismatch samples at the 33 coarse boundaries (-1.13 LSB),
 and most of it is the buffer's offset changing between its PMOS and NMOS pairs, since the taps alone
 (`ladder_inl_lsb`) stayed within -0.29 to +0.26 LSB in the same samples.
 
@@ -135,7 +135,8 @@ and most of it is the buffer's offset changing between its PMOS and NMOS pairs, 
 
 Full-scale steps into 5 pF at the three corners, with the error against the final value and the 1 LSB
 band (`settle` bench, schematic cells with the extracted core). The slowest, slow_cold, settles in
-231 ns rising and 234 ns falling.
+206 ns rising and 194 ns falling. The step from 1023 to 256, held by the recovery of VREFN, takes
+221 ns there, and the step from 557 to 0 takes 207 ns.
 
 ![Tap switch resistance](plots/switch_r.png)
 
@@ -153,13 +154,13 @@ moves the midpoint about which VREFN mirrors VREFP, plus the mismatch of the two
 ![Wake-up](plots/wake.png)
 
 VOUT at code 1023 after PD falls, with PD and the three enables (`wake` bench, the whole macro with the
-sequencer as kit cells, schematic cells with the extracted core).
+sequencer as kit cells, schematic cells with the extracted core). READY rises 1645 ns after PD.
 
 ![Supply current](plots/supply.png)
 
 AVDD current at code 512 through a wake-up at 0.3 us and a power-down at 2.7 us (`supply` bench,
-schematic cells with the extracted core). The active current of AVDD and DVDD together is 0.824 mA at tt
-and 1.30 mA at fast_hot (3.6 V, 100 C). In power-down it is 0.43 uA at tt and 0.63 uA at fast_hot.
+schematic cells with the extracted core). The active current of AVDD and DVDD together is 0.996 mA at tt
+and 1.62 mA at fast_hot (3.6 V, 100 C). In power-down it is 0.43 uA at tt and 0.63 uA at fast_hot.
 
 ## Schematics
 
