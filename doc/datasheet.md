@@ -221,13 +221,15 @@ drawn as a whole curve from 0.7 to 2.3 V, from the measured curves' modes, becau
 pairs sets INL.
 
 The `model` bench compares the model with the transistor macro at 32 codes that cover the whole range
-and the carries at the binary boundaries (CI run of 5100f83, schematic cells with the extracted core):
+and the carries at the binary boundaries (CI run of cac775c, schematic cells with the extracted core).
+The transistor side is the buffer alone at the taps of one macro operating point, which must give the
+macro's own output at code 557 within 0.05 LSB (0.0004 to 0.0009 LSB in this run):
 
 | Corner | err_lsb, largest difference | Code | Model DNL / INL, nominal | Largest tap switch resistance |
 |---|---|---|---|---|
-| tt | 0.0113 LSB | 0 | 0.00008 / 0.0050 LSB | 5.4 kOhm |
-| slow_cold | 0.0134 LSB | 0 | 0.00007 / -0.0034 LSB | 10.1 kOhm |
-| fast_hot | 0.0121 LSB | 0 | -0.00044 / 0.056 LSB | 3.9 kOhm |
+| tt | 0.0115 LSB | 0 | 0.00017 / 0.015 LSB | 5.4 kOhm |
+| slow_cold | 0.0136 LSB | 0 | 0.00014 / 0.0080 LSB | 10.1 kOhm |
+| fast_hot | 0.0125 LSB | 0 | -0.00059 / 0.086 LSB | 3.9 kOhm |
 
 The specification's limit is 0.5 LSB. The largest difference falls at code 0 at every corner, the
 bottom of the buffer's range.
