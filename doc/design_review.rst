@@ -185,9 +185,10 @@ built added R4.1 to R4.7, on margin, READY, the model's spread and CI time.
    * - R4.4
      - The rising step stalls near 1.55 V where the tail passes between the pairs.
      - medium
-     - The tail is six bias currents. The 200 ns aim at slow_cold is met by the full-scale rise and fall,
-       and missed by 1023 to 256 and 557 to 0, which VREFN's recovery and the tap path hold, after ten
-       recorded attempts.
+     - The tail is six bias currents. In the CI run the 200 ns aim at slow_cold is met by the full-scale
+       fall (194 ns) and the step to 557 (163 ns), and missed by the full-scale rise (206 ns), 1023 to
+       256 (221 ns) and 557 to 0 (207 ns), the last two held by VREFN's recovery and the tap path, after
+       ten recorded attempts.
      - ``settle`` at every corner (STEP_FIGURES at slow_cold in the CI run of CIREV), with the margins in
        the README.
    * - R4.5

@@ -168,8 +168,10 @@ and the `settle` figures at slow_cold (rise, fall, mid, extracted core):
   1.3 to 2.3 degrees per half micron of length, so the mirror stays at L=3 W=30.
 - The kept circuit gives 67.3, 69.3, 69.9 and 71.6 degrees at the four crossings (62.8, 66.0, 66.0 and
   68.0 before), so the 65 degree aim holds there too.
-- The full-scale steps at slow_cold now settle in 197.5 ns rising and 186.7 ns falling. The figures that
-  miss the 200 ns aim are partial falls. On 557 to 0 (206.5 ns) VREFN is still 16 mV high 60 ns after
+- On the buffer's own branch, before the reference change, the full-scale steps at slow_cold settled in
+  197.5 ns rising and 186.7 ns falling, and the figures that missed the 200 ns aim were partial falls.
+  With the mended references as well, the CI run of cac775c gives 205.8 ns rising (196.7 ns on the second
+  rise), 193.9 ns falling, 221.3 ns from 1023 to 256, 162.5 ns to 557 and 206.7 ns back. On 557 to 0 (206.5 ns) VREFN is still 16 mV high 60 ns after
   the edge and 0.7 mV high at 200 ns, from the BUS charge, while the buffer alone settles the same step in
   102 ns. On 1023 to 256 (226.3 ns) VOUT undershoots by 13 mV at 160 ns with VREFN 10 mV low, and BUS was
   not saved in that run, so the tap's share of it was not traced. Both are held by the reference and the
