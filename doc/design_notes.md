@@ -463,8 +463,8 @@ in the rest. That misses the 45 minutes aimed at. We cut where no figure needed 
 
 What took the time back is the sequencer. The whole run in the work tree at the default reltol (d7098ea,
 six runs at a time) spent 92 CPU minutes on `wake` and put READY one edge early at fast_hot. At reltol
-1e-4 the same twelve runs take the CPU minutes in the table, about twice as long at tt and slow_cold and
-more at fast_hot. The largest remaining costs are the wake cases, `function` and `supply`, each a whole
+1e-4 the same twelve runs take 213 CPU minutes, 2.3 times as many, and the last wake case at fast_hot
+ends the spec check at 60 minutes. The largest remaining costs are the wake cases, `function` and `supply`, each a whole
 wake-up of the macro with the sequencer as kit cells, at about 0.1 s a time point and 1.25 points a
 nanosecond from the 50 MHz clock. A faster path would simulate the sequencer's wake-up once and
 start the other runs from its state, or take the counts from a sequencer whose netlist holds more hold
