@@ -164,15 +164,15 @@ built added R4.1 to R4.7, on margin, READY, the model's spread and CI time.
      - high
      - refp_amp's tail doubled with its mirror load, refn_amp's bias leg four times stronger, and the
        buffer released 16 cycles after the references. Code 0 is a case of the wake bench.
-     - ``wake`` at every corner, codes 1023, 0, 512 and 557 (rows wake and wake_codes): WAKE_WORST in the
-       CI run of CIREV. The four crossings in the design notes.
+     - ``wake`` at every corner, codes 1023, 0, 512 and 557 (rows wake and wake_codes): 1213 ns at slow_cold in the
+       CI run of cac775c. The four crossings in the design notes.
    * - R4.2
      - READY rises before VOUT is valid: at slow_cold VOUT is about 0.4 V short when READY rises.
      - high
      - READY stays a count of 83 gated edges, which the faster references now leave about 430 ns behind
        VOUT at slow_cold. The datasheet states the pin as VOUT within 2 LSB.
      - ``wake`` rows ready_error and ready_error_codes (VOUT error at READY's rise within 2 LSB, at
-       most READY_WORST in the CI run of CIREV), and ready_time, which fails if the simulated sequencer
+       most 0.73 LSB in the CI run of cac775c), and ready_time, which fails if the simulated sequencer
        drops an edge.
    * - R4.3
      - outbuf's loop has 60.2 degrees at fast_hot and the falling step rings at about 100 MHz at
@@ -180,7 +180,7 @@ built added R4.1 to R4.7, on margin, READY, the model's spread and CI time.
      - high
      - The fold runs at three bias currents a side, the class-AB references and stack follow, and the
        Miller capacitors are larger.
-     - ``stab_buf`` at every corner (PM_WORST in the CI run of CIREV), the four crossings (67.3 degrees at
+     - ``stab_buf`` at every corner (67.8 degrees at worst in the CI run of cac775c), the four crossings (67.3 degrees at
        worst), the falling step's waveform before and after in the design notes.
    * - R4.4
      - The rising step stalls near 1.55 V where the tail passes between the pairs.
@@ -189,7 +189,7 @@ built added R4.1 to R4.7, on margin, READY, the model's spread and CI time.
        fall (194 ns) and the step to 557 (163 ns), and missed by the full-scale rise (206 ns), 1023 to
        256 (221 ns) and 557 to 0 (207 ns), the last two held by VREFN's recovery and the tap path, after
        ten recorded attempts.
-     - ``settle`` at every corner (STEP_FIGURES at slow_cold in the CI run of CIREV), with the margins in
+     - ``settle`` at every corner (206, 221 and 207 ns at slow_cold in the CI run of cac775c), with the margins in
        the README.
    * - R4.5
      - The model's mismatch spread disagrees with the transistors: 99.9 % of the model's seeds within
@@ -207,7 +207,7 @@ built added R4.1 to R4.7, on margin, READY, the model's spread and CI time.
        operating point and the buffer alone. The taps leave an operating point in one raw file. The
        function bench steps its codes from READY. ``make`` runs the benches at tt in three groups side by
        side.
-     - CI wall time and the CPU table in the design notes (CIWALL minutes in the CI run of CIREV).
+     - CI wall time and the CPU table in the design notes (67 minutes in the CI run of cac775c).
    * - R4.7
      - outbuf's pair comments claim offsets that were not met, and model/ladder_mismatch.sp repeats 32
        instances by hand over 1.2k lines.

@@ -88,8 +88,8 @@ rising edge within 2 LSB at every corner and at codes 0, 512, 557 and 1023. An i
 sequencer and its timing are checked by `seq_bench` (Icarus, around the real-number model) and `seq_flow`
 (the stock OpenROAD flow on sky130hd, timed at the slow and fast corners with a 5 % derate).
 
-VOUT is within 2 LSB of its code WAKE_DS after PD falls, worst at slow_cold, and its error when READY
-rises is at most READY_DS (`wake` bench at codes 0, 512, 557 and 1023, CI run of cac775c, schematic cells
+VOUT is within 2 LSB of its code 1213 ns after PD falls, worst at slow_cold, and its error when READY
+rises is at most 0.73 LSB (`wake` bench at codes 0, 512, 557 and 1023, CI run of cac775c, schematic cells
 with the extracted core). The `wake` bench runs at reltol 1e-4, because at the default the simulated
 sequencer of kit cells can count short at fast_hot.
 
@@ -111,7 +111,37 @@ sequencer rows run at no analog corner and are listed under tt, where the specif
 seq_slack is the worst of setup and hold at the digital slow and fast corners. The wake rows of the
 project's own cover codes 0, 512 and 557 beside the locked row's code 1023.
 
-DATASHEET_TABLE
+| Row | Limit | tt | slow_cold | fast_hot | Netlist |
+|---|---|---|---|---|---|
+| DNL at all 1024 codes, transistors | within +-0.5 LSB | 0.001248 | 0.0001436 | -0.0005883 | schematic |
+| INL, endpoint fit at the 33 coarse boundaries, under mismatch | within +-2 LSB | -1.128 | -1.127 | -1.077 | schematic |
+| INL stretch goal, same run (stretch) | within +-1 LSB | -1.128 | -1.127 | -1.077 | schematic |
+| Vrefp + Vrefn - 2 VCM under mismatch | within +-10 mV | -2.175 | -2.377 | -2.12 | schematic |
+| full-scale rising step to within 1 LSB, 5 pF | at most 300 ns | 169.4 | 205.8 | 156.7 | schematic |
+| full-scale falling step to within 1 LSB, 5 pF | at most 300 ns | 175.3 | 221.3 | 135 | schematic |
+| power-down release to output within 2 LSB, with the sequencer | at most 2000 ns | 989.6 | 1213 | 911.8 | schematic |
+| active supply current at 3.3 V | at most 1.3 mA | 0.996 |  |  | schematic |
+| power-down supply current at 3.6 V and 100 C | at most 2 uA |  |  | 0.6298 | schematic |
+| whole macro woken by the sequencer, output error against the ideal transfer, typical | at most 4 LSB | 0.4568 |  |  | schematic |
+| whole macro woken by the sequencer, output error against the ideal transfer | at most 4 LSB | 0.4568 | 0.7277 | 0.4003 | schematic |
+| phase margin of the Vrefp buffer loop | at least 60 deg | 88.19 | 92.4 | 84.25 | schematic |
+| phase margin of the Vrefn amplifier loop | at least 60 deg | 72.07 | 74.63 | 69.55 | schematic |
+| phase margin of the output buffer loop into 5 pF | at least 60 deg | 69.76 | 71.44 | 67.84 | schematic |
+| bias start-up time from enable and from a supply ramp | at most 300 ns | 114.9 | 126.4 | 184.2 | schematic |
+| real-number model against the transistors at 32 codes | at most 0.5 LSB | 0.01152 | 0.01363 | 0.01249 | schematic |
+| sequencer self-checking bench around the model, failures | at most 0 | 0 |  |  | configured |
+| sequencer reset test in Icarus, unknown outputs | at most 0 | 0 |  |  | configured |
+| sequencer setup and hold slack at the slow and fast corners, 5% derate | at least 0 ns | 0.1057 |  |  | configured |
+| sequencer routed with no violation | at most 0 | 0 |  |  | configured |
+| step from code 0 to 557 and back to within 1 LSB, 5 pF | at most 300 ns | 171.7 | 206.7 | 146.9 | schematic |
+| largest enable level at the shifter outputs, AVDD ramp with DVDD at 0 V, then DVDD ramp with PD high | at most 0.3 V |  | 6.902e-05 | 5.448e-05 | schematic |
+| largest AVDD current after the ramp, DVDD absent then ramping, PD high | at most 2 uA |  | 0.1029 | 0.2447 | schematic |
+| largest VOUT during the AVDD ramp and the DVDD ramp, PD high | at most 100 mV |  | 37.33 | 25.67 | schematic |
+| power-down release to output within 2 LSB, with the sequencer, codes 0, 512 and 557 | at most 2000 ns | 976.4 | 1187 | 893.4 | schematic |
+| output error against the ideal output when READY rises, code 1023 | within +-2 LSB | -0.3106 | -0.5537 | -0.4004 | schematic |
+| output error against the ideal output when READY rises, codes 0, 512 and 557 | within +-2 LSB | 0.4576 | 0.7293 | 0.1605 | schematic |
+| READY's rise after PD falls, code 1023 | 1630 to 1660 ns | 1645 | 1646 | 1645 | schematic |
+| READY's rise after PD falls, codes 0, 512 and 557 | 1630 to 1660 ns | 1645 | 1646 | 1645 | schematic |
 
 ## Curves
 

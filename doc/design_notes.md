@@ -442,14 +442,32 @@ reltol.
 
 ## Bench run times
 
-CPU minutes by bench and corner in the CI run of CIREV on a clean clone, 8 cores, eight runs at a time.
+CPU minutes by bench and corner in the CI run of cac775c on a clean clone, 8 cores, eight runs at a time.
 Each run uses one ngspice thread, so a run's wall time is its CPU time. The figure in brackets is the
 number of runs, and the last column gives when the bench's first run started and its last ended,
 counted from the start of the spec check.
 
-CPU_TABLE
+| Bench | Runs | CPU min | tt | slow_cold | fast_hot | Started, ended (min into the spec check) |
+|---|---|---|---|---|---|---|
+| dnl | 3 | 14.0 | 5.0 (1) | 4.3 (1) | 4.8 (1) | 0.0, 5.0 |
+| inl | 48 | 25.1 | 9.4 (16) | 7.9 (16) | 7.8 (16) | 0.0, 5.3 |
+| symmetry | 60 | 24.5 | 8.9 (20) | 8.3 (20) | 7.4 (20) | 4.7, 8.2 |
+| settle | 3 | 10.9 | 3.7 (1) | 3.5 (1) | 3.7 (1) | 7.8, 11.6 |
+| wake | 12 | 212.9 | 72.5 (4) | 71.5 (4) | 68.8 (4) | 8.0, 59.7 |
+| supply | 2 | 18.6 | 8.5 (1) |  | 10.1 (1) | 8.1, 18.3 |
+| function | 3 | 38.6 | 11.8 (1) | 14.1 (1) | 12.8 (1) | 11.3, 25.6 |
+| stab_refp | 3 | 1.4 | 0.5 (1) | 0.5 (1) | 0.4 (1) | 16.6, 18.0 |
+| stab_refn | 3 | 1.6 | 0.5 (1) | 0.5 (1) | 0.5 (1) | 18.0, 19.1 |
+| stab_buf | 3 | 0.3 | 0.1 (1) | 0.1 (1) | 0.1 (1) | 18.8, 19.1 |
+| startup | 3 | 0.4 | 0.1 (1) | 0.2 (1) | 0.1 (1) | 19.1, 19.4 |
+| model | 3 | 12.9 | 4.6 (1) | 4.2 (1) | 4.1 (1) | 19.3, 27.2 |
+| seq_bench | 1 | 0.0 | 0.0 (1) |  |  | 23.6, 23.6 |
+| seq_reset | 1 | 0.0 | 0.0 (1) |  |  | 23.6, 23.6 |
+| seq_flow | 1 | 1.2 | 1.2 (1) |  |  | 23.6, 24.8 |
+| supply_ramp | 2 | 18.9 |  | 10.5 (1) | 8.4 (1) | 23.8, 34.3 |
+| all | 151 | 381.3 | | | | 0, 59.7 |
 
-The whole `.ci/run` took CIWALL minutes: SPEC_MIN minutes of spec check, FAULT_MIN minutes for the three
+The whole `.ci/run` took 67 minutes: 59.8 minutes of spec check, 6.8 minutes for the three
 planted faults, and the views, the measurement tests and the core configuration (beside the macro's)
 in the rest. That misses the 45 minutes aimed at. We cut where no figure needed the time:
 
@@ -469,10 +487,10 @@ wake-up of the macro with the sequencer as kit cells, at about 0.1 s a time poin
 nanosecond from the 50 MHz clock. A faster path would simulate the sequencer's wake-up once and
 start the other runs from its state, or take the counts from a sequencer whose netlist holds more hold
 margin so that the default tolerance serves. The range-1 work was planned to fit in 60 minutes, and this
-run leaves ROOM_LEFT of that.
+run leaves nothing: it is already 7 minutes over of that.
 
 `make` runs the benches at tt in four groups, eight runs at a time. It was not timed whole after the
-last change of the wake deck. Packing the tt runs of this CI run into its groups gives about MAKE_MIN
+last change of the wake deck. Packing the tt runs of this CI run into its groups gives about 18
 minutes.
 
 ## Real-number model
