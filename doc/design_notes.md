@@ -489,6 +489,11 @@ start the other runs from its state, or take the counts from a sequencer whose n
 margin so that the default tolerance serves. The range-1 work was planned to fit in 60 minutes, and this
 run leaves nothing: it is already 7 minutes over of that.
 
+Margins that moved in this run (CI of cac775c, schematic cells with the extracted core): wake-up from
+46 to 787 ns at slow_cold, outbuf's phase margin from 0.2 to 7.8 degrees, the falling full-scale step
+from 66 to 79 ns and the rise from 69 to 94 ns at slow_cold, the active current from 0.48 to 0.30 mA
+at tt, and the INL stretch row from 0.03 LSB to -0.13 LSB (missed, in signoff/pending).
+
 `make` runs the benches at tt in four groups, eight runs at a time. It was not timed whole after the
 last change of the wake deck. Packing the tt runs of this CI run into its groups gives about 18
 minutes.
