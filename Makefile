@@ -34,21 +34,25 @@ build/seq/dac_sequencer.spice: rtl/dac_sequencer.sv scripts/synth_sequencer.tcl 
 	tclsh scripts/netlist_spice.tcl build/seq/dac_sequencer.json dac_sequencer $@
 
 # BENCHES AT THE TYPICAL CORNER
-# The macro's benches at tt, in four groups side by side, eight decks at most. signoff starts a call's runs
-# in the order of the rows, so the long transients get calls of their own and start at once. The model
-# bench and the supply ramp, whose rows sit at other corners, run in CI only.
-BENCH_GROUPS := function:1 supply:1 wake:4 dnl,inl,symmetry,settle,stab_refp,stab_refn,stab_buf,startup,seq_bench,seq_reset,seq_flow:2
+# The macro's benches at tt in four groups side by side, eight decks at most. A group is one or more
+# signoff calls, one after another (joined by +), each with its benches and its number of decks; signoff
+# starts a call's runs in the order of the rows, so the long transients get calls of their own and start
+# at once, and the four wake cases make way for the linearity samples. The model bench and the supply
+# ramp, whose rows sit at other corners, run in CI only.
+BENCH_GROUPS := function:1 wake:4+inl,symmetry:4 supply:1 dnl,settle,stab_refp,stab_refn,stab_buf,startup,seq_bench,seq_reset,seq_flow:2
 BENCH_OUT := build/bench-tt
 
 bench-tt: views
 	@rm -rf $(BENCH_OUT) && mkdir -p $(BENCH_OUT)
 	@pids=; for group in $(BENCH_GROUPS); do \
-	benches=$${group%:*}; name=$${benches%%,*}; \
-	signoff sim signoff/dac.toml $$(echo $$benches | tr , ' ') --corner tt -j $${group#*:} \
-	--out $(BENCH_OUT)/$$name > $(BENCH_OUT)/$$name.log 2>&1 & pids="$$pids $$!"; done; \
+	( failed=0; for call in $$(echo $$group | tr + ' '); do benches=$${call%:*}; name=$${benches%%,*}; \
+	signoff sim signoff/dac.toml $$(echo $$benches | tr , ' ') --corner tt -j $${call#*:} \
+	--out $(BENCH_OUT)/$$name > $(BENCH_OUT)/$$name.log 2>&1 || failed=1; done; exit $$failed ) & \
+	pids="$$pids $$!"; done; \
 	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
-	for group in $(BENCH_GROUPS); do benches=$${group%:*}; cat $(BENCH_OUT)/$${benches%%,*}.log; done; \
-	exit $$status
+	for group in $(BENCH_GROUPS); do for call in $$(echo $$group | tr + ' '); do benches=$${call%:*}; \
+	log=$(BENCH_OUT)/$${benches%%,*}.log; if [ -f $$log ]; then cat $$log; else echo "$$benches: not run"; fi; \
+	done; done; exit $$status
 
 # CI
 measure-tests:

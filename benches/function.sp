@@ -4,10 +4,10 @@ function: macro woken by the sequencer, then codes 0, 1, 31, 32, 511, 512, 513, 
 .include common/control_drivers.spice
 
 * CODE SEQUENCE
-* Code 0 is held through the wake-up until 2.1 us, 150 ns after READY rises, and every later code for
-* 400 ns, to 5.3 us. Each output is the mean of the last 50 ns of its code, so a code that has not settled
+* Code 0 is held through the wake-up until 1.9 us, 150 ns after READY rises, and every later code for
+* 400 ns, to 5.1 us. Each output is the mean of the last 50 ns of its code, so a code that has not settled
 * reads as an error.
-.param t1=2.1u t2=2.5u t3=2.9u t4=3.3u t5=3.7u t6=4.1u t7=4.5u t8=4.9u edge=1n
+.param t1=1.9u t2=2.3u t3=2.7u t4=3.1u t5=3.5u t6=3.9u t7=4.3u t8=4.7u edge=1n
 vd0 D0 0 pwl(0 0 {t1} 0 {t1+edge} {dvdd} {t3} {dvdd} {t3+edge} 0 {t4} 0 {t4+edge} {dvdd} {t5} {dvdd} {t5+edge} 0 {t6} 0 {t6+edge} {dvdd} {t7} {dvdd} {t7+edge} 0 {t8} 0 {t8+edge} {dvdd})
 vd1 D1 0 pwl(0 0 {t2} 0 {t2+edge} {dvdd} {t3} {dvdd} {t3+edge} 0 {t4} 0 {t4+edge} {dvdd} {t5} {dvdd} {t5+edge} 0 {t8} 0 {t8+edge} {dvdd})
 vd2 D2 0 pwl(0 0 {t2} 0 {t2+edge} {dvdd} {t3} {dvdd} {t3+edge} 0 {t4} 0 {t4+edge} {dvdd} {t5} {dvdd} {t5+edge} 0 {t8} 0 {t8+edge} {dvdd})
@@ -19,25 +19,31 @@ vd7 D7 0 pwl(0 0 {t4} 0 {t4+edge} {dvdd} {t5} {dvdd} {t5+edge} 0 {t7} 0 {t7+edge
 vd8 D8 0 pwl(0 0 {t4} 0 {t4+edge} {dvdd} {t5} {dvdd} {t5+edge} 0 {t7} 0 {t7+edge} {dvdd})
 vd9 D9 0 pwl(0 0 {t5} 0 {t5+edge} {dvdd})
 * WAKE
-vrst D_RST_N 0 pwl(0 0 100n 0 101n {dvdd})
-vpd D_PD 0 pwl(0 {dvdd} 300n {dvdd} 301n 0)
+* RST_N is released at 50 ns and PD falls at 100 ns, so READY rises at about 1745 ns.
+vrst D_RST_N 0 pwl(0 0 50n 0 51n {dvdd})
+vpd D_PD 0 pwl(0 {dvdd} 100n {dvdd} 101n 0)
 
 xdut AVDD DVDD 0 VREFIN VCM CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 CODE8 CODE9
 + PD CLK RST_N VOUT READY dac10
 cready READY 0 20f
 
+* INTEGRATION
+* Gear integration, as in the wake bench, so that the sequencer's kit cells count right, and device bypass,
+* which takes a quarter off the run time (benches/wake.sp).
+.options method=gear bypass=1
+
 .control
 save vout
-tran 1n 5.3u 0 2n
-meas tran v_0 avg v(vout) from=2050n to=2100n
-meas tran v_1 avg v(vout) from=2450n to=2500n
-meas tran v_31 avg v(vout) from=2850n to=2900n
-meas tran v_32 avg v(vout) from=3250n to=3300n
-meas tran v_511 avg v(vout) from=3650n to=3700n
-meas tran v_512 avg v(vout) from=4050n to=4100n
-meas tran v_513 avg v(vout) from=4450n to=4500n
-meas tran v_992 avg v(vout) from=4850n to=4900n
-meas tran v_1023 avg v(vout) from=5250n to=5300n
+tran 1n 5.1u 0 2n
+meas tran v_0 avg v(vout) from=1850n to=1900n
+meas tran v_1 avg v(vout) from=2250n to=2300n
+meas tran v_31 avg v(vout) from=2650n to=2700n
+meas tran v_32 avg v(vout) from=3050n to=3100n
+meas tran v_511 avg v(vout) from=3450n to=3500n
+meas tran v_512 avg v(vout) from=3850n to=3900n
+meas tran v_513 avg v(vout) from=4250n to=4300n
+meas tran v_992 avg v(vout) from=4650n to=4700n
+meas tran v_1023 avg v(vout) from=5050n to=5100n
 let error_0 = abs(v_0 - (0.7 + 0 * 1.6 / 1024)) / (1.6 / 1024)
 let error_1 = abs(v_1 - (0.7 + 1 * 1.6 / 1024)) / (1.6 / 1024)
 let error_31 = abs(v_31 - (0.7 + 31 * 1.6 / 1024)) / (1.6 / 1024)

@@ -15,21 +15,26 @@ vd7 D7 0 0
 vd8 D8 0 0
 vd9 D9 0 {dvdd}
 
-* WAKE, THEN POWER-DOWN AT 2.7 US
-vrst D_RST_N 0 pwl(0 0 100n 0 101n {dvdd})
-vpd D_PD 0 pwl(0 {dvdd} 300n {dvdd} 301n 0 2.7u 0 2.701u {dvdd})
+* WAKE FROM 100 NS, THEN POWER-DOWN AT 2.5 US
+vrst D_RST_N 0 pwl(0 0 50n 0 51n {dvdd})
+vpd D_PD 0 pwl(0 {dvdd} 100n {dvdd} 101n 0 2.5u 0 2.501u {dvdd})
 
 xdut AVDD DVDD 0 VREFIN VCM CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 CODE8 CODE9
 + PD CLK RST_N VOUT READY dac10
 cready READY 0 20f
 
+* INTEGRATION
+* Gear integration, as in the wake bench, so that the sequencer's kit cells count right, and device bypass,
+* which takes a quarter off the run time (benches/wake.sp).
+.options method=gear bypass=1
+
 .control
 save i(vavdd) i(vdvdd)
-tran 1n 4.2u 0 2n
+tran 1n 4.0u 0 2n
 wrdata supply.txt i(vavdd) i(vdvdd)
 let idd = -(i(vavdd) + i(vdvdd))
-meas tran idd_active avg idd from=2.2u to=2.6u
-meas tran idd_pd avg idd from=3.9u to=4.2u
+meas tran idd_active avg idd from=2.0u to=2.4u
+meas tran idd_pd avg idd from=3.7u to=4.0u
 let active_ma = 1000 * idd_active
 let pd_ua = 1e6 * idd_pd
 echo "idd_active_ma = $&active_ma"

@@ -19,29 +19,33 @@ vd9 D9 0 {dvdd * (floor(code / 512) - 2 * floor(code / 1024))}
 vcode CODE_VALUE 0 {code}
 
 * RESET AND POWER-DOWN
-* RST_N is released at 100 ns, PD falls at 300 ns; VOUT starts pulled low.
-vrst D_RST_N 0 pwl(0 0 100n 0 101n {dvdd})
-vpd D_PD 0 pwl(0 {dvdd} 300n {dvdd} 301n 0)
+* RST_N is released at 50 ns, PD falls at 100 ns, on the same phase of the clock as ever; VOUT starts
+* pulled low.
+vrst D_RST_N 0 pwl(0 0 50n 0 51n {dvdd})
+vpd D_PD 0 pwl(0 {dvdd} 100n {dvdd} 101n 0)
 
 xdut AVDD DVDD 0 VREFIN VCM CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 CODE8 CODE9
 + PD CLK RST_N VOUT READY dac10
 cready READY 0 20f
 
-* The counter of the sequencer as kit cells counts short at the default reltol of 1e-3 at fast_hot and at
-* ff, 100 C, DVDD 1.62 V (29 to 31 and 35 to 37 in the buffer phase, so READY comes 20 to 40 ns early),
-* and whether it does moves with the step and the tolerances. At 1e-4 and 1e-5 it counts right at every
-* corner, and READY's time is what this bench judges.
-.options reltol=1e-4
+* INTEGRATION
+* Gear integration and the clock's short edges keep the sequencer's kit cells counting right at the
+* default reltol. With the trapezoidal rule the flops' nodes ring from step to step, and at ff, 100 C and
+* DVDD 1.62 V a state flop took its input twice in one clock edge (BUF fell back to REF, so READY never
+* rose); reltol 1e-4 cured it at 2.3 times the run time.
+* Bypass leaves a device unevaluated while its terminal voltages move less than the tolerances, which
+* takes a quarter off the run time; most of the 3000 tap switches sit still through the wake-up.
+.options method=gear bypass=1
 
 .control
 set wr_vecnames
 set wr_singlescale
 
 * RUN LENGTH
-* The limit falls 2 us after PD, at 2.3 us, and the last 200 ns show that VOUT stays in its band. A 5 ns
+* The limit falls 2 us after PD, at 2.1 us, and the last 200 ns show that VOUT stays in its band. A 5 ns
 * step limit resolves the 3 mV band and costs less than the default of 1 ns.
 save vout pd ready code_value xdut.en_bias xdut.en_ref xdut.en_buf
-tran 1n 2.5u 0 5n
+tran 1n 2.3u 0 5n
 wrdata wake.txt v(vout) v(pd) v(ready) v(code_value) v(xdut.en_bias) v(xdut.en_ref) v(xdut.en_buf)
 .endc
 .end

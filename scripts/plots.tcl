@@ -380,7 +380,7 @@ proc plots::plot_wake {roots work out} {
         error "plots: no wake run at any of $corners under $roots"
     }
     gnuplot $work wake $out 700 560 "set multiplot layout 2,1 title 'Wake-up at code 1023'
-set lmargin 12\nset xrange \[0:2.5\]\nset xlabel 'time (us)'\nset ylabel 'VOUT (V)'\nset key bottom right
+set lmargin 12\nset xrange \[0:2.3\]\nset xlabel 'time (us)'\nset ylabel 'VOUT (V)'\nset key bottom right
 plot [join [dict get $curves top] ", \\\n    "]
 set ylabel 'logic levels'\nset ytics ('EN\\_BUF' 0, 'EN\\_REF' 2, 'EN\\_BIAS' 4, 'PD' 6)
 set yrange \[-0.5:8.3\]\nset key off\nplot [join [dict get $curves bottom] ", \\\n    "]\nunset multiplot"
@@ -405,7 +405,7 @@ proc plots::plot_supply {roots work out} {
         error "plots: no supply run at any of $corners under $roots"
     }
     gnuplot $work supply $out 700 380 "set xlabel 'time (us)'\nset ylabel 'AVDD current (mA)'
-set title 'AVDD current at code 512, PD released at 0.3 us and set at 2.7 us'\nset xrange \[0:4.2\]
+set title 'AVDD current at code 512, PD released at 0.1 us and set at 2.5 us'\nset xrange \[0:4.0\]
 set yrange \[-0.2:*\]\nplot [join $curves ", \\\n    "]"
 }
 

@@ -1,6 +1,9 @@
 * SEQUENCER INPUTS
-* 50 MHz clock with 1 ns edges; PD and RST_N from the deck's D_PD and D_RST_N, each through a kit buffer.
-vclock D_CLK 0 pulse(0 {dvdd} 5n 1n 1n 9n 20n)
+* 50 MHz clock with 0.2 ns edges; PD and RST_N from the deck's D_PD and D_RST_N, each through a kit buffer.
+* The clock's edges are as short as a kit buffer's. A 1 ns ramp let the simulator take a step of 0.4 ns
+* across the flops' clock edge at the default reltol, so a counter flop passed two states in one edge; the
+* ramp's end is a breakpoint, from which the steps restart short while the kit cells switch.
+vclock D_CLK 0 pulse(0 {dvdd} 5n 0.2n 0.2n 9.8n 20n)
 rclock D_CLK G_CLK 1k
 xclock G_CLK 0 0 DRIVE DRIVE CLK sky130_fd_sc_hd__clkbuf_2
 rpd D_PD G_PD 1k
