@@ -24,9 +24,8 @@ xdut AVDD DVDD 0 VREFIN VCM CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 CODE
 cready READY 0 20f
 
 * INTEGRATION
-* Gear integration, as in the wake bench, so that the sequencer's kit cells count right, and device bypass,
-* which takes a quarter off the run time (benches/wake.sp).
-.options method=gear bypass=1
+* Gear integration, as in the wake bench, so that the sequencer's kit cells count right (benches/wake.sp).
+.options method=gear
 
 .control
 save i(vavdd) i(vdvdd)

@@ -33,9 +33,7 @@ cready READY 0 20f
 * default reltol. With the trapezoidal rule the flops' nodes ring from step to step, and at ff, 100 C and
 * DVDD 1.62 V a state flop took its input twice in one clock edge (BUF fell back to REF, so READY never
 * rose); reltol 1e-4 cured it at 2.3 times the run time.
-* Bypass leaves a device unevaluated while its terminal voltages move less than the tolerances, which
-* takes a quarter off the run time; most of the 3000 tap switches sit still through the wake-up.
-.options method=gear bypass=1
+.options method=gear
 
 .control
 set wr_vecnames
