@@ -50,6 +50,12 @@ proc ladder_controls {} {
     return [concat [numbered COL 32] [numbered COLB 32] [numbered ROW 32] [numbered ROWB 32]]
 }
 
+# Odd segments take the column lines in reverse, as the column decoder's inversion does
+proc column_line {code} {
+    set tap [expr {$code % 32}]
+    expr {($code / 32) % 2 ? 31 - $tap : $tap}
+}
+
 proc tap_net {code} {
     return [string map {xdut. ""} [measure::tap_node $code]]
 }
@@ -122,7 +128,7 @@ for {set line 0} {$line < 32} {incr line} {
 lappend lines ".options rshunt=1e12" ".control"
 set index 0
 foreach code $switch_codes {
-    set column [expr {$code % 32}]
+    set column [column_line $code]
     set row [expr {$code / 32}]
     lappend lines "alter vcol$column dc = $::env(SIGNOFF_VDD)" "alter vcolb$column dc = 0"
     lappend lines "alter vrow$row dc = $::env(SIGNOFF_VDD)" "alter vrowb$row dc = 0"
@@ -216,10 +222,10 @@ set t_off [expr {[model::crossing $times $vout 9e-6 0.1] - 9e-6}]
 set select 256
 set controls {}
 for {set line 0} {$line < 32} {incr line} {
-    lappend controls [expr {$line == $select % 32 ? "AVDD" : "0"}]
+    lappend controls [expr {$line == [column_line $select] ? "AVDD" : "0"}]
 }
 for {set line 0} {$line < 32} {incr line} {
-    lappend controls [expr {$line == $select % 32 ? "0" : "AVDD"}]
+    lappend controls [expr {$line == [column_line $select] ? "0" : "AVDD"}]
 }
 for {set line 0} {$line < 32} {incr line} {
     lappend controls [expr {$line == $select / 32 ? "AVDD" : "0"}]

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Usage: tclsh scripts/post.tcl settle|wake, in a run folder named by SIGNOFF_DIR (default: here).
+# Usage: tclsh scripts/post.tcl settle|wake|small_steps, in a run folder named by SIGNOFF_DIR (default: here).
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 set lsb_nominal [expr {1.6 / 1024}]
@@ -127,8 +127,172 @@ switch -- [lindex $argv 0] {
         figure t_ready_ns [expr {1e9 * ($ready_at - $start)}]
         figure ready_err_lsb $error_lsb
     }
+    small_steps {
+        # One run steps up from its base code and back, by one LSB unless the run's size says more. The
+        # LSB is the ladder's own, (VREFP - VREFN) / 1024. Each step is judged from its code edge (the
+        # first code bit to cross half its swing) to the next edge or the end of the run: the size between
+        # the levels before and after, the excursion outside the band between them, the time to stay
+        # within 0.5 LSB of the new level (and within 1 LSB, for the settling curve), and the area between
+        # VOUT and the new level over the 300 ns after the edge. The column and row lines that are off
+        # both before and after a step must stay off: COL and ROW near VSS, COLB and ROWB near AVDD.
+        set data [table small_steps.txt]
+        set times [measure::column $data time]
+        set vout [measure::column $data v(vout)]
+
+        # Code edges: the bits' edges, those within 5 ns of the first of a group being one code edge
+        set bits {}
+        set high 0.0
+        set bit_edges {}
+        for {set bit 0} {$bit < 10} {incr bit} {
+            lappend bits [measure::column $data v(code$bit)]
+            set high [expr {max($high, [lindex [measure::extremes [lindex $bits end]] 0])}]
+            foreach edge [measure::edges $times [lindex $bits end]] {
+                lappend bit_edges [lindex $edge 0]
+            }
+        }
+        set starts {}
+        foreach time [lsort -real $bit_edges] {
+            if {![llength $starts] || $time - [lindex $starts end] > 5e-9} {
+                lappend starts $time
+            }
+        }
+        if {[llength $starts] != 2} {
+            error "post: small_steps.txt has code edges at {$starts}, not two"
+        }
+        set stops [list [lindex $starts 1] [lindex $times end]]
+        if {[lindex $starts 0] - [lindex $times 0] < 50e-9 || [lindex $stops 1] - [lindex $starts 1] < 300e-9
+                || [lindex $starts 1] - [lindex $starts 0] < 300e-9} {
+            error "post: small_steps.txt has its code edges at {$starts} in a run to [lindex $times end] s,\
+                which leaves less than 50 ns before the first or 300 ns after either"
+        }
+
+        # The code before, between and after the edges, from the ten code bits at half their swing
+        set codes {}
+        foreach time [list [expr {[lindex $starts 0] / 2}] [expr {([lindex $starts 0] + [lindex $starts 1]) / 2}]\
+                [lindex $times end]] {
+            set code 0
+            for {set bit 0} {$bit < 10} {incr bit} {
+                if {[measure::value_at $times [lindex $bits $bit] $time] > $high / 2} {
+                    incr code [expr {1 << $bit}]
+                }
+            }
+            lappend codes $code
+        }
+        lassign $codes base up back
+        set size [expr {$up - $base}]
+        if {$size < 1 || $back != $base} {
+            error "post: small_steps.txt steps through the codes {$codes}, not up and back"
+        }
+
+        set first [lindex $starts 0]
+        set vrefp [measure::value_at $times [measure::column $data v(xdut.vrefp)] $first]
+        set vrefn [measure::value_at $times [measure::column $data v(xdut.vrefn)] $first]
+        set lsb [expr {($vrefp - $vrefn) / 1024}]
+        if {$lsb < 0.5 * $lsb_nominal || $lsb > 1.5 * $lsb_nominal} {
+            error "post: small_steps.txt has VREFP - VREFN = [format %.4g [expr {$vrefp - $vrefn}]] V, far from 1.6 V"
+        }
+
+        # Column and row lines, each with its off level
+        set avdd [measure::value_at $times [measure::column $data v(avdd)] $first]
+        set lines {}
+        foreach kind {col row} {
+            for {set line 0} {$line < 32} {incr line} {
+                lappend lines [list $kind [measure::column $data v(xdut.$kind$line)] 0.0]
+                lappend lines [list $kind [measure::column $data v(xdut.${kind}b$line)] $avdd]
+            }
+        }
+
+        puts "note: code $base to $up and back, LSB [format %.4f [expr {1000 * $lsb}]] mV"
+        set size_worst $size
+        set settle_1lsb {}
+        set excursion_worst 0.0
+        set settle_worst 0.0
+        set impulse_worst 0.0
+        set peak_worst [dict create col 0.0 row 0.0]
+        foreach start $starts stop $stops direction {1 -1} {
+            set old [measure::value_at $times $vout $start]
+            lassign [settle_or_window $times $vout $start $stop [expr {0.5 * $lsb}]] settle new
+            set step [expr {$direction * ($new - $old) / $lsb}]
+            if {abs($step - $size) > abs($size_worst - $size)} {
+                set size_worst $step
+            }
+            set settle_worst [expr {max($settle_worst, $settle)}]
+            lappend settle_1lsb [lindex [settle_or_window $times $vout $start $stop $lsb] 0]
+
+            set low [expr {min($old, $new)}]
+            set top [expr {max($old, $new)}]
+            foreach time $times value $vout {
+                if {$time < $start} continue
+                if {$time > $stop} break
+                set excursion_worst [expr {max($excursion_worst, ($value - $top) / $lsb, ($low - $value) / $lsb)}]
+            }
+
+            # Trapezoids of |VOUT - new| from the edge to 300 ns after it, with both ends interpolated
+            set window [expr {$start + 300e-9}]
+            set points [list [list $start [measure::value_at $times $vout $start]]]
+            foreach time $times value $vout {
+                if {$time <= $start} continue
+                if {$time >= $window} break
+                lappend points [list $time $value]
+            }
+            lappend points [list $window [measure::value_at $times $vout $window]]
+            set impulse 0.0
+            foreach a [lrange $points 0 end-1] b [lrange $points 1 end] {
+                lassign $a t0 v0
+                lassign $b t1 v1
+                set impulse [expr {$impulse + 0.5 * (abs($v0 - $new) + abs($v1 - $new)) * ($t1 - $t0)}]
+            }
+            set impulse_worst [expr {max($impulse_worst, $impulse)}]
+
+            # Lines off before and after the step, and how far each leaves its off level
+            foreach entry $lines {
+                lassign $entry kind values off
+                set levels [list [measure::value_at $times $values $start] [measure::value_at $times $values $stop]]
+                if {abs([lindex $levels 0] - $off) > $avdd / 2 || abs([lindex $levels 1] - $off) > $avdd / 2} continue
+                set peak [dict get $peak_worst $kind]
+                foreach time $times value $values {
+                    if {$time < $start} continue
+                    if {$time > $stop} break
+                    set peak [expr {max($peak, abs($value - $off))}]
+                }
+                dict set peak_worst $kind $peak
+            }
+        }
+
+        # Where CODE5 flips, the column decoder's inversion select INV and the column bits A0 to A4 flip
+        # together: the skew is the largest gap between INV's edge and each bit's edge at AVDD / 2.
+        set inv_edges [measure::edges $times [measure::column $data v(xdut.inv)]]
+        set skew ""
+        foreach inv_edge $inv_edges {
+            set at [lindex $inv_edge 0]
+            for {set bit 0} {$bit < 5} {incr bit} {
+                set nearest ""
+                foreach edge [measure::edges $times [measure::column $data v(xdut.a$bit)]] {
+                    set gap [expr {[lindex $edge 0] - $at}]
+                    if {$nearest eq "" || abs($gap) < abs($nearest)} {
+                        set nearest $gap
+                    }
+                }
+                if {$nearest eq "" || abs($nearest) > 10e-9} {
+                    error "post: in small_steps.txt A$bit has no edge within 10 ns of INV's edge at [format %.4g $at] s"
+                }
+                set skew [expr {$skew eq "" ? abs($nearest) : max($skew, abs($nearest))}]
+            }
+        }
+        figure step_lsb $size_worst
+        figure excursion_lsb $excursion_worst
+        figure settle_ns [expr {1e9 * $settle_worst}]
+        figure impulse_nvs [expr {1e9 * $impulse_worst}]
+        figure col_peak_v [dict get $peak_worst col]
+        figure t_up_1lsb_ns [expr {1e9 * [lindex $settle_1lsb 0]}]
+        figure t_down_1lsb_ns [expr {1e9 * [lindex $settle_1lsb 1]}]
+        figure row_peak_v [dict get $peak_worst row]
+        if {$skew ne ""} {
+            figure inv_skew_ps [expr {1e12 * $skew}]
+        }
+    }
     default {
-        puts stderr "usage: post.tcl settle|wake"
+        puts stderr "usage: post.tcl settle|wake|small_steps"
         exit 1
     }
 }

@@ -15,19 +15,24 @@ xlsc7 AVDD DVDD VSS CODE7 A7 AB7 level_shift
 xlsc8 AVDD DVDD VSS CODE8 A8 AB8 level_shift
 xlsc9 AVDD DVDD VSS CODE9 A9 AB9 level_shift
 
+* COLUMN INVERSION
+* CODE5 inverts the column code for the odd rows, whose fine taps are wired in reverse. Its shifter is
+* apart from A5's, so the select reaches the column decoder with the column bits.
+xlsinv AVDD DVDD VSS CODE5 INV INVB level_shift
+
 * ENABLE SHIFTERS
 xlsbias AVDD DVDD VSS EN_BIAS ENB_BIAS ENB_BIAS_B level_shift
 xlsref AVDD DVDD VSS EN_REF ENB_REF ENB_REF_B level_shift
 xlsbuf AVDD DVDD VSS EN_BUF ENB_BUF ENB_BUF_B level_shift
 
 * COLUMN AND ROW DECODERS
-xcol AVDD VSS A0 A1 A2 A3 A4 AB0 AB1 AB2 AB3 AB4
+xcol AVDD VSS INV INVB A0 A1 A2 A3 A4 AB0 AB1 AB2 AB3 AB4
 + COL0 COL1 COL2 COL3 COL4 COL5 COL6 COL7 COL8 COL9 COL10 COL11 COL12 COL13 COL14 COL15
 + COL16 COL17 COL18 COL19 COL20 COL21 COL22 COL23 COL24 COL25 COL26 COL27 COL28 COL29 COL30 COL31
 + COLB0 COLB1 COLB2 COLB3 COLB4 COLB5 COLB6 COLB7 COLB8 COLB9 COLB10 COLB11 COLB12 COLB13 COLB14 COLB15
 + COLB16 COLB17 COLB18 COLB19 COLB20 COLB21 COLB22 COLB23 COLB24 COLB25 COLB26 COLB27 COLB28 COLB29 COLB30 COLB31
 + decoder5
-xrow AVDD VSS A5 A6 A7 A8 A9 AB5 AB6 AB7 AB8 AB9
+xrow AVDD VSS VSS AVDD A5 A6 A7 A8 A9 AB5 AB6 AB7 AB8 AB9
 + ROW0 ROW1 ROW2 ROW3 ROW4 ROW5 ROW6 ROW7 ROW8 ROW9 ROW10 ROW11 ROW12 ROW13 ROW14 ROW15
 + ROW16 ROW17 ROW18 ROW19 ROW20 ROW21 ROW22 ROW23 ROW24 ROW25 ROW26 ROW27 ROW28 ROW29 ROW30 ROW31
 + ROWB0 ROWB1 ROWB2 ROWB3 ROWB4 ROWB5 ROWB6 ROWB7 ROWB8 ROWB9 ROWB10 ROWB11 ROWB12 ROWB13 ROWB14 ROWB15

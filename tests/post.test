@@ -218,4 +218,188 @@ test wake-12 {a code column that holds no single code fails} -setup {
     run_post $folder wake
 } -returnCodes error -match glob -result {*not one code*}
 
+# Steps of size LSB (one unless given) from base up at 100 ns and back at 420 ns, a run of 740 ns in 0.5 ns points, with
+# VREFN 0.7 V and VREFP 2.3 V, so one LSB is 1.5625 mV. VOUT follows each step with tau, lands back
+# short by back_lsb, and adds the pulse {step from_ns to_ns height_lsb} above the new level. Column
+# line 0 is on throughout and line 1 only between the edges; a bump {line step height_v} lifts a COL
+# line, or lowers a COLB line for negative heights. Row line 0 is on throughout. INV follows CODE5
+# inv_lag late.
+proc step_rows {base tau {back_lsb 0.0} {pulse {}} {bumps {}} {inv_lag 0.0} {size 1}} {
+    set lsb 1.5625e-3
+    set edges {100e-9 420e-9}
+    set rows {}
+    for {set point 0} {$point <= 1480} {incr point} {
+        set t [expr {$point * 0.5e-9}]
+        set code [expr {$t >= 100e-9 && $t < 420e-9 ? $base + $size : $base}]
+        set level [expr {0.7 + $base * $lsb}]
+        set value $level
+        if {$t >= 100e-9} {
+            set value [expr {$level + $size * $lsb * (1 - exp(-($t - 100e-9) / $tau))}]
+        }
+        if {$t >= 420e-9} {
+            set from $value
+            set at_edge [expr {$level + $size * $lsb * (1 - exp(-320e-9 / $tau))}]
+            set to [expr {$level + $back_lsb * $lsb}]
+            set value [expr {$to + ($at_edge - $to) * exp(-($t - 420e-9) / $tau)}]
+        }
+        if {[llength $pulse]} {
+            lassign $pulse step from_ns to_ns height
+            set edge [lindex $edges $step]
+            if {$t >= $edge + $from_ns * 1e-9 && $t < $edge + $to_ns * 1e-9} {
+                set new [expr {$step == 0 ? $level + $size * $lsb : $level + $back_lsb * $lsb}]
+                set value [expr {$new + $height * $lsb}]
+            }
+        }
+        set row [list $t $value 3.3 2.3 0.7]
+        for {set bit 0} {$bit < 10} {incr bit} {
+            lappend row [expr {($code >> $bit) & 1 ? 1.8 : 0.0}]
+        }
+        # INV follows CODE5 by inv_lag; the column bits follow the code at once
+        set inv_code [expr {$t - $inv_lag >= 100e-9 && $t - $inv_lag < 420e-9 ? $base + $size : $base}]
+        lappend row [expr {($inv_code >> 5) & 1 ? 3.3 : 0.0}]
+        for {set bit 0} {$bit < 5} {incr bit} {
+            lappend row [expr {($code >> $bit) & 1 ? 3.3 : 0.0}]
+        }
+        set between [expr {$t >= 101e-9 && $t < 421e-9}]
+        set cols {}
+        set colbs {}
+        set word_lines {}
+        set word_lines_b {}
+        for {set line 0} {$line < 32} {incr line} {
+            set on [expr {$line == 0 || ($line == 1 && $between)}]
+            set col [expr {$on ? 3.3 : 0.0}]
+            set colb [expr {$on ? 0.0 : 3.3}]
+            foreach bump $bumps {
+                lassign $bump bump_line step height
+                set edge [lindex $edges $step]
+                if {$bump_line == $line && $t >= $edge + 5e-9 && $t < $edge + 10e-9} {
+                    if {$height > 0} {
+                        set col [expr {$col + $height}]
+                    } else {
+                        set colb [expr {$colb + $height}]
+                    }
+                }
+            }
+            lappend cols $col
+            lappend colbs $colb
+            lappend word_lines [expr {$line == 0 ? 3.3 : 0.0}]
+            lappend word_lines_b [expr {$line == 0 ? 0.0 : 3.3}]
+        }
+        lappend rows [concat $row $cols $colbs $word_lines $word_lines_b]
+    }
+    return $rows
+}
+
+set step_header "time v(vout) v(avdd) v(xdut.vrefp) v(xdut.vrefn)"
+for {set bit 0} {$bit < 10} {incr bit} {
+    append step_header " v(code$bit)"
+}
+append step_header " v(xdut.inv) v(xdut.a0) v(xdut.a1) v(xdut.a2) v(xdut.a3) v(xdut.a4)"
+foreach prefix {col colb row rowb} {
+    for {set line 0} {$line < 32} {incr line} {
+        append step_header " v(xdut.$prefix$line)"
+    }
+}
+
+proc step_case {name args} {
+    set folder [makeDirectory $name]
+    write_table [file join $folder small_steps.txt] $::step_header [step_rows {*}$args]
+    return $folder
+}
+
+proc step_figures {output} {
+    set found {}
+    foreach name {step_lsb excursion_lsb settle_ns impulse_nvs col_peak_v} {
+        set values [lmap {all value} [figures $output $name] {set value}]
+        if {[llength $values] != 1} {
+            error "$name printed [llength $values] times"
+        }
+        lappend found $values
+    }
+    return $found
+}
+
+test small-steps-1 {clean steps: tau ln 2 to 0.5 LSB, area one LSB times tau, the short return read as the size} -setup {
+    set folder [step_case steps_clean 511 10e-9 0.2]
+} -body {
+    lassign [step_figures [run_post $folder small_steps]] size excursion settle impulse peak
+    # The return lands 0.2 LSB high, 0.8 LSB below the upper level. The code edge is read halfway
+    # between the points on either side of it, 0.25 ns before the step.
+    list [format %.3f $size] [format %.3f $excursion] [expr {abs($settle - 0.25 - 10 * log(2)) < 0.1}] \
+        [expr {abs($impulse - 1.5625e-3 * 10) < 0.0005}] $peak
+} -result {0.800 0.000 1 1 0}
+
+test small-steps-2 {a pulse 4 LSB over the new level after the rising edge, and a column bump} -setup {
+    set folder [step_case steps_glitch_up 255 10e-9 0.0 {0 20 30 4} {{31 0 0.7} {5 1 -0.4}}]
+} -body {
+    lassign [step_figures [run_post $folder small_steps]] size excursion settle impulse peak
+    # The pulse adds 4 LSB for 10 ns to the area, less the exponential's small share under it
+    set expected [expr {1.5625e-3 * (10 + 4 * 10 - 10 * (exp(-2) - exp(-3)))}]
+    list [format %.2f $excursion] [expr {$settle > 30 && $settle < 30.6}] \
+        [expr {abs($impulse / $expected - 1) < 0.03}] [format %.2f $peak]
+} -result {4.00 1 1 0.70}
+
+test small-steps-3 {a pulse 3 LSB under the lower level after the falling edge} -setup {
+    set folder [step_case steps_glitch_down 63 10e-9 0.0 {1 10 15 -3} {{7 1 -1.2}}]
+} -body {
+    lassign [step_figures [run_post $folder small_steps]] size excursion settle impulse peak
+    list [format %.2f $excursion] [expr {$settle > 15 && $settle < 15.6}] [format %.2f $peak]
+} -result {3.00 1 1.20}
+
+test small-steps-4 {a line that turns on at a step is not an off line} -setup {
+    set folder [step_case steps_on_line 600 10e-9 0.0 {} {{1 0 0.5}}]
+} -body {
+    lindex [step_figures [run_post $folder small_steps]] 4
+} -result 0
+
+test small-steps-9 {the inversion select's skew at a row carry, and none printed without one} -body {
+    set skewed [run_post [step_case steps_skew 511 10e-9 0.0 {} {} 1.0e-9] small_steps]
+    set plain [run_post [step_case steps_no_carry 600 10e-9] small_steps]
+    list [format %.0f [lindex [figures $skewed inv_skew_ps] 1]] [llength [figures $plain inv_skew_ps]] \
+        [lindex [figures $plain row_peak_v] 1]
+} -result {1000 0 0}
+
+test small-steps-10 {a 64-LSB step: its size, and the settling to 1 LSB each way for the curve} -body {
+    set output [run_post [step_case steps_64 480 10e-9 0.0 {} {} 0.0 64] small_steps]
+    set found [list [format %.2f [lindex [figures $output step_lsb] 1]]]
+    foreach name {settle_ns t_up_1lsb_ns t_down_1lsb_ns} expected {128 64 64} {
+        lappend found [expr {abs([lindex [figures $output $name] 1] - 0.25 - 10 * log($expected)) < 0.1}]
+    }
+    set found
+} -result {64.00 1 1 1}
+
+test small-steps-5 {a missing table fails} -setup {
+    set folder [makeDirectory steps_missing]
+} -body {
+    run_post $folder small_steps
+} -returnCodes error -match glob -result {*no table*small_steps.txt*}
+
+test small-steps-6 {a run that does not come back to its base code fails} -setup {
+    set folder [makeDirectory steps_no_return]
+    set rows {}
+    foreach row [step_rows 600 10e-9] {
+        # CODE1 rises at the second edge, so the code goes 600, 601, 602
+        lappend rows [lreplace $row 6 6 [expr {[lindex $row 0] >= 420e-9 ? 1.8 : 0.0}]]
+    }
+    write_table [file join $folder small_steps.txt] $step_header $rows
+} -body {
+    run_post $folder small_steps
+} -returnCodes error -match glob -result {*codes {600 601 602}, not up and back*}
+
+test small-steps-7 {a run cut before its second edge fails} -setup {
+    set folder [makeDirectory steps_short]
+    write_table [file join $folder small_steps.txt] $step_header [lrange [step_rows 600 10e-9] 0 700]
+} -body {
+    run_post $folder small_steps
+} -returnCodes error -match glob -result {*not two*}
+
+test small-steps-8 {a row cut short fails} -setup {
+    set folder [makeDirectory steps_garbled]
+    set rows [step_rows 600 10e-9]
+    lset rows 300 [lrange [lindex $rows 300] 0 end-1]
+    write_table [file join $folder small_steps.txt] $step_header $rows
+} -body {
+    run_post $folder small_steps
+} -returnCodes error -match glob -result {*line 302 has 148 values for 149 columns*}
+
 cleanupTests

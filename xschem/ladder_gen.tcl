@@ -173,10 +173,15 @@ for {set j 1} {$j < 32} {incr j} {
 card $fd [concat xcore AVDD VSS VREFP VREFN $taps [numbered SEG] BUS [numbered ROW] [numbered ROWB] ladder_core]
 puts $fd ""
 puts $fd "* FINE SEGMENTS"
+puts $fd "* Odd segments take the column lines in reverse, so a row carry keeps its column line."
 for {set j 0} {$j < 32} {incr j} {
     set lower [expr {$j == 0 ? "VREFN" : ($j == 16 ? "VMID" : "C$j")}]
     set upper [expr {$j == 31 ? "VREFP" : ($j == 15 ? "VMID" : "C[expr {$j + 1}]")}]
-    card $fd [concat xfine$j AVDD VSS $lower $upper SEG$j [numbered COL] [numbered COLB] fine_segment]
+    set columns [concat [numbered COL] [numbered COLB]]
+    if {$j % 2} {
+        set columns [concat [lreverse [numbered COL]] [lreverse [numbered COLB]]]
+    }
+    card $fd [concat xfine$j AVDD VSS $lower $upper SEG$j $columns fine_segment]
 }
 puts $fd ""
 puts $fd "* WIRE LOADS"
