@@ -7,17 +7,18 @@ small_steps: steps up from a code and back, one LSB unless size says more, 5 pF
 * for hold: 320 ns for the one-LSB steps, which the glitch impulse's 300 ns window needs, and longer
 * for the larger steps of the settling curve (make step-sizes).
 .param base=511 size=1 hold=0.32u edge=1n
+.param from={base} to={base + size}
 .param t1=0.1u t2={t1 + hold} tstop={t1 + 2 * hold}
-.param b0 = {dvdd * (floor(base / 1) - 2 * floor(base / 2))} n0 = {dvdd * (floor((base + size) / 1) - 2 * floor((base + size) / 2))}
-.param b1 = {dvdd * (floor(base / 2) - 2 * floor(base / 4))} n1 = {dvdd * (floor((base + size) / 2) - 2 * floor((base + size) / 4))}
-.param b2 = {dvdd * (floor(base / 4) - 2 * floor(base / 8))} n2 = {dvdd * (floor((base + size) / 4) - 2 * floor((base + size) / 8))}
-.param b3 = {dvdd * (floor(base / 8) - 2 * floor(base / 16))} n3 = {dvdd * (floor((base + size) / 8) - 2 * floor((base + size) / 16))}
-.param b4 = {dvdd * (floor(base / 16) - 2 * floor(base / 32))} n4 = {dvdd * (floor((base + size) / 16) - 2 * floor((base + size) / 32))}
-.param b5 = {dvdd * (floor(base / 32) - 2 * floor(base / 64))} n5 = {dvdd * (floor((base + size) / 32) - 2 * floor((base + size) / 64))}
-.param b6 = {dvdd * (floor(base / 64) - 2 * floor(base / 128))} n6 = {dvdd * (floor((base + size) / 64) - 2 * floor((base + size) / 128))}
-.param b7 = {dvdd * (floor(base / 128) - 2 * floor(base / 256))} n7 = {dvdd * (floor((base + size) / 128) - 2 * floor((base + size) / 256))}
-.param b8 = {dvdd * (floor(base / 256) - 2 * floor(base / 512))} n8 = {dvdd * (floor((base + size) / 256) - 2 * floor((base + size) / 512))}
-.param b9 = {dvdd * (floor(base / 512) - 2 * floor(base / 1024))} n9 = {dvdd * (floor((base + size) / 512) - 2 * floor((base + size) / 1024))}
+.param b0 = {dvdd * (floor(from / 1) - 2 * floor(from / 2))} n0 = {dvdd * (floor(to / 1) - 2 * floor(to / 2))}
+.param b1 = {dvdd * (floor(from / 2) - 2 * floor(from / 4))} n1 = {dvdd * (floor(to / 2) - 2 * floor(to / 4))}
+.param b2 = {dvdd * (floor(from / 4) - 2 * floor(from / 8))} n2 = {dvdd * (floor(to / 4) - 2 * floor(to / 8))}
+.param b3 = {dvdd * (floor(from / 8) - 2 * floor(from / 16))} n3 = {dvdd * (floor(to / 8) - 2 * floor(to / 16))}
+.param b4 = {dvdd * (floor(from / 16) - 2 * floor(from / 32))} n4 = {dvdd * (floor(to / 16) - 2 * floor(to / 32))}
+.param b5 = {dvdd * (floor(from / 32) - 2 * floor(from / 64))} n5 = {dvdd * (floor(to / 32) - 2 * floor(to / 64))}
+.param b6 = {dvdd * (floor(from / 64) - 2 * floor(from / 128))} n6 = {dvdd * (floor(to / 64) - 2 * floor(to / 128))}
+.param b7 = {dvdd * (floor(from / 128) - 2 * floor(from / 256))} n7 = {dvdd * (floor(to / 128) - 2 * floor(to / 256))}
+.param b8 = {dvdd * (floor(from / 256) - 2 * floor(from / 512))} n8 = {dvdd * (floor(to / 256) - 2 * floor(to / 512))}
+.param b9 = {dvdd * (floor(from / 512) - 2 * floor(from / 1024))} n9 = {dvdd * (floor(to / 512) - 2 * floor(to / 1024))}
 vd0 D0 0 pwl(0 {b0} {t1} {b0} {t1+edge} {n0} {t2} {n0} {t2+edge} {b0})
 vd1 D1 0 pwl(0 {b1} {t1} {b1} {t1+edge} {n1} {t2} {n1} {t2+edge} {b1})
 vd2 D2 0 pwl(0 {b2} {t1} {b2} {t1+edge} {n2} {t2} {n2} {t2+edge} {b2})
@@ -33,6 +34,8 @@ ven_source EN_SOURCE 0 {dvdd}
 ren EN_SOURCE EN 1k
 xdut AVDD DVDD 0 VREFIN VCM CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 CODE8 CODE9
 + EN EN EN VOUT dac10_analog
+
+.tran 0.5n {tstop} 0 1n
 
 .control
 set wr_vecnames
@@ -52,7 +55,7 @@ save xdut.row26 xdut.row27 xdut.row28 xdut.row29 xdut.row30 xdut.row31 xdut.rowb
 save xdut.rowb4 xdut.rowb5 xdut.rowb6 xdut.rowb7 xdut.rowb8 xdut.rowb9 xdut.rowb10 xdut.rowb11 xdut.rowb12 xdut.rowb13
 save xdut.rowb14 xdut.rowb15 xdut.rowb16 xdut.rowb17 xdut.rowb18 xdut.rowb19 xdut.rowb20 xdut.rowb21 xdut.rowb22 xdut.rowb23
 save xdut.rowb24 xdut.rowb25 xdut.rowb26 xdut.rowb27 xdut.rowb28 xdut.rowb29 xdut.rowb30 xdut.rowb31
-tran 0.5n {tstop} 0 1n
+run
 wrdata small_steps.txt v(vout) v(avdd) v(xdut.vrefp) v(xdut.vrefn) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 + v(code6) v(code7) v(code8) v(code9) v(xdut.inv) v(xdut.a0) v(xdut.a1) v(xdut.a2) v(xdut.a3) v(xdut.a4)
 + v(xdut.col0) v(xdut.col1) v(xdut.col2) v(xdut.col3) v(xdut.col4) v(xdut.col5) v(xdut.col6) v(xdut.col7) v(xdut.col8) v(xdut.col9)

@@ -22,6 +22,15 @@ proc settle_or_window {times values start stop band} {
     return [list $time $final]
 }
 
+# Edges of a logic node that swings at least half of full, its rail; none for a node that only wanders
+proc logic_edges {times values full} {
+    lassign [measure::extremes $values] high low
+    if {$high - $low < $full / 2} {
+        return {}
+    }
+    return [measure::edges $times $values]
+}
+
 switch -- [lindex $argv 0] {
     settle {
         # Steps: 0 to 1023, 1023 to 0, 0 to 557, 557 to 0, 0 to 1023, 1023 to 256, each held to the next
@@ -139,14 +148,18 @@ switch -- [lindex $argv 0] {
         set times [measure::column $data time]
         set vout [measure::column $data v(vout)]
 
-        # Code edges: the bits' edges, those within 5 ns of the first of a group being one code edge
+        # Code edges: the edges of the bits that swing at least half the highest bit's level, those within
+        # 5 ns of the first of a group being one code edge. A bit that holds still only wanders by the
+        # charge that its neighbours couple in, and has no edges.
         set bits {}
         set high 0.0
-        set bit_edges {}
         for {set bit 0} {$bit < 10} {incr bit} {
             lappend bits [measure::column $data v(code$bit)]
             set high [expr {max($high, [lindex [measure::extremes [lindex $bits end]] 0])}]
-            foreach edge [measure::edges $times [lindex $bits end]] {
+        }
+        set bit_edges {}
+        foreach values $bits {
+            foreach edge [logic_edges $times $values $high] {
                 lappend bit_edges [lindex $edge 0]
             }
         }
@@ -157,12 +170,12 @@ switch -- [lindex $argv 0] {
             }
         }
         if {[llength $starts] != 2} {
-            error "post: small_steps.txt has code edges at {$starts}, not two"
+            error "post: small_steps.txt has code edges at [list $starts], not two"
         }
         set stops [list [lindex $starts 1] [lindex $times end]]
         if {[lindex $starts 0] - [lindex $times 0] < 50e-9 || [lindex $stops 1] - [lindex $starts 1] < 300e-9
                 || [lindex $starts 1] - [lindex $starts 0] < 300e-9} {
-            error "post: small_steps.txt has its code edges at {$starts} in a run to [lindex $times end] s,\
+            error "post: small_steps.txt has its code edges at [list $starts] in a run to [lindex $times end] s,\
                 which leaves less than 50 ns before the first or 300 ns after either"
         }
 
@@ -181,7 +194,7 @@ switch -- [lindex $argv 0] {
         lassign $codes base up back
         set size [expr {$up - $base}]
         if {$size < 1 || $back != $base} {
-            error "post: small_steps.txt steps through the codes {$codes}, not up and back"
+            error "post: small_steps.txt steps through the codes [list $codes], not up and back"
         }
 
         set first [lindex $starts 0]
@@ -261,13 +274,13 @@ switch -- [lindex $argv 0] {
 
         # Where CODE5 flips, the column decoder's inversion select INV and the column bits A0 to A4 flip
         # together: the skew is the largest gap between INV's edge and each bit's edge at AVDD / 2.
-        set inv_edges [measure::edges $times [measure::column $data v(xdut.inv)]]
+        set inv_edges [logic_edges $times [measure::column $data v(xdut.inv)] $avdd]
         set skew ""
         foreach inv_edge $inv_edges {
             set at [lindex $inv_edge 0]
             for {set bit 0} {$bit < 5} {incr bit} {
                 set nearest ""
-                foreach edge [measure::edges $times [measure::column $data v(xdut.a$bit)]] {
+                foreach edge [logic_edges $times [measure::column $data v(xdut.a$bit)] $avdd] {
                     set gap [expr {[lindex $edge 0] - $at}]
                     if {$nearest eq "" || abs($gap) < abs($nearest)} {
                         set nearest $gap

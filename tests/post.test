@@ -368,6 +368,21 @@ test small-steps-10 {a 64-LSB step: its size, and the settling to 1 LSB each way
     set found
 } -result {64.00 1 1 1}
 
+test small-steps-11 {a bit and INV that hold still but wander by coupled charge have no edges} -setup {
+    set folder [makeDirectory steps_wander]
+    set rows {}
+    foreach row [step_rows 600 10e-9] {
+        # CODE9 and INV low, lifted 50 mV and 0.2 V for 2 ns after each code edge
+        set t [lindex $row 0]
+        set lift [expr {($t >= 100e-9 && $t < 102e-9) || ($t >= 420e-9 && $t < 422e-9)}]
+        lappend rows [lreplace $row 14 15 [expr {$lift ? 0.05 : 0.0}] [expr {$lift ? 0.2 : 0.0}]]
+    }
+    write_table [file join $folder small_steps.txt] $step_header $rows
+} -body {
+    set output [run_post $folder small_steps]
+    list [format %.2f [lindex [figures $output step_lsb] 1]] [llength [figures $output inv_skew_ps]]
+} -result {1.00 0}
+
 test small-steps-5 {a missing table fails} -setup {
     set folder [makeDirectory steps_missing]
 } -body {

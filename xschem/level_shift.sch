@@ -8,7 +8,11 @@ T {DVDD to AVDD level shifter} -300 -480 0 0 0.5 0.5 {}
 T {The complement of IN is taken by MNB, gate on DVDD and source on IN,
 so no DVDD inverter of 5 V devices is needed.
 MPA is stronger than MPB and MNK holds NB low while NA is high,
-so with DVDD at 0 the latch powers up with OUT low and OUT_B high.} -300 -430 0 0 0.3 0.3 {}
+so with DVDD at 0 the latch powers up with OUT low and OUT_B high.
+The latch node that IN pulls down falls fast and the other rises late, so each output is
+taken from the node of its own sense through two inverters: OUT follows NB and OUT_B follows NA.
+An output then falls before its complement rises, and the decoders see both low, all lines off,
+while the bits change, never both high.} -300 -430 0 0 0.3 0.3 {}
 C {iopin.sym} -300 -200 0 1 {name=p1 lab=AVDD}
 C {iopin.sym} -300 150 0 1 {name=p2 lab=DVDD}
 C {iopin.sym} -300 300 0 1 {name=p3 lab=VSS}
@@ -100,7 +104,7 @@ N 1090 -100 1090 25 {}
 N 1090 25 1090 150 {}
 N 1090 150 1130 150 {}
 N 1050 25 1090 25 {}
-C {lab_pin.sym} 1050 25 0 0 {name=l12 sig_type=std_logic lab=NA}
+C {lab_pin.sym} 1050 25 0 0 {name=l12 sig_type=std_logic lab=NBI}
 N 1470 -130 1470 -200 {}
 N 1470 180 1470 300 {}
 N 1470 -70 1470 25 {}
@@ -110,9 +114,33 @@ N 1390 -100 1390 25 {}
 N 1390 25 1390 150 {}
 N 1390 150 1430 150 {}
 N 1350 25 1390 25 {}
-C {lab_pin.sym} 1350 25 0 0 {name=l13 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 1350 25 0 0 {name=l13 sig_type=std_logic lab=NAI}
 N 1170 25 1230 25 {}
 C {lab_pin.sym} 1230 25 0 1 {name=l14 sig_type=std_logic lab=OUT}
 N 1470 25 1620 25 {}
 N 1560 75 1620 75 {}
 C {lab_pin.sym} 1560 75 0 0 {name=l15 sig_type=std_logic lab=OUT}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1750 -100 0 0 {name=MP3 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {drives one output inverter, light on the latch} 1790 -160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1750 150 0 0 {name=MN3 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {drives one output inverter, light on the latch} 1790 190 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1770 -130 0 1 {name=l201 sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 1770 -100 0 1 {name=l202 sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 1770 -70 0 1 {name=l203 sig_type=std_logic lab=NBI}
+C {lab_pin.sym} 1730 -100 0 0 {name=l204 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 1770 120 0 1 {name=l205 sig_type=std_logic lab=NBI}
+C {lab_pin.sym} 1770 150 0 1 {name=l206 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1770 180 0 1 {name=l207 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1730 150 0 0 {name=l208 sig_type=std_logic lab=NB}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2050 -100 0 0 {name=MP4 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {drives one output inverter, light on the latch} 2090 -160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2050 150 0 0 {name=MN4 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {drives one output inverter, light on the latch} 2090 190 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2070 -130 0 1 {name=l209 sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 2070 -100 0 1 {name=l210 sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 2070 -70 0 1 {name=l211 sig_type=std_logic lab=NAI}
+C {lab_pin.sym} 2030 -100 0 0 {name=l212 sig_type=std_logic lab=NA}
+C {lab_pin.sym} 2070 120 0 1 {name=l213 sig_type=std_logic lab=NAI}
+C {lab_pin.sym} 2070 150 0 1 {name=l214 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2070 180 0 1 {name=l215 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2030 150 0 0 {name=l216 sig_type=std_logic lab=NA}
