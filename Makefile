@@ -37,9 +37,11 @@ build/seq/dac_sequencer.spice: rtl/dac_sequencer.sv scripts/synth_sequencer.tcl 
 # The macro's benches at tt in four groups side by side, eight decks at most. A group is one or more
 # signoff calls, one after another (joined by +), each with its benches and its number of decks; signoff
 # starts a call's runs in the order of the rows, so the long transients get calls of their own and start
-# at once, and the four wake cases make way for the linearity samples. The model bench and the supply
+# at once, and the four wake cases make way for the linearity samples. The wake cases, about 18 minutes
+# each at tt, set the time; the other groups are packed to end near them. The model bench and the supply
 # ramp, whose rows sit at other corners, run in CI only.
-BENCH_GROUPS := function:1 wake:4+inl,symmetry:4 supply:1 dnl,settle,stab_refp,stab_refn,stab_buf,startup,seq_bench,seq_reset,seq_flow:2
+BENCH_GROUPS := function:1+settle,stab_refp,stab_refn,stab_buf,startup,seq_bench,seq_reset,seq_flow:1 wake:4+inl,symmetry:4 \
+	supply:1+dnl:1 small_steps:2
 BENCH_OUT := build/bench-tt
 
 bench-tt: views
@@ -90,6 +92,26 @@ $(CROSSINGS_OUT)/%.done:
 	signoff sim benches/crossings/crossings.toml $$bench --corner $* --out $(CROSSINGS_OUT)/$*/$$bench \
 	> $(CROSSINGS_OUT)/$*/$$bench.log 2>&1 || status=1; tail -n 3 $(CROSSINGS_OUT)/$*/$$bench.log; done; \
 	test $$status = 0 && touch $@
+
+# SETTLING AGAINST STEP SIZE
+# The small-step bench stepped by 1, 4, 32, 128, 512 and 1023 LSB up and back, each held 600 ns, at the
+# three corners, outside CI. Each size starts where its step crosses mid-scale, or from 0 for full scale.
+# Two sizes run side by side, three corners each: six decks.
+STEP_SIZES := 1_511 4_510 32_496 128_448 512_256 1023_0
+STEP_SIZES_OUT := build/step-sizes
+
+.PHONY: step-sizes
+
+step-sizes: views
+	@rm -rf $(STEP_SIZES_OUT) && mkdir -p $(STEP_SIZES_OUT)
+	@$(MAKE) --no-print-directory -j2 $(STEP_SIZES:%=$(STEP_SIZES_OUT)/%.done); status=$$?; \
+	for case in $(STEP_SIZES); do grep -h "^small_steps" $(STEP_SIZES_OUT)/size_$${case%_*}.log; done; exit $$status
+
+$(STEP_SIZES_OUT)/%.done:
+	@size=$$(echo $* | cut -d_ -f1); base=$$(echo $* | cut -d_ -f2); \
+	signoff sim signoff/dac.toml small_steps --corner tt,slow_cold,fast_hot -j 3 \
+	--at size=$$size --at base=$$base --at hold=0.6u --out $(STEP_SIZES_OUT)/size_$$size \
+	> $(STEP_SIZES_OUT)/size_$$size.log 2>&1 && touch '$@'
 
 # LAYOUT
 # The plot needs an X display, so it runs under Xvfb. The picture is committed, the GDS never.
