@@ -242,14 +242,18 @@ model-mc: $(MODEL_PARAMS_slow_cold) $(MODEL_PARAMS_fast_hot)
 
 # The datasheet plots from a signoff run's folders. DATA can hold several folders, such as one a bench
 # from signoff sim --out, and PLOTS names a few of them (dnl inl model_mc settle switch_r symmetry wake supply
-# buffer_shape, the last from the folder of make buffer-offset).
+# buffer_shape, the last from the folder of make buffer-offset; step_sizes from make step-sizes; carry_step
+# from BEFORE, a small_steps run at slow_cold and fast_hot of the design before the serpentine column order).
 MODEL_DATA ?= build/model
+STEPS_DATA ?= $(STEP_SIZES_OUT)
+BEFORE ?=
 PLOTS ?=
 
 plots:
 	@command -v gnuplot >/dev/null || \
 	{ apt-get update -q && DEBIAN_FRONTEND=noninteractive apt-get install -y -q gnuplot-nox; }
-	tclsh scripts/plots.tcl -data "$(DATA)" -model $(MODEL_DATA) -out doc/plots -work build/plots $(PLOTS)
+	tclsh scripts/plots.tcl -data "$(DATA)" -model $(MODEL_DATA) -steps $(STEPS_DATA) -before "$(BEFORE)" \
+	-out doc/plots -work build/plots $(PLOTS)
 
 # MISMATCH SPREAD
 # The macro's own mismatch samples at the three corners, outside CI, after make views: the inl row's 16

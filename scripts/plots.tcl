@@ -1,5 +1,7 @@
 #!/usr/bin/env tclsh
-# Usage: tclsh scripts/plots.tcl -data "DIR ..." -model DIR -out DIR -work DIR ?PLOT ...?
+# Usage: tclsh scripts/plots.tcl -data "DIR ..." -model DIR -steps DIR -before DIR -out DIR -work DIR ?PLOT ...?
+# -steps holds the runs of make step-sizes, and -before a small_steps run of the design before the
+# serpentine column order (carry_step only).
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 namespace eval plots {
@@ -7,7 +9,7 @@ namespace eval plots {
     variable temperature {slow_cold -40 tt 27 fast_hot 100}
     variable colour {slow_cold #1f4e9c tt #2a9d3a fast_hot #d1495b}
     variable lsb_nominal [expr {1.6 / 1024}]
-    variable names {dnl inl model_mc settle switch_r symmetry wake supply buffer_shape}
+    variable names {dnl inl model_mc settle switch_r symmetry wake supply buffer_shape step_sizes carry_step}
 }
 
 # READERS
@@ -409,10 +411,84 @@ set title 'AVDD current at code 512, PD released at 0.1 us and set at 2.5 us'\ns
 set yrange \[-0.2:*\]\nplot [join $curves ", \\\n    "]"
 }
 
+# Time to settle to 1 LSB against step size, rising and falling, from the post.log of each run of make
+# step-sizes, which names its codes in its first line.
+proc plots::plot_step_sizes {root work out} {
+    variable corners
+    set curves {}
+    foreach corner $corners {
+        set points {}
+        foreach folder [glob -nocomplain -types d -directory $root size_*/spec/small_steps/${corner}_*] {
+            set log [file join $folder post.log]
+            if {![file exists $log]} {
+                error "plots: $folder has no post.log"
+            }
+            set fd [open $log]
+            set text [read $fd]
+            close $fd
+            if {![regexp {code (\d+) to (\d+) and back} $text -> from to]} {
+                error "plots: $log does not name its codes"
+            }
+            lassign [log_figures $log {t_up_1lsb_ns t_down_1lsb_ns}] up down
+            lappend points [list [expr {$to - $from}] $up $down]
+        }
+        if {![llength $points]} continue
+        write_data [file join $work step_sizes.$corner.dat] [lsort -integer -index 0 $points]
+        lappend curves "'[file join $work step_sizes.$corner.dat]' using 1:2 with linespoints pt 7 [styled $corner {rising, }]"
+        lappend curves "'[file join $work step_sizes.$corner.dat]' using 1:3 with linespoints pt 6 dt 2 [styled $corner {falling, }]"
+    }
+    if {![llength $curves]} {
+        error "plots: no step-size runs under $root"
+    }
+    gnuplot $work step_sizes $out 700 420 "set logscale x\nset xrange \[0.8:1300\]\nset yrange \[0:*\]
+set xlabel 'step size (LSB)'\nset ylabel 'time to settle within 1 LSB (ns)'\nset key top left
+set title 'Settling against step size, up and back, 5 pF'\nplot [join $curves ", \\\n    "]"
+}
+
+# The one-LSB step 511 to 512 at slow_cold and fast_hot, before and after the serpentine column order:
+# VOUT less its new level, in LSB, from the small_steps runs at the base code 511.
+proc plots::plot_carry_step {roots before work out} {
+    variable lsb_nominal
+    if {$before eq ""} {
+        error "plots: carry_step needs -before, a small_steps run of the binary column order"
+    }
+    set script "set multiplot layout 1,2 title 'One-LSB step 511 to 512 into 5 pF'\nset xrange \[-10:300\]
+set xlabel 'time after the code edge (ns)'\nset ylabel 'VOUT - new level (LSB)'\nset key bottom right\n"
+    foreach corner {slow_cold fast_hot} {
+        set plot {}
+        foreach which {before after} where [list $before $roots] colour {#999999 #1f4e9c} \
+            title {{binary column order} {serpentine column order}} {
+            set folder [corner_folder $where small_steps $corner]
+            if {$folder eq ""} {
+                error "plots: no small_steps run at $corner under $where"
+            }
+            lassign [read_columns [file join $folder small_steps.txt] {time v(vout) v(code0)}] times vout code0
+            set edges [measure::edges $times $code0]
+            if {[llength $edges] != 2} {
+                error "plots: $folder/small_steps.txt has the CODE0 edges {$edges}, not two"
+            }
+            set start [lindex $edges 0 0]
+            set stop [lindex $edges 1 0]
+            set final [measure::value_at $times $vout [expr {$stop - 5e-9}]]
+            set rows {}
+            foreach time $times value $vout {
+                if {$time < $start - 10e-9 || $time > $stop} continue
+                lappend rows [list [expr {1e9 * ($time - $start)}] [expr {($value - $final) / $lsb_nominal}]]
+            }
+            write_data [file join $work carry_step.$which.$corner.dat] $rows
+            lappend plot "'[file join $work carry_step.$which.$corner.dat]' using 1:2 with lines lw 1.5 lc rgb '$colour' title '$title'"
+        }
+        append script "set title '[label $corner]'\nplot [join $plot {, }]\n"
+    }
+    append script "unset multiplot"
+    gnuplot $work carry_step $out 1000 400 $script
+}
+
 # MAIN
 proc plots::main {argv} {
     variable names
-    set options [dict create -data build/signoff/dac -model build/model -out doc/plots -work build/plots]
+    set options [dict create -data build/signoff/dac -model build/model -steps build/step-sizes -before ""\
+        -out doc/plots -work build/plots]
     while {[string match -* [lindex $argv 0]]} {
         set argv [lassign $argv option value]
         if {![dict exists $options $option]} {
@@ -439,6 +515,8 @@ proc plots::main {argv} {
             switch -- $name {
                 dnl - inl { plot_linearity $name $roots $work $out }
                 model_mc { plot_model_mc [dict get $options -model] $work $out }
+                step_sizes { plot_step_sizes [dict get $options -steps] $work $out }
+                carry_step { plot_carry_step $roots [dict get $options -before] $work $out }
                 default { plot_$name $roots $work $out }
             }
         } message]
