@@ -74,11 +74,11 @@ signoff: views
 test: views measure-tests signoff
 
 # CROSSINGS
-# Each block's shortest bench and the macro's function and wake benches at the four crossings of the
-# specification's ranges, outside CI. The crossings run in parallel, one ngspice thread each; the function
-# bench takes about 20 minutes a crossing, and wake two runs of about 12 minutes.
+# Each block's shortest bench and the macro's small-step, function and wake benches at the four crossings
+# of the specification's ranges, outside CI. The crossings run in parallel, one ngspice thread each; the
+# function bench takes about 20 minutes a crossing, and wake two runs of about 12 minutes.
 CROSSINGS := ss_cold_3v0_rclow ff_hot_3v0 ss_cold_3v6 ff_hot_3v6_rchigh
-CROSSING_BENCHES := stab_refp stab_refn stab_buf startup level_shift function wake
+CROSSING_BENCHES := stab_refp stab_refn stab_buf startup level_shift small_steps function wake
 CROSSINGS_OUT := build/crossings
 
 crossings: views

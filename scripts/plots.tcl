@@ -457,7 +457,7 @@ set xlabel 'time after the code edge (ns)'\nset ylabel 'VOUT - new level (LSB)'\
     foreach corner {slow_cold fast_hot} {
         set plot {}
         foreach which {before after} where [list $before $roots] colour {#999999 #1f4e9c} \
-            title {{binary column order} {serpentine column order}} {
+            title {{before: binary column order} {after: serpentine order, break-before-make shifters}} {
             set folder [corner_folder $where small_steps $corner]
             if {$folder eq ""} {
                 error "plots: no small_steps run at $corner under $where"

@@ -94,4 +94,31 @@ test departure-short {a curve short of a value fails} -body {
     plots::departure {0.7 1.5 2.3} {0.0 0.1}
 } -returnCodes error -match glob -result {*as many values as levels*}
 
+# SETTLING AGAINST STEP SIZE
+test step-sizes-none {a folder with no step-size runs fails} -setup {
+    set root [file join [temporaryDirectory] steps_none]
+    file mkdir $root
+} -body {
+    plots::plot_step_sizes $root [temporaryDirectory] [temporaryDirectory]
+} -cleanup {
+    file delete -force $root
+} -returnCodes error -match glob -result {*no step-size runs*}
+
+test step-sizes-codes {a post.log that does not name its codes fails} -setup {
+    set root [file join [temporaryDirectory] steps_codes]
+    set folder [file join $root size_4 spec small_steps tt_size_4_base_510]
+    file mkdir $folder
+    set fd [open [file join $folder post.log] w]
+    puts $fd "t_up_1lsb_ns = 10\nt_down_1lsb_ns = 12"
+    close $fd
+} -body {
+    plots::plot_step_sizes $root [temporaryDirectory] [temporaryDirectory]
+} -cleanup {
+    file delete -force $root
+} -returnCodes error -match glob -result {*does not name its codes*}
+
+test carry-step-before {the carry step without the run before the change fails} -body {
+    plots::plot_carry_step [list [temporaryDirectory]] "" [temporaryDirectory] [temporaryDirectory]
+} -returnCodes error -match glob -result {*needs -before*}
+
 cleanupTests

@@ -388,6 +388,51 @@ back, 0 to 1023, and 1023 to 256. Each attempt at the falling step is recorded h
 - The aim of 250 ns on the schematic before extraction is met in attempt 3 at slow_cold, and the
   extracted core moves the figures by about 1 ns. The figures at every corner are in the README.
 
+## One-LSB steps and the serpentine column order
+
+The `small_steps` bench steps one LSB up from a base code and back, each level held 320 ns, into 5 pF
+with the extracted core. The default run is the major carry, 511 to 512; the other cases are the
+two-bit (63, 959) and four-bit (255, 767) row carries in both halves, five-bit column carries in an odd
+(495) and an even row (527), and a step with no carry (600). The figures below are from single
+`signoff sim` runs of the bench, schematic cells with the extracted core; the CI run's figures are in the
+README and the datasheet.
+
+| Attempt | Change | Run | 511/512 excursion | settle to 0.5 LSB | impulse | column and row lines that stay off, peak |
+|---|---|---|---|---|---|---|
+| before | binary column order (504fd48) | slow_cold | 18.0 LSB | 164 ns | 1.17 nV s | 3.0, 3.1 V |
+| before | binary column order (504fd48) | fast_hot | 43.6 LSB | 126 ns | 1.27 nV s | 3.6, 3.7 V |
+| 1 | odd fine segments reversed, column code inverted when CODE5 is 1 (8f99c87) | tt | 26.4 LSB | 147 ns | 1.1 nV s | 3.3, 3.3 V |
+| 2 | the same, level shifters break before make | tt | 0.19 LSB | 19.4 ns | 0.034 nV s | 0.8, 2.0 mV |
+| 2 | the same | slow_cold | 0.15 LSB | 30.0 ns | 0.052 nV s | 0.7, 1.4 mV |
+| 2 | the same | fast_hot | 0.24 LSB | 15.2 ns | 0.028 nV s | 1.0, 2.3 mV |
+
+- Attempt 1 reversed the taps of the odd fine segments (xschem/ladder_gen.tcl) and gave the column
+  decoder a select that inverts CODE[4:0] when CODE5 is 1, so a row carry keeps its column line. The
+  glitch stayed (26.4 LSB at tt), and every one of the 32 column lines and the 32 row lines pulsed to the
+  rail for about 1.5 ns at the code edge. The cause was in the level shifters, not the order. Their
+  outputs were OUT = NOT NA and OUT_B = NOT NB. The latch node that the input pulls down falls within a
+  few hundred picoseconds, and the other rises only once the cross-coupled PMOS has turned over, so for
+  about 1.5 ns both OUT and OUT_B of a changing bit were high. decoder5 takes true and complement of each
+  bit, so with both high every column (and every row) was selected at once: all SEG lines shorted to BUS
+  through the fine ladders, whatever the order. This pulse was also in the binary order before.
+- Attempt 2 takes OUT from NB and OUT_B from NA, each through two inverters. The output that turns off
+  follows the fast node and the one that turns on follows the slow node, so a changing bit passes
+  through both low, which selects no line of the decoders for that moment: break before make. The four
+  new inverters are small (W 2/1, L 0.5) so that the latch keeps its speed. The enables share the
+  shifter; their levels at power-up are unchanged (NB low, NA held high by CA).
+- The inversion select INV has a level shifter of its own, the same as A0 to A4's, so its path matches
+  the column bits' (R5.2); nothing blanks the drivers. Its skew to A0 to A4 at the row carries is
+  208 to 214 ps at tt, 343 to 363 ps at slow_cold and 159 to 223 ps at fast_hot (inv_skew_ps), and with
+  break before make the column lines that are off before and after a carry peak at 0.6 to 1.1 mV and
+  the row lines at 1.4 to 2.3 mV, against 3 to 3.7 V before. The skew at the slowest and fastest
+  crossings is in the list below.
+- Every row of the bench is met at the three corners. The worst cases are the row carries in the upper
+  half, 767 and 959, whose rising step dips 0.4 to 0.6 LSB below the old level and then recovers in
+  about 40 ns: 40.5 ns at tt (959), 49.4 ns at slow_cold (767) and 32.7 ns at fast_hot (959) to settle
+  within 0.5 LSB. That misses the 30 ns aim at every corner; the 60 ns row holds. VREFP and VREFN dip
+  by about 0.25 LSB in the same runs and recover in about 30 ns; what sets the rest of the dip was not
+  traced.
+
 ## Wake-up and READY
 
 The wake-up row had 46 ns of margin at slow_cold (1954 ns at code 1023 in the CI run of a09a000), and
