@@ -7,8 +7,9 @@ small_steps: steps up from a code and back, one LSB unless size says more, 5 pF
 * for hold: 320 ns for the one-LSB steps, which the glitch impulse's 300 ns window needs, and longer
 * for the larger steps of the settling curve (make step-sizes).
 .param base=511 size=1 hold=0.32u edge=1n
-.param from={base} to={base + size}
-.param t1=0.1u t2={t1 + hold} tstop={t1 + 2 * hold}
+.param from={base} up={size} held={hold}
+.param to={from + up}
+.param t1=0.1u t2={t1 + held} tstop={t1 + 2 * held}
 .param b0 = {dvdd * (floor(from / 1) - 2 * floor(from / 2))} n0 = {dvdd * (floor(to / 1) - 2 * floor(to / 2))}
 .param b1 = {dvdd * (floor(from / 2) - 2 * floor(from / 4))} n1 = {dvdd * (floor(to / 2) - 2 * floor(to / 4))}
 .param b2 = {dvdd * (floor(from / 4) - 2 * floor(from / 8))} n2 = {dvdd * (floor(to / 4) - 2 * floor(to / 8))}

@@ -8,7 +8,9 @@ run of this project that covers the finding, or says that the part is not built 
 
 A second reading of the plan added cases R2.1 and R2.2. Both were found by reading, not by
 simulation. A review of the first whole run added R3.1 to R3.9, and a review of the specification as
-built added R4.1 to R4.7, on margin, READY, the model's spread and CI time.
+built added R4.1 to R4.7, on margin, READY, the model's spread and CI time. A review of one-LSB steps
+that the benches did not make added R5.1, and a reading of the serpentine plan against the netlists and
+scripts added R5.2 to R5.6.
 
 .. list-table::
    :header-rows: 1
@@ -215,3 +217,52 @@ built added R4.1 to R4.7, on margin, READY, the model's spread and CI time.
      - The comments give the reason for the pair size. The mismatch deck is typed out by
        model/ladder_mismatch_gen.tcl and marked generated.
      - ``make generated`` in CI, which fails if the committed deck differs from the script's.
+   * - R5.1
+     - A one-LSB step across a row carry glitched by tens of LSB and settled as slowly as a full-scale
+       step: 511 to 512 and back left the band between the levels by 18 LSB at slow_cold and 44 LSB at
+       fast_hot and settled to 0.5 LSB in 126 to 164 ns. Every column line flipped between 31 and 0, so
+       all 32 SEG lines moved 31 LSB.
+     - high
+     - Serpentine column order: the fine taps of the odd segments are wired in reverse and the column
+       code is inverted when CODE5 is 1, so a row carry keeps its column line and no SEG line moves. The
+       level shifters break before make (R5.2).
+     - ``small_steps`` (rows small_step_size, small_step_excursion, small_step_settle and their
+       ``_codes`` twins at every corner); before and after in the design notes.
+   * - R5.2
+     - The column inversion is a static hazard at every row carry: any skew between CODE5's select and A0
+       to A4 passes the inverted code for a moment and pulses the far column in all 32 segments.
+     - high
+     - INV has a level shifter of its own, the same as A0 to A4's, so the paths match (skew 0.16 to
+       0.36 ns over the corners and the crossings). The run of the inversion alone showed every column
+       and row line pulsing for about 1.5 ns from the shifters' own overlap of true and complement, so
+       each shifter now drives OUT from NB and OUT_B from NA through two inverters, which breaks before
+       it makes. Nothing blanks the drivers.
+     - ``small_steps`` prints the peak of the column lines that stay off (col_peak_v) and the skew
+       (inv_skew_ps); ``make crossings`` runs it at the four crossings.
+   * - R5.3
+     - The row decoder's own hazard stays: on a five-bit carry a skewed predecode can select a far row.
+     - high
+     - The same break-before-make shifters on the row bits.
+     - ``small_steps`` at the five-bit (511) and four-bit (255, 767) carries, with the peak of the row
+       lines that stay off (row_peak_v).
+   * - R5.4
+     - The model bench set the column line to code mod 32, so after the reversal odd-row codes would read
+       BUS up to 31 LSB from the measured tap.
+     - high
+     - scripts/model_bench.tcl applies the same inversion; the model's mismatch map is unchanged.
+     - ``model`` row at every corner.
+   * - R5.5
+     - DNL and INL read the taps directly and cannot see the decode, and a reversal without the
+       inversion is caught at DC by ``function`` and never reaches excursion or settling.
+     - medium
+     - The decode is checked through the decoders by ``function`` and by the step sizes of
+       ``small_steps``. A planted fault restores the binary order in both the generator and the decode,
+       which keeps the DC transfer.
+     - The fault tests/faults/binary_column_order.patch, which small_step_settle catches.
+   * - R5.6
+     - Reversal by port permutation costs a 64-line crossover in each odd fine segment once drawn.
+     - low
+     - When the fine segments are drawn, the odd ones are mirrored cells, so their column and
+       complement lines run straight through; the inversion drives both polarities. This is in the plan
+       of the layout in the datasheet.
+     - Not built yet: the fine segments are still schematics.

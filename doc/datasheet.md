@@ -226,6 +226,17 @@ error and matches its schematic in Netgen, and every macro bench simulates its e
 
 ![ladder_core layout](ladder_core_layout.png)
 
+The fine segments, the tap decoders, the level shifters and the amplifiers are still schematics. The
+plan for drawing them:
+
+- The 32 fine segments are one cell, placed as a column above each coarse segment. The odd segments
+  take their taps in reverse (the serpentine column order), so they are placed as mirrored copies of
+  the cell: the 32 column lines and their 32 complements then run straight across the whole array,
+  with no crossover inside an odd segment and no extra load on the column lines beyond their 0.2 pF
+  wire estimate.
+- The column decoder's true and complement outputs both run the full width, since the inversion for
+  the odd rows is done in the decoder, not in the array.
+
 ## Real-number model
 
 `model/dac10_model.sv` is a real-number SystemVerilog model of the macro for system simulation. It solves

@@ -405,6 +405,9 @@ README and the datasheet.
 | 2 | the same, level shifters break before make | tt | 0.19 LSB | 19.4 ns | 0.034 nV s | 0.8, 2.0 mV |
 | 2 | the same | slow_cold | 0.15 LSB | 30.0 ns | 0.052 nV s | 0.7, 1.4 mV |
 | 2 | the same | fast_hot | 0.24 LSB | 15.2 ns | 0.028 nV s | 1.0, 2.3 mV |
+| fault | binary column order with the break-before-make shifters (the planted fault) | tt | 2.35 LSB | 91.8 ns | 0.153 nV s | 0.9, 1.9 mV |
+| fault | the same | slow_cold | 1.62 LSB | 111.7 ns | 0.161 nV s | 0.7, 1.5 mV |
+| fault | the same | fast_hot | 2.97 LSB | 74.5 ns | 0.143 nV s | 1.1, 2.5 mV |
 
 - Attempt 1 reversed the taps of the odd fine segments (xschem/ladder_gen.tcl) and gave the column
   decoder a select that inverts CODE[4:0] when CODE5 is 1, so a row carry keeps its column line. The
@@ -420,12 +423,20 @@ README and the datasheet.
   through both low, which selects no line of the decoders for that moment: break before make. The four
   new inverters are small (W 2/1, L 0.5) so that the latch keeps its speed. The enables share the
   shifter; their levels at power-up are unchanged (NB low, NA held high by CA).
+- Each change alone leaves most of the glitch. The serpentine order with the old shifters gives 26 LSB
+  at tt; the break-before-make shifters with the binary order (the planted fault, run on a patched copy)
+  give 1.6 to 3.0 LSB, within the 4 LSB row, but 75 to 112 ns to settle, since all 32 SEG lines still
+  move 31 LSB and return their charge through the fine ladders. The fault is therefore gated on the
+  settling row, which it misses at every corner, and not on the excursion.
 - The inversion select INV has a level shifter of its own, the same as A0 to A4's, so its path matches
   the column bits' (R5.2); nothing blanks the drivers. Its skew to A0 to A4 at the row carries is
   208 to 214 ps at tt, 343 to 363 ps at slow_cold and 159 to 223 ps at fast_hot (inv_skew_ps), and with
   break before make the column lines that are off before and after a carry peak at 0.6 to 1.1 mV and
-  the row lines at 1.4 to 2.3 mV, against 3 to 3.7 V before. The skew at the slowest and fastest
-  crossings is in the list below.
+  the row lines at 1.4 to 2.3 mV, against 3 to 3.7 V before. At the crossings (`signoff sim` of
+  benches/crossings/crossings.toml, small_steps at 511) the skew is 357 ps at ss, -40 C, 3.0 V with
+  res/cap low, 390 ps at ss, -40 C, 3.6 V with DVDD 1.62 V, and 160 ps at ff, 100 C, 3.6 V with res/cap
+  high. At ss, -40 C, 3.6 V the off column lines peak at 34 mV, far below a gate's threshold, and the
+  excursion is 0.25 LSB with 15.9 ns to settle.
 - Every row of the bench is met at the three corners. The worst cases are the row carries in the upper
   half, 767 and 959, whose rising step dips 0.4 to 0.6 LSB below the old level and then recovers in
   about 40 ns: 40.5 ns at tt (959), 49.4 ns at slow_cold (767) and 32.7 ns at fast_hot (959) to settle
@@ -470,9 +481,15 @@ buffer phase with chgtol at 1e-16: count_0 failed to fall in both, while the oth
 values. Which way it goes moves with the step and the tolerances, and at reltol 1e-4 and 1e-5 it counts
 right at every corner and crossing that was run, so we read it as the simulator's error on the kit
 flops' fast internal nodes, not as a race of the circuit (STA gives 0.1 ns of hold slack at the fast
-corner with a 5 % derate). The `wake` deck and the crossings now run at reltol 1e-4. The `function`,
-`supply` and `supply_ramp` benches keep the default, since none of their figures depends on the phase
-lengths. The hold slack of 0.1 ns is thin, and the sequencer's netlist in the macro benches is the one
+corner with a 5 % derate). The `wake` deck and the crossings then ran at reltol 1e-4, at 2.3 times the
+run time. They now run at the default reltol with Gear integration and clock edges of 0.2 ns in place of
+1 ns: the 1 ns ramp let the simulator take a 0.4 ns step across a clock edge, in which a counter flop
+passed two states, and under the trapezoidal rule the flops' nodes rang from step to step. The
+`function` and `supply` benches, which wake the macro with the sequencer too, take the same options.
+Device bypass took a quarter off these runs but moved the wake-up figures, so it is not used. The
+`supply_ramp` bench keeps the default, since none of its figures depends on the phase lengths. With the
+break-before-make level shifters, `wake` at slow_cold (single run) gave 1212 ns at code 1023, 1147 to
+1185 ns at the other codes, and READY at 1645 ns. The hold slack of 0.1 ns is thin, and the sequencer's netlist in the macro benches is the one
 from synthesis, without the flow's clock tree and hold buffers.
 
 | Crossing (`make crossings`, wake) | t_wake 1023 / 0 | VOUT error at READY 1023 / 0 |
