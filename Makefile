@@ -104,7 +104,7 @@ STEP_SIZES_OUT := build/step-sizes
 
 step-sizes: views
 	@rm -rf $(STEP_SIZES_OUT) && mkdir -p $(STEP_SIZES_OUT)
-	@$(MAKE) --no-print-directory -j2 $(STEP_SIZES:%=$(STEP_SIZES_OUT)/%.done); status=$$?; \
+	@$(MAKE) --no-print-directory -k -j2 $(STEP_SIZES:%=$(STEP_SIZES_OUT)/%.done); status=$$?; \
 	for case in $(STEP_SIZES); do grep -h "^small_steps" $(STEP_SIZES_OUT)/size_$${case%_*}.log; done; exit $$status
 
 $(STEP_SIZES_OUT)/%.done:

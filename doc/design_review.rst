@@ -233,7 +233,7 @@ scripts added R5.2 to R5.6.
        to A4 passes the inverted code for a moment and pulses the far column in all 32 segments.
      - high
      - INV has a level shifter of its own, the same as A0 to A4's, so the paths match (skew 0.16 to
-       0.36 ns over the corners and the crossings). The run of the inversion alone showed every column
+       0.39 ns over the corners and the crossings). The run of the inversion alone showed every column
        and row line pulsing for about 1.5 ns from the shifters' own overlap of true and complement, so
        each shifter now drives OUT from NB and OUT_B from NA through two inverters, which breaks before
        it makes. Nothing blanks the drivers.

@@ -272,13 +272,16 @@ switch -- [lindex $argv 0] {
             }
         }
 
-        # Where CODE5 flips, the column decoder's inversion select INV and the column bits A0 to A4 flip
-        # together: the skew is the largest gap between INV's edge and each bit's edge at AVDD / 2.
+        # Where CODE5 flips, the column decoder's inversion select INV and the column bits A0 to A4 that
+        # change with it flip together: the skew is the largest gap between INV's edge and each changing
+        # bit's edge at AVDD / 2. At a one-LSB row carry all five change.
         set inv_edges [logic_edges $times [measure::column $data v(xdut.inv)] $avdd]
+        set changed [expr {$base ^ $up}]
         set skew ""
         foreach inv_edge $inv_edges {
             set at [lindex $inv_edge 0]
             for {set bit 0} {$bit < 5} {incr bit} {
+                if {!(($changed >> $bit) & 1)} continue
                 set nearest ""
                 foreach edge [logic_edges $times [measure::column $data v(xdut.a$bit)] $avdd] {
                     set gap [expr {[lindex $edge 0] - $at}]

@@ -368,6 +368,12 @@ test small-steps-10 {a 64-LSB step: its size, and the settling to 1 LSB each way
     set found
 } -result {64.00 1 1 1}
 
+test small-steps-12 {a four-LSB step across CODE5: the skew of the column bits that change, the others left out} -body {
+    # 510 to 514: A0 stays low and A1 high, A2 to A4 change with CODE5
+    set output [run_post [step_case steps_4_carry 510 10e-9 0.0 {} {} 0.5e-9 4] small_steps]
+    list [format %.2f [lindex [figures $output step_lsb] 1]] [format %.0f [lindex [figures $output inv_skew_ps] 1]]
+} -result {4.00 500}
+
 test small-steps-11 {a bit and INV that hold still but wander by coupled charge have no edges} -setup {
     set folder [makeDirectory steps_wander]
     set rows {}

@@ -22,7 +22,10 @@ halves hold the loop's feedback factor at high frequency and absorb the charge o
 
 A fine ladder of 32 units hangs across every coarse segment, so both halves are loaded alike at every
 code. CODE[4:0] selects a column of transmission gates in every fine ladder and CODE[9:5] a row gate that
-joins one segment to BUS. A class-AB buffer with complementary input pairs drives VOUT. A beta-multiplier
+joins one segment to BUS. The columns run in serpentine order: the odd segments take their fine taps in
+reverse and the column decoder inverts CODE[4:0] when CODE[5] is 1, so a one-LSB step across a row
+boundary keeps its column and changes only the row gate. The code level shifters break before they make,
+so no decoder output pulses while a code changes. A class-AB buffer with complementary input pairs drives VOUT. A beta-multiplier
 bias with a start-up leg feeds the three amplifiers, and a sequencer on DVDD releases the bias, the
 references and the buffer in turn after power-down.
 
@@ -31,7 +34,8 @@ references and the buffer in turn after power-down.
                                |      CB across each half, VMID = C16 -----------------------|------------^ (-)
                                v
       fine tap i of segment j -> column TG i -> SEG[j] -> row TG j -> BUS -> outbuf -> VOUT (5 pF)
- CODE[4:0] -> level shifters -> column decoder        CODE[9:5] -> level shifters -> row decoder
+ CODE[4:0], CODE[5] -> level shifters -> column decoder (inverts when CODE[5] is 1)
+ CODE[9:5] -> level shifters -> row decoder
  PD, CLK, RST_N -> sequencer -> EN_BIAS, EN_REF, EN_BUF -> level shifters -> bias, references, outbuf
 ```
 
@@ -191,6 +195,30 @@ sequencer as kit cells, schematic cells with the extracted core). READY rises 16
 AVDD current at code 512 through a wake-up at 0.3 us and a power-down at 2.7 us (`supply` bench,
 schematic cells with the extracted core). The active current of AVDD and DVDD together is 0.996 mA at tt
 and 1.62 mA at fast_hot (3.6 V, 100 C). In power-down it is 0.43 uA at tt and 0.63 uA at fast_hot.
+
+### One-LSB steps
+
+The `small_steps` bench steps one LSB up from a base code and back into 5 pF (schematic cells with the
+extracted core): the major carry 511/512, row carries at 63, 255, 767 and 959, column carries at 495 and
+527, and a step with no carry at 600. Its rows gate every step's size (1 +- 0.5 LSB), the excursion
+outside the band between the two levels (at most 4 LSB) and the time to settle within 0.5 LSB (at most
+60 ns), at every corner. The glitch impulse is the area between VOUT and its new level over the 300 ns
+after each code edge of the major carry, the worse of the two; it is reported, not gated.
+
+| Figure (worst over the steps) | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| step size | 0.999 to 1.000 LSB | 0.999 to 1.000 LSB | 0.999 to 1.000 LSB |
+| excursion outside the band | 0.64 LSB (959) | 0.58 LSB (959) | 0.60 LSB (959) |
+| settling to 0.5 LSB | 40.5 ns (959) | 49.4 ns (767) | 32.7 ns (959) |
+| glitch impulse at 511/512 | 0.034 nV s | 0.052 nV s | 0.028 nV s |
+| peak of the column lines that stay off | 0.86 mV | 0.70 mV | 1.12 mV |
+
+![Carry step before and after](plots/carry_step.png)
+
+The step 511 to 512 at slow_cold and fast_hot, before the serpentine column order (binary order, design
+at 504fd48) and after it, from single `small_steps` runs of each design at base 511. Before, VOUT left
+the band by 18 LSB at slow_cold and 44 LSB at fast_hot and took 126 to 164 ns to settle within 0.5 LSB,
+with a glitch impulse of 1.2 to 1.3 nV s.
 
 ## Schematics
 

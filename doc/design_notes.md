@@ -434,9 +434,10 @@ README and the datasheet.
   break before make the column lines that are off before and after a carry peak at 0.6 to 1.1 mV and
   the row lines at 1.4 to 2.3 mV, against 3 to 3.7 V before. At the crossings (`signoff sim` of
   benches/crossings/crossings.toml, small_steps at 511) the skew is 357 ps at ss, -40 C, 3.0 V with
-  res/cap low, 390 ps at ss, -40 C, 3.6 V with DVDD 1.62 V, and 160 ps at ff, 100 C, 3.6 V with res/cap
-  high. At ss, -40 C, 3.6 V the off column lines peak at 34 mV, far below a gate's threshold, and the
-  excursion is 0.25 LSB with 15.9 ns to settle.
+  res/cap low, 390 ps at ss, -40 C, 3.6 V with DVDD 1.62 V, 223 ps at ff, 100 C, 3.0 V with DVDD 1.62 V,
+  and 160 ps at ff, 100 C, 3.6 V with res/cap high. The excursion there is 0.15 to 0.25 LSB and the
+  settling 15.9 to 25.7 ns. At ss, -40 C, 3.6 V the off column lines peak at 34 mV, far below a gate's
+  threshold; at the other crossings they stay below 1.1 mV.
 - Every row of the bench is met at the three corners. The worst cases are the row carries in the upper
   half, 767 and 959, whose rising step dips 0.4 to 0.6 LSB below the old level and then recovers in
   about 40 ns: 40.5 ns at tt (959), 49.4 ns at slow_cold (767) and 32.7 ns at fast_hot (959) to settle
