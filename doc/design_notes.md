@@ -422,7 +422,12 @@ README and the datasheet.
   follows the fast node and the one that turns on follows the slow node, so a changing bit passes
   through both low, which selects no line of the decoders for that moment: break before make. The four
   new inverters are small (W 2/1, L 0.5) so that the latch keeps its speed. The enables share the
-  shifter; their levels at power-up are unchanged (NB low, NA held high by CA).
+  shifter; their levels at power-up are unchanged (NB low, NA held high by CA). The shifter's block
+  bench at the crossings ss, -40 C, 3.6 V, DVDD 1.62 V and ff, 100 C, 3.6 V, res/cap high (`signoff sim`
+  of benches/crossings/crossings.toml) gives OUT_B falling 0.54 to 0.96 ns and OUT rising 1.2 to 1.8 ns
+  after IN rises, and OUT falling 0.42 to 0.56 ns and OUT_B rising 2.1 to 2.2 ns after it falls: 0.7 to
+  1.8 ns with both outputs low, against the skews below. With DVDD at 0 V both crossings hold OUT at
+  0 V and OUT_B at AVDD.
 - Each change alone leaves most of the glitch. The serpentine order with the old shifters gives 26 LSB
   at tt; the break-before-make shifters with the binary order (the planted fault, run on a patched copy)
   give 1.6 to 3.0 LSB, within the 4 LSB row, but 75 to 112 ns to settle, since all 32 SEG lines still
