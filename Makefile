@@ -107,11 +107,13 @@ step-sizes: views
 	@$(MAKE) --no-print-directory -k -j2 $(STEP_SIZES:%=$(STEP_SIZES_OUT)/%.done); status=$$?; \
 	for case in $(STEP_SIZES); do grep -h "^small_steps" $(STEP_SIZES_OUT)/size_$${case%_*}.log; done; exit $$status
 
+# The rows judge one-LSB steps, so signoff sim reports the larger sizes as missed; a size is done when
+# each of its three runs printed its figures.
 $(STEP_SIZES_OUT)/%.done:
-	@size=$$(echo $* | cut -d_ -f1); base=$$(echo $* | cut -d_ -f2); \
+	@size=$$(echo $* | cut -d_ -f1); base=$$(echo $* | cut -d_ -f2); log=$(STEP_SIZES_OUT)/size_$$size.log; \
 	signoff sim signoff/dac.toml small_steps --corner tt,slow_cold,fast_hot -j 3 \
-	--at size=$$size --at base=$$base --at hold=0.6u --out $(STEP_SIZES_OUT)/size_$$size \
-	> $(STEP_SIZES_OUT)/size_$$size.log 2>&1 && touch '$@'
+	--at size=$$size --at base=$$base --at hold=0.6u --out $(STEP_SIZES_OUT)/size_$$size > $$log 2>&1; \
+	test $$(grep -c '^small_steps .*: step_lsb=.*t_down_1lsb_ns=' $$log) = 3 && touch '$@'
 
 # LAYOUT
 # The plot needs an X display, so it runs under Xvfb. The picture is committed, the GDS never.

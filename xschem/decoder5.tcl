@@ -96,13 +96,18 @@ foreach entry $pins {
 
 # INVERSION
 # The select and the bits must arrive together: at a carry of the bit above, both flip and the
-# outputs must hold, so INV comes from a level shifter of its own, loaded like the bits.
+# outputs must hold, so INV comes from a level shifter of its own, loaded like the bits. Its shifter
+# breaks before it makes, so INV and INVB are both low for about a nanosecond. Each gate's PMOS takes
+# the local complement of its own NMOS gate, so in that window every gate is off and X and XB hold,
+# rather than both gates of a bit conducting and X sitting between A and AB.
+inverter IN -2 -4 INV INVN 2 4 "twice the minimum: it drives ten PMOS gates"
+inverter IB -1 -4 INVB INVBN 2 4 "as IN, so both selects see one delay"
 for {set bit 0} {$bit < 5} {incr bit} {
     set x [expr {$bit * 4}]
-    tgate TT$bit $x -4 A$bit X$bit INVB INV "TG, about 5 kOhm"
-    tgate TC$bit [expr {$x + 1}] -4 AB$bit X$bit INV INVB ""
-    tgate CC$bit [expr {$x + 2}] -4 AB$bit XB$bit INVB INV ""
-    tgate CT$bit [expr {$x + 3}] -4 A$bit XB$bit INV INVB ""
+    tgate TT$bit $x -4 A$bit X$bit INVB INVBN "TG, small: it drives only predecode gate inputs"
+    tgate TC$bit [expr {$x + 1}] -4 AB$bit X$bit INV INVN ""
+    tgate CC$bit [expr {$x + 2}] -4 AB$bit XB$bit INVB INVBN ""
+    tgate CT$bit [expr {$x + 3}] -4 A$bit XB$bit INV INVN ""
 }
 
 # PREDECODE A1..A0

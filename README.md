@@ -9,7 +9,9 @@ A self-adjusted reference makes VREFN the mirror of VREFP about VCM. refp_amp co
 of a 32-segment coarse ladder of res_high_po, and refn_amp holds the ladder mid-point at VCM by driving
 its bottom, so the two ladder halves are its input and feedback resistors. A fine ladder of 32 units
 hangs across every coarse segment, a transmission-gate tap matrix selects the tap onto BUS, and a
-class-AB buffer drives VOUT. A beta-multiplier bias feeds the three amplifiers, and a SystemVerilog
+class-AB buffer drives VOUT. The columns run in serpentine order (the odd segments' fine taps reversed,
+the column code inverted for odd rows), so a one-LSB step across a row boundary changes only the row
+gate. A beta-multiplier bias feeds the three amplifiers, and a SystemVerilog
 sequencer releases the bias, the references and the buffer in turn. There is no trim.
 
 ```
@@ -17,7 +19,8 @@ sequencer releases the bias, the references and the buffer in turn. There is no 
                                |      CB across each half, VMID = C16 -----------------------|------------^ (-)
                                v
       fine tap i of segment j -> column TG i -> SEG[j] -> row TG j -> BUS -> outbuf -> VOUT (5 pF)
- CODE[4:0] -> level shifters -> column decoder        CODE[9:5] -> level shifters -> row decoder
+ CODE[4:0], CODE[5] -> level shifters -> column decoder (inverts when CODE[5] is 1)
+ CODE[9:5] -> level shifters -> row decoder
  PD, CLK, RST_N -> sequencer -> EN_BIAS, EN_REF, EN_BUF -> level shifters -> bias, references, outbuf
 ```
 
