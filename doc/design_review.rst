@@ -236,9 +236,11 @@ scripts added R5.2 to R5.6.
        0.39 ns over the corners and the crossings). The run of the inversion alone showed every column
        and row line pulsing for about 1.5 ns from the shifters' own overlap of true and complement, so
        each shifter now drives OUT from NB and OUT_B from NA through two inverters, which breaks before
-       it makes. Nothing blanks the drivers.
-     - ``small_steps`` prints the peak of the column lines that stay off (col_peak_v) and the skew
-       (inv_skew_ps); ``make crossings`` runs it at the four crossings.
+       it makes. In decoder5 each inversion gate's PMOS takes the local complement of its own NMOS gate,
+       so both gates of a bit are off while INV and INVB are both low. Nothing blanks the drivers.
+     - ``small_steps`` rows small_step_col_peak (the column lines that stay off, below 0.3 V, at every
+       case and on the row step 496 to 528), and the skew it prints (inv_skew_ps); ``make crossings``
+       runs it at the four crossings.
    * - R5.3
      - The row decoder's own hazard stays: on a five-bit carry a skewed predecode can select a far row.
      - high

@@ -443,6 +443,21 @@ README and the datasheet.
   and 160 ps at ff, 100 C, 3.6 V with res/cap high. The excursion there is 0.15 to 0.25 LSB and the
   settling 15.9 to 25.7 ns. At ss, -40 C, 3.6 V the off column lines peak at 34 mV, far below a gate's
   threshold; at the other crossings they stay below 1.1 mV.
+- Attempt 3 mends the inversion stage itself. The runs of `make step-sizes` showed every column line
+  pulsing to 3.0 to 3.4 V for about 2 ns on the 32-LSB step 496 to 528, and to 2.8 V at slow_cold on the
+  4-LSB step 510 to 514: steps that flip CODE5 but not every column bit. In decoder5 each bit of X is a
+  pair of transmission gates, A to X on INVB and AB to X on INV, whose PMOS gates took INV and INVB.
+  While INV's shifter broke before it made, INV and INVB were both low, so both PMOS devices conducted
+  and X and XB sat between A and AB: every predecode input high enough to pass, every column selected.
+  At a one-LSB row carry this never showed, since A and AB of every bit are both low in the same window
+  and X stays low. Each gate's PMOS now takes the local complement of its own NMOS gate (two small
+  inverters, INVN and INVBN), so in that window every gate is off and X and XB hold. Single runs with the
+  mended decoder: 1.7 mV on the 32-LSB step at tt (excursion 1.07 to 0.65 LSB) and 0.7 mV on the 4-LSB
+  step at slow_cold; the one-LSB rows moved by less than 5 ns. A row of the project's own now holds the
+  off column lines below 0.3 V at every case of the bench and on the step 496 to 528.
+- The `settle` bench at slow_cold with the three changes (single run) gives 206.5 ns rising, 218.4 ns
+  falling and 146.4 ns for the step to 557 and back, which was 206.7 ns in the CI run of cac775c: that
+  step changes row and column, and the old shifters pulsed every line on it as well.
 - Every row of the bench is met at the three corners. The worst cases are the row carries in the upper
   half, 767 and 959, whose rising step dips 0.4 to 0.6 LSB below the old level and then recovers in
   about 40 ns: 40.5 ns at tt (959), 49.4 ns at slow_cold (767) and 32.7 ns at fast_hot (959) to settle
