@@ -456,8 +456,9 @@ README and the datasheet.
   step at slow_cold; the one-LSB rows moved by less than 5 ns. A row of the project's own now holds the
   off column lines below 0.3 V at every case of the bench and on the step 496 to 528.
 - The `settle` bench at slow_cold with the three changes (single run) gives 206.5 ns rising, 218.4 ns
-  falling and 146.4 ns for the step to 557 and back, which was 206.7 ns in the CI run of cac775c: that
-  step changes row and column, and the old shifters pulsed every line on it as well.
+  falling and 146.4 ns for the step to 557 and back, which was 206.7 ns in the CI run of cac775c. That
+  step changes row and column at once; the lines were not saved in this run, so which of the three
+  changes took the time off was not traced.
 - Every row of the bench is met at the three corners. The worst cases are the row carries in the upper
   half, 767 and 959, whose rising step dips 0.4 to 0.6 LSB below the old level and then recovers in
   about 40 ns: 40.5 ns at tt (959), 49.4 ns at slow_cold (767) and 32.7 ns at fast_hot (959) to settle
