@@ -201,17 +201,19 @@ and 1.62 mA at fast_hot (3.6 V, 100 C). In power-down it is 0.43 uA at tt and 0.
 The `small_steps` bench steps one LSB up from a base code and back into 5 pF (schematic cells with the
 extracted core): the major carry 511/512, row carries at 63, 255, 767 and 959, column carries at 495 and
 527, and a step with no carry at 600. Its rows gate every step's size (1 +- 0.5 LSB), the excursion
-outside the band between the two levels (at most 4 LSB) and the time to settle within 0.5 LSB (at most
-60 ns), at every corner. The glitch impulse is the area between VOUT and its new level over the 300 ns
+outside the band between the two levels (at most 4 LSB), the time to settle within 0.5 LSB (at most
+60 ns) and the peak of the column lines that are off before and after (at most 0.3 V), at every corner.
+One more run, the 32-LSB step 496 to 528 and back, is gated on the column lines alone. The glitch impulse is the area between VOUT and its new level over the 300 ns
 after each code edge of the major carry, the worse of the two; it is reported, not gated.
 
 | Figure (worst over the steps) | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| step size | 0.999 to 1.000 LSB | 0.999 to 1.000 LSB | 0.999 to 1.000 LSB |
-| excursion outside the band | 0.64 LSB (959) | 0.58 LSB (959) | 0.60 LSB (959) |
-| settling to 0.5 LSB | 40.5 ns (959) | 49.4 ns (767) | 32.7 ns (959) |
-| glitch impulse at 511/512 | 0.034 nV s | 0.052 nV s | 0.028 nV s |
-| peak of the column lines that stay off | 0.86 mV | 0.70 mV | 1.12 mV |
+| step size | 0.999 to 1.000 LSB | 0.999 to 1.000 LSB | 0.999 to 1.001 LSB |
+| excursion outside the band | 0.68 LSB (959) | 0.60 LSB (959) | 0.65 LSB (959) |
+| settling to 0.5 LSB | 35.7 ns (959) | 43.8 ns (767) | 32.9 ns (959) |
+| glitch impulse at 511/512 | 0.035 nV s | 0.051 nV s | 0.028 nV s |
+| peak of the column lines that stay off, one-LSB steps | 0.86 mV | 0.70 mV | 1.03 mV |
+| the same, row step 496 to 528 | 1.7 mV | 1.1 mV | 2.2 mV |
 
 ![Carry step before and after](plots/carry_step.png)
 

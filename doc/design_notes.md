@@ -405,6 +405,9 @@ README and the datasheet.
 | 2 | the same, level shifters break before make | tt | 0.19 LSB | 19.4 ns | 0.034 nV s | 0.8, 2.0 mV |
 | 2 | the same | slow_cold | 0.15 LSB | 30.0 ns | 0.052 nV s | 0.7, 1.4 mV |
 | 2 | the same | fast_hot | 0.24 LSB | 15.2 ns | 0.028 nV s | 1.0, 2.3 mV |
+| 3 | the same, inversion gates off while INV breaks before it makes | tt | 0.16 LSB | 20.0 ns | 0.035 nV s | 0.8, 2.0 mV |
+| 3 | the same | slow_cold | 0.16 LSB | 29.4 ns | 0.051 nV s | 0.7, 1.6 mV |
+| 3 | the same | fast_hot | 0.23 LSB | 15.3 ns | 0.028 nV s | 1.0, 2.4 mV |
 | fault | binary column order with the break-before-make shifters (the planted fault) | tt | 2.35 LSB | 91.8 ns | 0.153 nV s | 0.9, 1.9 mV |
 | fault | the same | slow_cold | 1.62 LSB | 111.7 ns | 0.161 nV s | 0.7, 1.5 mV |
 | fault | the same | fast_hot | 2.97 LSB | 74.5 ns | 0.143 nV s | 1.1, 2.5 mV |
@@ -459,10 +462,11 @@ README and the datasheet.
   falling and 146.4 ns for the step to 557 and back, which was 206.7 ns in the CI run of cac775c. That
   step changes row and column at once; the lines were not saved in this run, so which of the three
   changes took the time off was not traced.
-- Every row of the bench is met at the three corners. The worst cases are the row carries in the upper
-  half, 767 and 959, whose rising step dips 0.4 to 0.6 LSB below the old level and then recovers in
-  about 40 ns: 40.5 ns at tt (959), 49.4 ns at slow_cold (767) and 32.7 ns at fast_hot (959) to settle
-  within 0.5 LSB. That misses the 30 ns aim at every corner; the 60 ns row holds. VREFP and VREFN dip
+- Every row of the bench is met at the three corners (attempt 3, one `signoff sim` of the bench at the
+  three corners). The worst cases are the row carries in the upper half, 767 and 959, whose rising step
+  dips 0.4 to 0.7 LSB below the old level and then recovers in about 40 ns: 35.7 ns at tt (959), 43.8 ns
+  at slow_cold (767) and 32.9 ns at fast_hot (959) to settle within 0.5 LSB. That misses the 30 ns aim
+  at every corner; the 60 ns row holds. With attempt 2's decoder these were 40.5, 49.4 and 32.7 ns. VREFP and VREFN dip
   by about 0.25 LSB in the same runs and recover in about 30 ns; what sets the rest of the dip was not
   traced.
 
