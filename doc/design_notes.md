@@ -657,4 +657,6 @@ cycles in place of 16.
 The sheets of bias, refp_amp, refn_amp, outbuf and level_shift were redrawn with wires in signal-flow
 order. `make sheets-lvs` compares each netlist with that of the sheet at 9b6a9b2 in Netgen, and each
 matched uniquely with no property error. The sorted device lines are identical too. The pictures are in
-doc/sheets/.
+doc/sheets/. level_shift has since gained its four break-before-make inverters (One-LSB steps and the
+serpentine column order), so it no longer matches its sheet at 9b6a9b2 by design; its picture was made
+again.
