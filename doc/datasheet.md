@@ -222,6 +222,25 @@ at 504fd48) and after it, from single `small_steps` runs of each design at base 
 the band by 18 LSB at slow_cold and 44 LSB at fast_hot and took 126 to 164 ns to settle within 0.5 LSB,
 with a glitch impulse of 1.2 to 1.3 nV s.
 
+![Settling against step size](plots/step_sizes.png)
+
+Time to settle within 1 LSB against step size, up and back, at the three corners, from `make
+step-sizes` (the `small_steps` bench with each level held 600 ns, schematic cells with the extracted
+core, outside CI). Each size steps across mid-scale: 511 to 512, 510 to 514, 496 to 528, 448 to 576 and
+256 to 768, and 0 to 1023 for full scale. The curve only reports; the rows gate the one-LSB steps and,
+through the `settle` bench, the full-scale steps and the step to 557. The full-scale points at slow_cold,
+206.5 ns rising and 218.4 ns falling, are the `settle` bench's own figures for 0 to 1023 and 1023 to 0
+in a single run of that bench on the same design.
+
+| Step (LSB) | tt up / down (ns) | slow_cold up / down (ns) | fast_hot up / down (ns) |
+|---|---|---|---|
+| 1 | 10.5 / 7.8 | 12.4 / 9.7 | 5.0 / 6.7 |
+| 4 | 26.3 / 22.9 | 39.4 / 35.0 | 20.1 / 17.1 |
+| 32 | 46.4 / 45.0 | 70.6 / 68.1 | 36.1 / 34.6 |
+| 128 | 69.9 / 110.6 | 77.0 / 136.2 | 65.0 / 89.7 |
+| 512 | 177.3 / 147.0 | 199.4 / 191.8 | 144.6 / 116.5 |
+| 1023 | 167.0 / 153.2 | 206.5 / 218.4 | 157.6 / 138.4 |
+
 ## Schematics
 
 The leaf cells are xschem sheets drawn in signal-flow order, with the reason for each size beside the
