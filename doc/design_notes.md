@@ -466,9 +466,13 @@ README and the datasheet.
   three corners). The worst cases are the row carries in the upper half, 767 and 959, whose rising step
   dips 0.4 to 0.7 LSB below the old level and then recovers in about 40 ns: 35.7 ns at tt (959), 43.8 ns
   at slow_cold (767) and 32.9 ns at fast_hot (959) to settle within 0.5 LSB. That misses the 30 ns aim
-  at every corner; the 60 ns row holds. With attempt 2's decoder these were 40.5, 49.4 and 32.7 ns. VREFP and VREFN dip
-  by about 0.25 LSB in the same runs and recover in about 30 ns; what sets the rest of the dip was not
-  traced.
+  at every corner; the 60 ns row holds. With attempt 2's decoder these were 40.5, 49.4 and 32.7 ns.
+  At 959 and tt, VOUT is within 0.4 LSB of the new level 6 ns after the code edge, when the new row
+  gate has turned on (ROW30 up and ROWB30 down at 3 to 3.5 ns), and then falls back to 0.37 LSB below
+  the old level at about 15 ns before it relaxes. VREFP dips by 0.25 LSB in the same window. Near the
+  top of the range the row gate's PMOS carries most of its channel charge, which it takes from BUS and
+  the new SEG line as it turns on and which returns through the column switch and the fine ladder; that
+  is the likely cause, but SEG and BUS were not saved, so it is not confirmed.
 
 ## Wake-up and READY
 
