@@ -205,11 +205,13 @@ scripts added R5.2 to R5.6.
    * - R4.6
      - CI takes 59 to 68 minutes on 8 cores, and ``make`` 48 minutes.
      - high
-     - wake runs one code a run, side by side. The model bench takes its transistor side from one
-       operating point and the buffer alone. The taps leave an operating point in one raw file. The
-       function bench steps its codes from READY. ``make`` runs the benches at tt in three groups side by
-       side.
-     - CI wall time and the CPU table in the design notes (67 minutes in the CI run of cac775c).
+     - wake runs one code a run, side by side, with Gear integration and 0.2 ns clock edges at the
+       default reltol. The model bench takes its transistor side from one operating point and the
+       buffer alone. The taps leave an operating point in one raw file. The function bench steps its
+       codes from READY. ``make`` runs the benches at tt in four groups side by side.
+     - CI wall time and the CPU table in the design notes (67 minutes in the CI run of cac775c, 52 in
+       that of 53d298d after the wake benches took Gear integration at the default reltol; the 45
+       minutes aimed at are missed).
    * - R4.7
      - outbuf's pair comments claim offsets that were not met, and model/ladder_mismatch.sp repeats 32
        instances by hand over 1.2k lines.

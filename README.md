@@ -26,7 +26,7 @@ sequencer releases the bias, the references and the buffer in turn. There is no 
 
 ## Results
 
-Every figure below comes from the CI run of commit cac775c (`.ci/run` on a clean clone, 67 minutes on
+Every figure below comes from the CI run of commit 53d298d (`.ci/run` on a clean clone, 52 minutes on
 8 cores). The runs are at the corners tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, res and cap high)
 and fast_hot (ff, 3.6 V, 100 C, res and cap low). The leaf cells are simulated from their schematics,
 the upper levels carry estimated wire loads, and the sequencer runs as kit cells. The coarse ladder core
@@ -38,55 +38,70 @@ distance to its limit, in the row's unit and as a percentage of the limit. The t
 
 | Row | Limit | Worst | Where | Margin | Status |
 |---|---|---|---|---|---|
-| DNL at all 1024 codes, transistors | within +-0.5 LSB | 0.001248 LSB | tt | 0.4988 LSB (99.8 %) | met |
-| INL, endpoint fit at the 33 coarse boundaries, under mismatch | within +-2 LSB | -1.128 LSB | tt | 0.8718 LSB (43.6 %) | met |
-| INL stretch goal, same run (stretch) | within +-1 LSB | -1.128 LSB | tt | -0.1282 LSB (-12.8 %) | missed |
-| Vrefp + Vrefn - 2 VCM under mismatch | within +-10 mV | -2.377 mV | slow_cold | 7.623 mV (76.2 %) | met |
-| full-scale rising step to within 1 LSB, 5 pF | at most 300 ns | 205.8 ns | slow_cold | 94.23 ns (31.4 %) | met |
-| full-scale falling step to within 1 LSB, 5 pF | at most 300 ns | 221.3 ns | slow_cold | 78.66 ns (26.2 %) | met |
-| power-down release to output within 2 LSB, with the sequencer | at most 2000 ns | 1213 ns | slow_cold | 786.8 ns (39.3 %) | met |
-| active supply current at 3.3 V | at most 1.3 mA | 0.996 mA | tt | 0.304 mA (23.4 %) | met |
-| power-down supply current at 3.6 V and 100 C | at most 2 uA | 0.6298 uA | fast_hot | 1.37 uA (68.5 %) | met |
+| DNL at all 1024 codes, transistors | within +-0.5 LSB | -0.000773 LSB | fast_hot | 0.4992 LSB (99.8 %) | met |
+| INL, endpoint fit at the 33 coarse boundaries, under mismatch | within +-2 LSB | 0.9683 LSB | fast_hot | 1.032 LSB (51.6 %) | met |
+| INL stretch goal, same run (stretch) | within +-1 LSB | 0.9683 LSB | fast_hot | 0.03174 LSB (3.2 %) | met |
+| Vrefp + Vrefn - 2 VCM under mismatch | within +-10 mV | 4.433 mV | slow_cold | 5.567 mV (55.7 %) | met |
+| full-scale rising step to within 1 LSB, 5 pF | at most 300 ns | 206.5 ns | slow_cold | 93.53 ns (31.2 %) | met |
+| full-scale falling step to within 1 LSB, 5 pF | at most 300 ns | 218.4 ns | slow_cold | 81.56 ns (27.2 %) | met |
+| power-down release to output within 2 LSB, with the sequencer | at most 2000 ns | 1212 ns | slow_cold | 788.4 ns (39.4 %) | met |
+| active supply current at 3.3 V | at most 1.3 mA | 0.9959 mA | tt | 0.3041 mA (23.4 %) | met |
+| power-down supply current at 3.6 V and 100 C | at most 2 uA | 0.559 uA | fast_hot | 1.441 uA (72.0 %) | met |
 | whole macro woken by the sequencer, output error against the ideal transfer, typical | at most 4 LSB | 0.4568 LSB | tt | 3.543 LSB (88.6 %) | met |
 | whole macro woken by the sequencer, output error against the ideal transfer | at most 4 LSB | 0.7277 LSB | slow_cold | 3.272 LSB (81.8 %) | met |
-| phase margin of the Vrefp buffer loop | at least 60 deg | 84.25 deg | fast_hot | 24.25 deg (40.4 %) | met |
-| phase margin of the Vrefn amplifier loop | at least 60 deg | 69.55 deg | fast_hot | 9.552 deg (15.9 %) | met |
+| phase margin of the Vrefp buffer loop | at least 60 deg | 84.09 deg | fast_hot | 24.09 deg (40.2 %) | met |
+| phase margin of the Vrefn amplifier loop | at least 60 deg | 69.66 deg | fast_hot | 9.657 deg (16.1 %) | met |
 | phase margin of the output buffer loop into 5 pF | at least 60 deg | 67.84 deg | fast_hot | 7.836 deg (13.1 %) | met |
-| bias start-up time from enable and from a supply ramp | at most 300 ns | 184.2 ns | fast_hot | 115.8 ns (38.6 %) | met |
+| bias start-up time from enable and from a supply ramp | at most 300 ns | 192.2 ns | fast_hot | 107.8 ns (35.9 %) | met |
 | real-number model against the transistors at 32 codes | at most 0.5 LSB | 0.01363 LSB | slow_cold | 0.4864 LSB (97.3 %) | met |
 | sequencer self-checking bench around the model, failures | at most 0 | 0 | tt | 0 | met |
 | sequencer reset test in Icarus, unknown outputs | at most 0 | 0 | tt | 0 | met |
 | sequencer setup and hold slack at the slow and fast corners, 5% derate | at least 0 ns | 0.1057 ns | tt | 0.1057 ns | met |
 | sequencer routed with no violation | at most 0 | 0 | tt | 0 | met |
-| step from code 0 to 557 and back to within 1 LSB, 5 pF | at most 300 ns | 206.7 ns | slow_cold | 93.34 ns (31.1 %) | met |
-| largest enable level at the shifter outputs, AVDD ramp with DVDD at 0 V, then DVDD ramp with PD high | at most 0.3 V | 6.902e-05 V | slow_cold | 0.2999 V (100.0 %) | met |
-| largest AVDD current after the ramp, DVDD absent then ramping, PD high | at most 2 uA | 0.2447 uA | fast_hot | 1.755 uA (87.8 %) | met |
-| largest VOUT during the AVDD ramp and the DVDD ramp, PD high | at most 100 mV | 37.33 mV | slow_cold | 62.67 mV (62.7 %) | met |
-| power-down release to output within 2 LSB, with the sequencer, codes 0, 512 and 557 | at most 2000 ns | 1187 ns | slow_cold | 813.2 ns (40.7 %) | met |
+| step from code 0 to 557 and back to within 1 LSB, 5 pF | at most 300 ns | 146.4 ns | slow_cold | 153.6 ns (51.2 %) | met |
+| size of the one-LSB steps 511 to 512 and back, 5 pF | 0.5 to 1.5 LSB | 0.9993 LSB | slow_cold | 0.4993 LSB (99.9 %) | met |
+| size of the one-LSB steps up from 63, 255, 495, 527, 600, 767 and 959 and back, 5 pF | 0.5 to 1.5 LSB | 0.999 LSB | fast_hot | 0.499 LSB (99.8 %) | met |
+| excursion outside the band between the two levels, steps 511 to 512 and back | at most 4 LSB | 0.2323 LSB | fast_hot | 3.768 LSB (94.2 %) | met |
+| excursion outside the band between the two levels, steps up from 63, 255, 495, 527, 600, 767 and 959 and back | at most 4 LSB | 0.6779 LSB | tt | 3.322 LSB (83.1 %) | met |
+| one-LSB step to within 0.5 LSB, 511 to 512 and back, 5 pF | at most 60 ns | 29.44 ns | slow_cold | 30.56 ns (50.9 %) | met |
+| one-LSB step to within 0.5 LSB, up from 63, 255, 495, 527, 600, 767 and 959 and back, 5 pF | at most 60 ns | 43.81 ns | slow_cold | 16.19 ns (27.0 %) | met |
+| peak of the column lines that are off before and after, steps 511 to 512 and back | at most 0.3 V | 0.001033 V | fast_hot | 0.299 V (99.7 %) | met |
+| peak of the column lines that are off before and after, steps up from 63, 255, 495, 527, 600, 767 and 959 and back | at most 0.3 V | 0.001031 V | fast_hot | 0.299 V (99.7 %) | met |
+| peak of the column lines that are off before and after, steps 496 to 528 and back | at most 0.3 V | 0.00223 V | fast_hot | 0.2978 V (99.3 %) | met |
+| largest enable level at the shifter outputs, AVDD ramp with DVDD at 0 V, then DVDD ramp with PD high | at most 0.3 V | 0.0002156 V | slow_cold | 0.2998 V (99.9 %) | met |
+| largest AVDD current after the ramp, DVDD absent then ramping, PD high | at most 2 uA | 0.2768 uA | fast_hot | 1.723 uA (86.2 %) | met |
+| largest VOUT during the AVDD ramp and the DVDD ramp, PD high | at most 100 mV | 37.38 mV | slow_cold | 62.62 mV (62.6 %) | met |
+| power-down release to output within 2 LSB, with the sequencer, codes 0, 512 and 557 | at most 2000 ns | 1185 ns | slow_cold | 815.3 ns (40.8 %) | met |
 | output error against the ideal output when READY rises, code 1023 | within +-2 LSB | -0.5537 LSB | slow_cold | 1.446 LSB (72.3 %) | met |
-| output error against the ideal output when READY rises, codes 0, 512 and 557 | within +-2 LSB | 0.7293 LSB | slow_cold | 1.271 LSB (63.5 %) | met |
-| READY's rise after PD falls, code 1023 | 1630 to 1660 ns | 1646 ns | slow_cold | 14.26 ns (0.9 %) | met |
-| READY's rise after PD falls, codes 0, 512 and 557 | 1630 to 1660 ns | 1646 ns | slow_cold | 14.25 ns (0.9 %) | met |
+| output error against the ideal output when READY rises, codes 0, 512 and 557 | within +-2 LSB | 0.7292 LSB | slow_cold | 1.271 LSB (63.5 %) | met |
+| READY's rise after PD falls, code 1023 | 1630 to 1660 ns | 1645 ns | slow_cold | 14.67 ns (0.9 %) | met |
+| READY's rise after PD falls, codes 0, 512 and 557 | 1630 to 1660 ns | 1645 ns | slow_cold | 14.67 ns (0.9 %) | met |
 
-In the same run `signoff run signoff/dac.toml` ended SIGNOFF PASS and caught its three planted faults
+In the same run `signoff run signoff/dac.toml` ended SIGNOFF PASS and caught its four planted faults
 (refn_amp's Miller capacitor too small, the column switches at the fine unit's length, EN_REF without
-its register). The core configuration caught its own, the strip interleave off by one.
+its register, the binary column order restored in the generator and the decode). The core configuration
+caught its own, the strip interleave off by one.
 
-The INL stretch row, which gates nothing, is missed since the output buffer's fold was changed for its
-loop margin: the worst of the 16 fixed samples went from -0.97 to -1.13 LSB. The real-number model,
-whose spread now agrees with the transistor samples, holds 1 LSB on 93.5 to 95.2 % of its seeds and
-2 LSB on all of them (datasheet, Real-number model).
+The INL stretch row, which gates nothing, is met in this run at 0.97 LSB, where the run before gave
+-1.13 LSB. No device of the ladder, the buffer or the references changed between them: the fixed samples
+drew other mismatch once the shifters and the decoder gained devices, most likely because ngspice draws
+each device's mismatch in turn through the netlist. A draw of other samples outside the project gave
+-1.04 LSB, so the stretch is not held on every draw. The real-number model, whose spread agrees with the
+transistor samples, holds 1 LSB on 93.5 to 95.2 % of its seeds and 2 LSB on all of them (datasheet,
+Real-number model). Reference symmetry moved with the same draw, from -2.38 to +4.43 mV at worst.
 
 Aims beyond the rows, on the schematic amplifiers with the extracted core:
 
 | Aim | Figure | Status |
 |---|---|---|
-| wake-up within 1.8 us at slow_cold, every code | 1213 ns | met |
+| wake-up within 1.8 us at slow_cold, every code | 1212 ns | met |
 | VOUT within 2 LSB when READY rises, every corner | 0.73 LSB at worst | met |
-| outbuf's margin 65 deg or more, every corner and crossing | 67.8 deg at worst (67.3 deg over the crossings) | met |
-| full-scale steps and the step to 557 within 200 ns at slow_cold | 206, 221, 207 ns (rise, fall, mid) | missed |
-| CI within 45 minutes on 8 cores | 67 minutes | missed |
-| `make` within 15 minutes on 8 cores | about 18 minutes, estimated from the CI run's tt runs | missed |
+| outbuf's margin 65 deg or more, every corner and crossing | 67.8 deg at worst (67.3 deg over the crossings, run on cac775c) | met |
+| full-scale steps and the step to 557 within 200 ns at slow_cold | 206.5, 218.4, 146.4 ns (rise, fall, mid) | missed |
+| excursion of the one-LSB steps within 2 LSB, every corner | 0.68 LSB at worst | met |
+| one-LSB steps settled to 0.5 LSB within 30 ns, every corner | 43.8 ns at worst (767 at slow_cold); 29.4 ns at worst at 511/512 | missed |
+| CI within 45 minutes on 8 cores | 52 minutes | missed |
+| `make` within 15 minutes on 8 cores | MAKE_TIME | missed |
 
 The core configuration (`signoff run signoff/core.toml`) signs off ladder_core alone with SIGNOFF PASS:
 zero DRC errors in Magic's and KLayout's decks, an LVS match, and the ratio of the two ladder halves on

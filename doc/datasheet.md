@@ -92,14 +92,15 @@ rising edge within 2 LSB at every corner and at codes 0, 512, 557 and 1023. An i
 sequencer and its timing are checked by `seq_bench` (Icarus, around the real-number model) and `seq_flow`
 (the stock OpenROAD flow on sky130hd, timed at the slow and fast corners with a 5 % derate).
 
-VOUT is within 2 LSB of its code 1213 ns after PD falls, worst at slow_cold, and its error when READY
-rises is at most 0.73 LSB (`wake` bench at codes 0, 512, 557 and 1023, CI run of cac775c, schematic cells
-with the extracted core). The `wake` bench runs at reltol 1e-4, because at the default the simulated
-sequencer of kit cells can count short at fast_hot.
+VOUT is within 2 LSB of its code 1212 ns after PD falls, worst at slow_cold, and its error when READY
+rises is at most 0.73 LSB (`wake` bench at codes 0, 512, 557 and 1023, CI run of 53d298d, schematic cells
+with the extracted core). The `wake` bench runs with Gear integration and clock edges of 0.2 ns, because
+with the trapezoidal rule and 1 ns edges the simulated sequencer of kit cells can count wrong at
+fast_hot.
 
 ## Electrical characteristics
 
-Every figure in this section comes from the CI run of commit cac775c (`.ci/run` on a clean clone,
+Every figure in this section comes from the CI run of commit 53d298d (`.ci/run` on a clean clone,
 `signoff run signoff/dac.toml`). The leaf cells are simulated from their schematics with the kit's
 models, the upper levels carry estimated wire loads, and the sequencer runs as kit standard cells. The
 coarse ladder core is drawn, and every macro bench simulates its extraction in place of its sheet, so
@@ -117,40 +118,50 @@ project's own cover codes 0, 512 and 557 beside the locked row's code 1023.
 
 | Row | Limit | tt | slow_cold | fast_hot | Netlist |
 |---|---|---|---|---|---|
-| DNL at all 1024 codes, transistors | within +-0.5 LSB | 0.001248 | 0.0001436 | -0.0005883 | schematic |
-| INL, endpoint fit at the 33 coarse boundaries, under mismatch | within +-2 LSB | -1.128 | -1.127 | -1.077 | schematic |
-| INL stretch goal, same run (stretch) | within +-1 LSB | -1.128 | -1.127 | -1.077 | schematic |
-| Vrefp + Vrefn - 2 VCM under mismatch | within +-10 mV | -2.175 | -2.377 | -2.12 | schematic |
-| full-scale rising step to within 1 LSB, 5 pF | at most 300 ns | 169.4 | 205.8 | 156.7 | schematic |
-| full-scale falling step to within 1 LSB, 5 pF | at most 300 ns | 175.3 | 221.3 | 135 | schematic |
-| power-down release to output within 2 LSB, with the sequencer | at most 2000 ns | 989.6 | 1213 | 911.8 | schematic |
-| active supply current at 3.3 V | at most 1.3 mA | 0.996 |  |  | schematic |
-| power-down supply current at 3.6 V and 100 C | at most 2 uA |  |  | 0.6298 | schematic |
+| DNL at all 1024 codes, transistors | within +-0.5 LSB | 0.0001763 | 0.0001414 | -0.000773 | schematic |
+| INL, endpoint fit at the 33 coarse boundaries, under mismatch | within +-2 LSB | 0.8578 | -0.7713 | 0.9683 | schematic |
+| INL stretch goal, same run (stretch) | within +-1 LSB | 0.8578 | -0.7713 | 0.9683 | schematic |
+| Vrefp + Vrefn - 2 VCM under mismatch | within +-10 mV | 4.278 | 4.433 | 4.038 | schematic |
+| full-scale rising step to within 1 LSB, 5 pF | at most 300 ns | 167.2 | 206.5 | 157.6 | schematic |
+| full-scale falling step to within 1 LSB, 5 pF | at most 300 ns | 160 | 218.4 | 138.4 | schematic |
+| power-down release to output within 2 LSB, with the sequencer | at most 2000 ns | 987 | 1212 | 911.6 | schematic |
+| active supply current at 3.3 V | at most 1.3 mA | 0.9959 |  |  | schematic |
+| power-down supply current at 3.6 V and 100 C | at most 2 uA |  |  | 0.559 | schematic |
 | whole macro woken by the sequencer, output error against the ideal transfer, typical | at most 4 LSB | 0.4568 |  |  | schematic |
-| whole macro woken by the sequencer, output error against the ideal transfer | at most 4 LSB | 0.4568 | 0.7277 | 0.4003 | schematic |
-| phase margin of the Vrefp buffer loop | at least 60 deg | 88.19 | 92.4 | 84.25 | schematic |
-| phase margin of the Vrefn amplifier loop | at least 60 deg | 72.07 | 74.63 | 69.55 | schematic |
+| whole macro woken by the sequencer, output error against the ideal transfer | at most 4 LSB | 0.4568 | 0.7277 | 0.4006 | schematic |
+| phase margin of the Vrefp buffer loop | at least 60 deg | 88.05 | 92.28 | 84.09 | schematic |
+| phase margin of the Vrefn amplifier loop | at least 60 deg | 72.16 | 74.71 | 69.66 | schematic |
 | phase margin of the output buffer loop into 5 pF | at least 60 deg | 69.76 | 71.44 | 67.84 | schematic |
-| bias start-up time from enable and from a supply ramp | at most 300 ns | 114.9 | 126.4 | 184.2 | schematic |
+| bias start-up time from enable and from a supply ramp | at most 300 ns | 125.6 | 136.2 | 192.2 | schematic |
 | real-number model against the transistors at 32 codes | at most 0.5 LSB | 0.01152 | 0.01363 | 0.01249 | schematic |
 | sequencer self-checking bench around the model, failures | at most 0 | 0 |  |  | configured |
 | sequencer reset test in Icarus, unknown outputs | at most 0 | 0 |  |  | configured |
 | sequencer setup and hold slack at the slow and fast corners, 5% derate | at least 0 ns | 0.1057 |  |  | configured |
 | sequencer routed with no violation | at most 0 | 0 |  |  | configured |
-| step from code 0 to 557 and back to within 1 LSB, 5 pF | at most 300 ns | 171.7 | 206.7 | 146.9 | schematic |
-| largest enable level at the shifter outputs, AVDD ramp with DVDD at 0 V, then DVDD ramp with PD high | at most 0.3 V |  | 6.902e-05 | 5.448e-05 | schematic |
-| largest AVDD current after the ramp, DVDD absent then ramping, PD high | at most 2 uA |  | 0.1029 | 0.2447 | schematic |
-| largest VOUT during the AVDD ramp and the DVDD ramp, PD high | at most 100 mV |  | 37.33 | 25.67 | schematic |
-| power-down release to output within 2 LSB, with the sequencer, codes 0, 512 and 557 | at most 2000 ns | 976.4 | 1187 | 893.4 | schematic |
+| step from code 0 to 557 and back to within 1 LSB, 5 pF | at most 300 ns | 129.8 | 146.4 | 127 | schematic |
+| size of the one-LSB steps 511 to 512 and back, 5 pF | 0.5 to 1.5 LSB | 0.9996 | 0.9993 | 0.9994 | schematic |
+| size of the one-LSB steps up from 63, 255, 495, 527, 600, 767 and 959 and back, 5 pF | 0.5 to 1.5 LSB | 0.9992 | 0.9993 | 0.999 | schematic |
+| excursion outside the band between the two levels, steps 511 to 512 and back | at most 4 LSB | 0.1632 | 0.1608 | 0.2323 | schematic |
+| excursion outside the band between the two levels, steps up from 63, 255, 495, 527, 600, 767 and 959 and back | at most 4 LSB | 0.6779 | 0.6003 | 0.6547 | schematic |
+| one-LSB step to within 0.5 LSB, 511 to 512 and back, 5 pF | at most 60 ns | 19.95 | 29.44 | 15.33 | schematic |
+| one-LSB step to within 0.5 LSB, up from 63, 255, 495, 527, 600, 767 and 959 and back, 5 pF | at most 60 ns | 35.72 | 43.81 | 32.91 | schematic |
+| peak of the column lines that are off before and after, steps 511 to 512 and back | at most 0.3 V | 0.0008431 | 0.0006804 | 0.001033 | schematic |
+| peak of the column lines that are off before and after, steps up from 63, 255, 495, 527, 600, 767 and 959 and back | at most 0.3 V | 0.000858 | 0.0007035 | 0.001031 | schematic |
+| peak of the column lines that are off before and after, steps 496 to 528 and back | at most 0.3 V | 0.001708 | 0.001147 | 0.00223 | schematic |
+| largest enable level at the shifter outputs, AVDD ramp with DVDD at 0 V, then DVDD ramp with PD high | at most 0.3 V |  | 0.0002156 | 5.472e-05 | schematic |
+| largest AVDD current after the ramp, DVDD absent then ramping, PD high | at most 2 uA |  | 0.1159 | 0.2768 | schematic |
+| largest VOUT during the AVDD ramp and the DVDD ramp, PD high | at most 100 mV |  | 37.38 | 21.98 | schematic |
+| power-down release to output within 2 LSB, with the sequencer, codes 0, 512 and 557 | at most 2000 ns | 974.4 | 1185 | 890.1 | schematic |
 | output error against the ideal output when READY rises, code 1023 | within +-2 LSB | -0.3106 | -0.5537 | -0.4004 | schematic |
-| output error against the ideal output when READY rises, codes 0, 512 and 557 | within +-2 LSB | 0.4576 | 0.7293 | 0.1605 | schematic |
-| READY's rise after PD falls, code 1023 | 1630 to 1660 ns | 1645 | 1646 | 1645 | schematic |
-| READY's rise after PD falls, codes 0, 512 and 557 | 1630 to 1660 ns | 1645 | 1646 | 1645 | schematic |
+| output error against the ideal output when READY rises, codes 0, 512 and 557 | within +-2 LSB | 0.4575 | 0.7292 | 0.1605 | schematic |
+| READY's rise after PD falls, code 1023 | 1630 to 1660 ns | 1645 | 1645 | 1645 | schematic |
+| READY's rise after PD falls, codes 0, 512 and 557 | 1630 to 1660 ns | 1645 | 1645 | 1645 | schematic |
 
 ## Curves
 
 The curves below are drawn by `make plots` (scripts/plots.tcl, gnuplot) from the folders of the CI run of
-cac775c, except the model's distribution, which comes from `make model-mc`.
+53d298d, except the model's distribution, which comes from `make model-mc`, the settling against step
+size, from `make step-sizes`, and the carry step, from single runs named beside it.
 
 ![DNL against code](plots/dnl.png)
 
@@ -161,16 +172,16 @@ each tap voltage.
 ![INL against code](plots/inl.png)
 
 INL against the endpoint line on the nominal devices, from the same transfer. It stays within 0.05 LSB.
-The INL row of the table is the worst of 16 mismatch samples at the 33 coarse boundaries (-1.13 LSB),
+The INL row of the table is the worst of 16 mismatch samples at the 33 coarse boundaries (0.97 LSB),
 and most of it is the buffer's offset changing between its PMOS and NMOS pairs, since the taps alone
-(`ladder_inl_lsb`) stayed within -0.29 to +0.26 LSB in the same samples.
+(`ladder_inl_lsb`) stayed within -0.26 to +0.29 LSB in the same samples.
 
 ![Full-scale steps](plots/settle.png)
 
 Full-scale steps into 5 pF at the three corners, with the error against the final value and the 1 LSB
 band (`settle` bench, schematic cells with the extracted core). The slowest, slow_cold, settles in
-206 ns rising and 194 ns falling. The step from 1023 to 256, held by the recovery of VREFN, takes
-221 ns there, and the step from 557 to 0 takes 207 ns.
+206 ns rising and 218 ns falling. The step from 1023 to 256, held by the recovery of VREFN, takes
+208 ns there, and the step to 557 and back 146 ns at worst.
 
 ![Tap switch resistance](plots/switch_r.png)
 
@@ -194,7 +205,7 @@ sequencer as kit cells, schematic cells with the extracted core). READY rises 16
 
 AVDD current at code 512 through a wake-up at 0.3 us and a power-down at 2.7 us (`supply` bench,
 schematic cells with the extracted core). The active current of AVDD and DVDD together is 0.996 mA at tt
-and 1.62 mA at fast_hot (3.6 V, 100 C). In power-down it is 0.43 uA at tt and 0.63 uA at fast_hot.
+and 1.60 mA at fast_hot (3.6 V, 100 C). In power-down it is 0.36 uA at tt and 0.56 uA at fast_hot.
 
 ### One-LSB steps
 
@@ -204,7 +215,8 @@ extracted core): the major carry 511/512, row carries at 63, 255, 767 and 959, c
 outside the band between the two levels (at most 4 LSB), the time to settle within 0.5 LSB (at most
 60 ns) and the peak of the column lines that are off before and after (at most 0.3 V), at every corner.
 One more run, the 32-LSB step 496 to 528 and back, is gated on the column lines alone. The glitch impulse is the area between VOUT and its new level over the 300 ns
-after each code edge of the major carry, the worse of the two; it is reported, not gated.
+after each code edge of the major carry, the worse of the two; it is reported, not gated. The table
+is from the runs of the CI run of 53d298d.
 
 | Figure (worst over the steps) | tt | slow_cold | fast_hot |
 |---|---|---|---|
@@ -311,7 +323,7 @@ drawn as a whole curve from 0.7 to 2.3 V, from the measured curves' modes, becau
 pairs sets INL.
 
 The `model` bench compares the model with the transistor macro at 32 codes that cover the whole range
-and the carries at the binary boundaries (CI run of cac775c, schematic cells with the extracted core).
+and the carries at the binary boundaries (CI run of 53d298d, schematic cells with the extracted core).
 The transistor side is the buffer alone at the taps of one macro operating point, which must give the
 macro's own output at code 557 within 0.05 LSB (0.0004 to 0.0009 LSB in this run):
 
@@ -337,24 +349,27 @@ each yield's 95 % Clopper-Pearson interval:
 
 ![Model INL distribution](plots/model_mc.png)
 
-The 16 transistor samples of the `inl` row gave -1.13, -1.13 and -1.08 LSB at worst, which 96.6, 97.7
-and 95.0 % of the model's seeds stay within. The model's INL sigma is 0.94 to 1.05 times that of the 16
-samples at each corner. The INL stretch row of 1 LSB is therefore held on about 95 % of dies and is
-missed by the fixed samples, while the 2 LSB row holds on every seed.
+In the CI run of cac775c the 16 transistor samples of the `inl` row gave -1.13, -1.13 and -1.08 LSB at
+worst, which 96.6, 97.7 and 95.0 % of the model's seeds stay within; the model's INL sigma is 0.94 to
+1.05 times that of those 16 samples at each corner. In the CI run of 53d298d the same seeds drew other
+mismatch, since the shifters and the decoder gained devices, and gave 0.86, -0.77 and 0.97 LSB. The INL
+stretch row of 1 LSB is held on about 95 % of dies, so a draw of 16 samples may meet it or miss it, while
+the 2 LSB row holds on every seed.
 
 ## Mismatch summary
 
 | Figure | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|
-| INL, worst of the 16 fixed samples | -1.13 LSB | -1.13 LSB | -1.08 LSB | `inl` row |
+| INL, worst of the 16 fixed samples | 0.86 LSB | -0.77 LSB | 0.97 LSB | `inl` row, CI run of 53d298d |
 | INL within 1 LSB, model | 95.1 % | 95.2 % | 93.5 % | `make model-mc`, 1000 seeds |
-| VREFP + VREFN - 2 VCM, worst of the row's 20 | -2.18 mV | -2.38 mV | -2.12 mV | `symmetry` row |
+| VREFP + VREFN - 2 VCM, worst of the row's 20 | 4.28 mV | 4.43 mV | 4.04 mV | `symmetry` row, CI run of 53d298d |
 | same, sigma over 60 samples | 1.62 mV | 1.70 mV | 1.56 mV | `make mismatch-runs` |
 | same, abs(mean) + 3 sigma over 60 samples | 5.1 mV | 5.3 mV | 4.8 mV | `make mismatch-runs` |
 | refp_amp offset sigma, 60 samples | 1.87 mV | 1.85 mV | 1.89 mV | `make mismatch-runs` |
 | refn_amp offset sigma, 60 samples | 0.79 mV | 0.84 mV | 0.76 mV | `make mismatch-runs` |
 | outbuf offset sigma at 0.7 / 1.5 / 2.3 V, 60 samples | 2.82 / 1.57 / 1.91 mV | 3.03 / 1.83 / 1.99 mV | 2.70 / 1.43 / 1.91 mV | `make buffer-offset` |
 
-The symmetry row's 20 fixed samples understate refn_amp's spread, and the 3 sigma figure over 60 samples
-is the one to budget against the 10 mV limit. Every sample figure is from schematic cells with the
+The figures over 60 samples come from the netlist of cac775c, whose draw the symmetry row's 20 samples
+then shared; that draw understated refn_amp's spread, and the 3 sigma figure over 60 samples is the one
+to budget against the 10 mV limit. The row's draw in 53d298d, 4.0 to 4.4 mV at worst, lies within it. Every sample figure is from schematic cells with the
 extracted core.

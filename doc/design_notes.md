@@ -534,61 +534,59 @@ reltol.
 
 ## Bench run times
 
-CPU minutes by bench and corner in the CI run of cac775c on a clean clone, 8 cores, eight runs at a time.
+CPU minutes by bench and corner in the CI run of 53d298d on a clean clone, 8 cores, eight runs at a time.
 Each run uses one ngspice thread, so a run's wall time is its CPU time. The figure in brackets is the
 number of runs, and the last column gives when the bench's first run started and its last ended,
 counted from the start of the spec check.
 
 | Bench | Runs | CPU min | tt | slow_cold | fast_hot | Started, ended (min into the spec check) |
 |---|---|---|---|---|---|---|
-| dnl | 3 | 14.0 | 5.0 (1) | 4.3 (1) | 4.8 (1) | 0.0, 5.0 |
-| inl | 48 | 25.1 | 9.4 (16) | 7.9 (16) | 7.8 (16) | 0.0, 5.3 |
-| symmetry | 60 | 24.5 | 8.9 (20) | 8.3 (20) | 7.4 (20) | 4.7, 8.2 |
-| settle | 3 | 10.9 | 3.7 (1) | 3.5 (1) | 3.7 (1) | 7.8, 11.6 |
-| wake | 12 | 212.9 | 72.5 (4) | 71.5 (4) | 68.8 (4) | 8.0, 59.7 |
-| supply | 2 | 18.6 | 8.5 (1) |  | 10.1 (1) | 8.1, 18.3 |
-| function | 3 | 38.6 | 11.8 (1) | 14.1 (1) | 12.8 (1) | 11.3, 25.6 |
-| stab_refp | 3 | 1.4 | 0.5 (1) | 0.5 (1) | 0.4 (1) | 16.6, 18.0 |
-| stab_refn | 3 | 1.6 | 0.5 (1) | 0.5 (1) | 0.5 (1) | 18.0, 19.1 |
-| stab_buf | 3 | 0.3 | 0.1 (1) | 0.1 (1) | 0.1 (1) | 18.8, 19.1 |
-| startup | 3 | 0.4 | 0.1 (1) | 0.2 (1) | 0.1 (1) | 19.1, 19.4 |
-| model | 3 | 12.9 | 4.6 (1) | 4.2 (1) | 4.1 (1) | 19.3, 27.2 |
-| seq_bench | 1 | 0.0 | 0.0 (1) |  |  | 23.6, 23.6 |
-| seq_reset | 1 | 0.0 | 0.0 (1) |  |  | 23.6, 23.6 |
-| seq_flow | 1 | 1.2 | 1.2 (1) |  |  | 23.6, 24.8 |
-| supply_ramp | 2 | 18.9 |  | 10.5 (1) | 8.4 (1) | 23.8, 34.3 |
-| all | 151 | 381.3 | | | | 0, 59.7 |
+| dnl | 3 | 14.0 | 5.1 (1) | 4.3 (1) | 4.5 (1) | 0.0, 5.1 |
+| inl | 48 | 27.2 | 11.8 (16) | 8.4 (16) | 7.1 (16) | 0.0, 5.4 |
+| symmetry | 60 | 24.8 | 8.9 (20) | 8.9 (20) | 7.1 (20) | 5.0, 8.4 |
+| settle | 3 | 12.1 | 4.1 (1) | 4.0 (1) | 4.0 (1) | 8.1, 12.2 |
+| wake | 12 | 109.5 | 35.1 (4) | 42.2 (4) | 32.1 (4) | 8.3, 45.0 |
+| supply | 2 | 26.1 | 13.3 (1) |  | 12.8 (1) | 8.4, 21.7 |
+| function | 3 | 50.0 | 16.3 (1) | 18.7 (1) | 15.1 (1) | 12.2, 30.9 |
+| stab_refp | 3 | 1.2 | 0.3 (1) | 0.4 (1) | 0.5 (1) | 16.4, 17.5 |
+| stab_refn | 3 | 1.0 | 0.3 (1) | 0.3 (1) | 0.3 (1) | 17.1, 17.8 |
+| stab_buf | 3 | 0.3 | 0.1 (1) | 0.1 (1) | 0.1 (1) | 17.7, 17.9 |
+| startup | 3 | 0.5 | 0.2 (1) | 0.2 (1) | 0.1 (1) | 17.9, 18.2 |
+| model | 3 | 10.2 | 3.5 (1) | 3.4 (1) | 3.3 (1) | 18.1, 21.9 |
+| seq_bench | 1 | 0.0 | 0.0 (1) |  |  | 21.2, 21.3 |
+| seq_reset | 1 | 0.0 | 0.0 (1) |  |  | 21.3, 21.3 |
+| seq_flow | 1 | 1.2 | 1.2 (1) |  |  | 21.3, 22.4 |
+| small_steps | 27 | 32.3 | 12.0 (9) | 10.4 (9) | 9.9 (9) | 21.6, 28.5 |
+| supply_ramp | 2 | 18.6 |  | 10.1 (1) | 8.4 (1) | 27.7, 37.9 |
+| all | 178 | 328.9 | | | | 0, 45.0 |
 
-The whole `.ci/run` took 67 minutes: 59.8 minutes of spec check, 6.8 minutes for the three
-planted faults, and the views, the measurement tests and the core configuration (beside the macro's)
-in the rest. That misses the 45 minutes aimed at. We cut where no figure needed the time:
+The whole `.ci/run` took 52 minutes: 45.1 minutes of spec check, 7.0 minutes for the four planted
+faults, and the views, the measurement tests and the core configuration (beside the macro's) in the
+rest. The CI run of cac775c took 67 minutes with 381 CPU minutes; this one spent 329, of which the
+`small_steps` bench is 32 (27 runs). What took the time back is the wake-up benches: Gear integration
+with 0.2 ns clock edges at the default reltol in place of reltol 1e-4 (Wake-up and READY) took `wake`
+from 213 to 110 CPU minutes. `function` (15 to 19 minutes a run) and `supply` (13 minutes) are now the
+longest single runs after the wake cases, and the last wake case ends the spec check at 45 minutes.
 
-- The `model` bench takes its transistor side from one macro operating point and the buffer alone
-  (15 to 4.6 minutes a corner), and the taps leave every operating point in one raw file (16 s a run
-  of `dnl`, `inl` and `model`).
-- `wake` runs its four codes as separate runs side by side (29 minutes in series at slow_cold before).
-- `function` steps its codes from 150 ns after READY, 5.3 us in place of 5.7 us.
-- signoff starts the runs in the order of the rows, with the locked rows first. The supply ramp's two
-  long runs now come before the wake cases, and the core configuration runs beside the macro's.
+That still misses the 45 minutes aimed at for the whole of CI, by 7 minutes. Three attempts are on
+record: the cuts of the CI run of cac775c (the model bench from one operating point, the wake codes as
+separate runs, a shorter function dwell, the row order; 67 minutes), Gear integration with device
+bypass (e5ad0ca; bypass took a further quarter off these runs but moved the wake-up figures, so it was
+dropped, and was not run through CI), and Gear integration alone, this run (52 minutes). The range-1 work was planned to fit in 60 minutes: this
+run leaves it 8 minutes. A faster path would simulate the sequencer's wake-up once and start the
+function, supply and wake runs from its state.
 
-What took the time back is the sequencer. The whole run in the work tree at the default reltol (d7098ea,
-six runs at a time) spent 92 CPU minutes on `wake` and put READY one edge early at fast_hot. At reltol
-1e-4 the same twelve runs take 213 CPU minutes, 2.3 times as many, and the last wake case at fast_hot
-ends the spec check at 60 minutes. The largest remaining costs are the wake cases, `function` and `supply`, each a whole
-wake-up of the macro with the sequencer as kit cells, at about 0.1 s a time point and 1.25 points a
-nanosecond from the 50 MHz clock. A faster path would simulate the sequencer's wake-up once and
-start the other runs from its state, or take the counts from a sequencer whose netlist holds more hold
-margin so that the default tolerance serves. The range-1 work was planned to fit in 60 minutes, and this
-run leaves nothing: it is already 7 minutes over of that.
+`make` runs the benches at tt in four groups, eight runs at a time: `function` then the short benches
+on one core, the four wake cases then the linearity samples on four, `supply` then `dnl` on one, and
+`small_steps` on two. MAKE_SENTENCE
 
-Margins that moved in this run (CI of cac775c, schematic cells with the extracted core): wake-up from
-46 to 787 ns at slow_cold, outbuf's phase margin from 0.2 to 7.8 degrees, the falling full-scale step
-from 66 to 79 ns and the rise from 69 to 94 ns at slow_cold, the active current from 0.48 to 0.30 mA
-at tt, and the INL stretch row from 0.03 LSB to -0.13 LSB (missed, in signoff/pending).
-
-`make` runs the benches at tt in four groups, eight runs at a time. It was not timed whole after the
-last change of the wake deck. Packing the tt runs of this CI run into its groups gives about 18
-minutes.
+Margins that moved in this run against the CI run of cac775c (schematic cells with the extracted core):
+the step to 557 and back from 206.7 to 146.4 ns at slow_cold and the falling full-scale step at tt from
+175 to 160 ns, with the break-before-make shifters and the serpentine order; the INL samples from -1.13
+to 0.97 LSB at worst and the symmetry samples from -2.38 to +4.43 mV, because the fixed seeds drew other
+mismatch once the netlist gained devices (README, Results); the bias start-up at fast_hot from 184 to
+192 ns, the power-down current from 0.63 to 0.56 uA and the AVDD current after the supply ramp from
+0.24 to 0.28 uA. The other rows moved by less than 1 % of their limits.
 
 ## Real-number model
 
