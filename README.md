@@ -111,7 +111,7 @@ the extracted core within its own limit. The core measures about 996 x 101 um (1
 
 Everything open is listed with its reason in `signoff/pending`, which CI prints. The design notes give
 each figure's history, the CPU time of every bench, and the runs outside CI (`make crossings`,
-`make buffer`, `make mismatch`).
+`make buffer`, `make mismatch`, `make step-sizes`).
 
 ## Set-up
 
