@@ -101,7 +101,7 @@ Aims beyond the rows, on the schematic amplifiers with the extracted core:
 | excursion of the one-LSB steps within 2 LSB, every corner | 0.68 LSB at worst | met |
 | one-LSB steps settled to 0.5 LSB within 30 ns, every corner | 43.8 ns at worst (767 at slow_cold); 29.4 ns at worst at 511/512 | missed |
 | CI within 45 minutes on 8 cores | 52 minutes | missed |
-| `make` within 15 minutes on 8 cores | MAKE_TIME | missed |
+| `make` within 15 minutes on 8 cores | 16.6 minutes (on a clean clone with an empty HOME, after 53d298d) | missed |
 
 The core configuration (`signoff run signoff/core.toml`) signs off ladder_core alone with SIGNOFF PASS:
 zero DRC errors in Magic's and KLayout's decks, an LVS match, and the ratio of the two ladder halves on
@@ -119,8 +119,8 @@ The project needs the SKY130 PDK under `PDK_ROOT`, ngspice, xschem, Magic, Netge
 Tcl with tcllib, and `signoff`, the project's sign-off tool. Only a run whose last line reads SIGNOFF PASS is signed off;
 SIGNOFF OPEN means that everything that failed is on the list in `signoff/pending`.
 
-Build every view and run the macro's benches at the typical corner, side by side (about 18 minutes
-on 8 cores, estimated). The model bench and the supply ramp, whose rows sit at other corners, run in CI
+Build every view and run the macro's benches at the typical corner, side by side (16.6 minutes on 8
+cores, timed on a clean clone with an empty HOME). The model bench and the supply ramp, whose rows sit at other corners, run in CI
 only:
 
     make

@@ -576,9 +576,13 @@ dropped, and was not run through CI), and Gear integration alone, this run (52 m
 run leaves it 8 minutes. A faster path would simulate the sequencer's wake-up once and start the
 function, supply and wake runs from its state.
 
-`make` runs the benches at tt in four groups, eight runs at a time: `function` then the short benches
-on one core, the four wake cases then the linearity samples on four, `supply` then `dnl` on one, and
-`small_steps` on two. MAKE_SENTENCE
+`make` runs the benches at tt in four groups, eight runs at a time: `function` on one core, the four
+wake cases then the linearity samples on four, `supply` on one, and `small_steps` then `dnl` and the
+short benches on two. On a clean clone with an empty HOME it took 21.6 minutes with the short benches
+after `function` on its core and `dnl` after `supply`, and 16.6 minutes as now (both timed on the
+circuits of 53d298d). `function` alone, 16 minutes at tt, sets the time, so the 15 minutes aimed at are
+missed by about the length of the views and the slack of that one run; its locked rows take one run
+each.
 
 Margins that moved in this run against the CI run of cac775c (schematic cells with the extracted core):
 the step to 557 and back from 206.7 to 146.4 ns at slow_cold and the falling full-scale step at tt from
