@@ -469,10 +469,15 @@ README and the datasheet.
   at every corner; the 60 ns row holds. With attempt 2's decoder these were 40.5, 49.4 and 32.7 ns.
   At 959 and tt, VOUT is within 0.4 LSB of the new level 6 ns after the code edge, when the new row
   gate has turned on (ROW30 up and ROWB30 down at 3 to 3.5 ns), and then falls back to 0.37 LSB below
-  the old level at about 15 ns before it relaxes. VREFP dips by 0.25 LSB in the same window. Near the
-  top of the range the row gate's PMOS carries most of its channel charge, which it takes from BUS and
-  the new SEG line as it turns on and which returns through the column switch and the fine ladder; that
-  is the likely cause, but SEG and BUS were not saved, so it is not confirmed.
+  the old level at about 15 ns before it relaxes. VREFP dips by 0.25 LSB in the same window. A run with
+  BUS, SEG29 and SEG30 saved (`signoff sim` of this bench at 959 and tt, on a scratch copy of the deck
+  with three more vectors) shows the row gates' charge: as row 29 turns off, SEG29 jumps by 13.7 LSB
+  and BUS by 2.6 LSB; as row 30 turns on, SEG30 falls by 12.6 LSB and BUS to 2.1 LSB below its new
+  level, and both then relax through the column switch and the fine ladder with about 12 ns (BUS is
+  still 0.8 LSB low at 15 ns and 0.2 LSB at 30 ns), which VOUT follows. Near the top of the range the
+  row gate's PMOS carries most of the channel charge, so turning a gate on takes charge from BUS and its
+  SEG line. The row gates are in the drawn core, so balancing their charge (the NMOS and PMOS
+  widths, or half-size dummies on SEG) belongs with the layout of the fine segments.
 
 ## Wake-up and READY
 
