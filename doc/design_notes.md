@@ -472,7 +472,7 @@ README and the datasheet.
   the old level at about 15 ns before it relaxes. VREFP dips by 0.25 LSB in the same window. A run with
   BUS, SEG29 and SEG30 saved (`signoff sim` of this bench at 959 and tt, on a scratch copy of the deck
   with three more vectors) shows the row gates' charge: as row 29 turns off, SEG29 jumps by 13.7 LSB
-  and BUS by 2.6 LSB; as row 30 turns on, SEG30 falls by 12.6 LSB and BUS to 2.1 LSB below its new
+  and BUS by 2.6 LSB; as row 30 turns on, SEG30 falls by 12.6 LSB and BUS to 3.1 LSB below its new
   level, and both then relax through the column switch and the fine ladder with about 12 ns (BUS is
   still 0.8 LSB low at 15 ns and 0.2 LSB at 30 ns), which VOUT follows. Near the top of the range the
   row gate's PMOS carries most of the channel charge, so turning a gate on takes charge from BUS and its
