@@ -297,6 +297,9 @@ plan for drawing them:
   wire estimate.
 - The column decoder's true and complement outputs both run the full width, since the inversion for
   the odd rows is done in the decoder, not in the array.
+- The row gates' channel charge sets the slowest one-LSB steps, the row carries near the top of the
+  range (design notes, One-LSB steps and the serpentine column order), so their NMOS and PMOS charge is
+  to be balanced when the core is next drawn.
 
 ## Real-number model
 
