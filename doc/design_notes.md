@@ -567,7 +567,8 @@ counted from the start of the spec check.
 
 The whole `.ci/run` took 52 minutes: 45.1 minutes of spec check, 7.0 minutes for the four planted
 faults, and the views, the measurement tests and the core configuration (beside the macro's) in the
-rest. The CI run of cac775c took 67 minutes with 381 CPU minutes; this one spent 329, of which the
+rest. A second `.ci/run` on a clean clone of 1df51a7, whose circuits and benches are those of 53d298d,
+took 54 minutes (46.8 of spec check, 7.4 of faults) and wrote the same values.csv. The CI run of cac775c took 67 minutes with 381 CPU minutes; this one spent 329, of which the
 `small_steps` bench is 32 (27 runs). What took the time back is the wake-up benches: Gear integration
 with 0.2 ns clock edges at the default reltol in place of reltol 1e-4 (Wake-up and READY) took `wake`
 from 213 to 110 CPU minutes. `function` (15 to 19 minutes a run) and `supply` (13 minutes) are now the
