@@ -37,7 +37,7 @@ build/seq/dac_sequencer.spice: rtl/dac_sequencer.sv scripts/synth_sequencer.tcl 
 # The macro's benches at tt in four groups side by side, eight decks at most. A group is one or more
 # signoff calls, one after another (joined by +), each with its benches and its number of decks; signoff
 # starts a call's runs in the order of the rows, so the long transients get calls of their own and start
-# at once, and the four wake cases make way for the linearity samples. The function bench, about 15
+# at once, and the four wake cases make way for the linearity samples. The function bench, about 16
 # minutes at tt, sets the time; the other groups are packed to end before it. The model bench and the
 # supply ramp, whose rows sit at other corners, run in CI only.
 BENCH_GROUPS := function:1 wake:4+inl,symmetry:4 supply:1 \

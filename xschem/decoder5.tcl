@@ -96,10 +96,11 @@ foreach entry $pins {
 
 # INVERSION
 # The select and the bits must arrive together: at a carry of the bit above, both flip and the
-# outputs must hold, so INV comes from a level shifter of its own, loaded like the bits. Its shifter
+# outputs must hold, so INV comes from a level shifter of its own, the same cell as the bits'. Its shifter
 # breaks before it makes, so INV and INVB are both low for about a nanosecond. Each gate's PMOS takes
 # the local complement of its own NMOS gate, so in that window every gate is off and X and XB hold,
-# rather than both gates of a bit conducting and X sitting between A and AB.
+# rather than both gates of a bit conducting and X sitting between A and AB. The row decoder is the same
+# cell with INV tied low.
 inverter IN -2 -4 INV INVN 2 4 "twice the minimum: it drives ten PMOS gates"
 inverter IB -1 -4 INVB INVBN 2 4 "as IN, so both selects see one delay"
 for {set bit 0} {$bit < 5} {incr bit} {
