@@ -230,7 +230,8 @@ is from the runs of the CI run of 53d298d.
 ![Carry step before and after](plots/carry_step.png)
 
 The step 511 to 512 at slow_cold and fast_hot, before the serpentine column order (binary order, design
-at 504fd48) and after it, from single `small_steps` runs of each design at base 511. Before, VOUT left
+at 504fd48) and after it, from single `small_steps` runs of each design at base 511 (`signoff sim`,
+schematic cells with the extracted core). Before, VOUT left
 the band by 18 LSB at slow_cold and 44 LSB at fast_hot and took 126 to 164 ns to settle within 0.5 LSB,
 with a glitch impulse of 1.2 to 1.3 nV s.
 

@@ -427,7 +427,7 @@ README and the datasheet.
   new inverters are small (W 2/1, L 0.5) so that the latch keeps its speed. The enables share the
   shifter; their levels at power-up are unchanged (NB low, NA held high by CA). The shifter's block
   bench at the crossings ss, -40 C, 3.6 V, DVDD 1.62 V and ff, 100 C, 3.6 V, res/cap high (`signoff sim`
-  of benches/crossings/crossings.toml) gives OUT_B falling 0.54 to 0.96 ns and OUT rising 1.2 to 1.8 ns
+  of benches/crossings/crossings.toml, schematic) gives OUT_B falling 0.54 to 0.96 ns and OUT rising 1.2 to 1.8 ns
   after IN rises, and OUT falling 0.42 to 0.56 ns and OUT_B rising 2.1 to 2.2 ns after it falls: 0.7 to
   1.8 ns with both outputs low, against the skews below. With DVDD at 0 V both crossings hold OUT at
   0 V and OUT_B at AVDD.
@@ -441,7 +441,7 @@ README and the datasheet.
   208 to 214 ps at tt, 343 to 363 ps at slow_cold and 159 to 223 ps at fast_hot (inv_skew_ps), and with
   break before make the column lines that are off before and after a carry peak at 0.6 to 1.1 mV and
   the row lines at 1.4 to 2.3 mV, against 3 to 3.7 V before. At the crossings (`signoff sim` of
-  benches/crossings/crossings.toml, small_steps at 511) the skew is 357 ps at ss, -40 C, 3.0 V with
+  benches/crossings/crossings.toml, small_steps at 511, schematic cells with the extracted core) the skew is 357 ps at ss, -40 C, 3.0 V with
   res/cap low, 390 ps at ss, -40 C, 3.6 V with DVDD 1.62 V, 223 ps at ff, 100 C, 3.0 V with DVDD 1.62 V,
   and 160 ps at ff, 100 C, 3.6 V with res/cap high. The excursion there is 0.15 to 0.25 LSB and the
   settling 15.9 to 25.7 ns. At ss, -40 C, 3.6 V the off column lines peak at 34 mV, far below a gate's
@@ -454,11 +454,12 @@ README and the datasheet.
   and X and XB sat between A and AB: every predecode input high enough to pass, every column selected.
   At a one-LSB row carry this never showed, since A and AB of every bit are both low in the same window
   and X stays low. Each gate's PMOS now takes the local complement of its own NMOS gate (two small
-  inverters, INVN and INVBN), so in that window every gate is off and X and XB hold. Single runs with the
-  mended decoder: 1.7 mV on the 32-LSB step at tt (excursion 1.07 to 0.65 LSB) and 0.7 mV on the 4-LSB
+  inverters, INVN and INVBN), so in that window every gate is off and X and XB hold. Single `signoff sim`
+  runs with the mended decoder (schematic cells with the extracted core): 1.7 mV on the 32-LSB step at tt (excursion 1.07 to 0.65 LSB) and 0.7 mV on the 4-LSB
   step at slow_cold; the one-LSB rows moved by less than 5 ns. A row of the project's own now holds the
   off column lines below 0.3 V at every case of the bench and on the step 496 to 528.
-- The `settle` bench at slow_cold with the three changes (single run) gives 206.5 ns rising, 218.4 ns
+- The `settle` bench at slow_cold with the three changes (single `signoff sim` run, schematic cells
+  with the extracted core) gives 206.5 ns rising, 218.4 ns
   falling and 146.4 ns for the step to 557 and back, which was 206.7 ns in the CI run of cac775c. That
   step changes row and column at once; the lines were not saved in this run, so which of the three
   changes took the time off was not traced.
@@ -471,7 +472,7 @@ README and the datasheet.
   gate has turned on (ROW30 up and ROWB30 down at 3 to 3.5 ns), and then falls back to 0.37 LSB below
   the old level at about 15 ns before it relaxes. VREFP dips by 0.25 LSB in the same window. A run with
   BUS, SEG29 and SEG30 saved (`signoff sim` of this bench at 959 and tt, on a scratch copy of the deck
-  with three more vectors) shows the row gates' charge: as row 29 turns off, SEG29 jumps by 13.7 LSB
+  with three more vectors, schematic cells with the extracted core) shows the row gates' charge: as row 29 turns off, SEG29 jumps by 13.7 LSB
   and BUS by 2.6 LSB; as row 30 turns on, SEG30 falls by 12.6 LSB and BUS to 3.1 LSB below its new
   level, and both then relax through the column switch and the fine ladder with about 12 ns (BUS is
   still 0.8 LSB low at 15 ns and 0.2 LSB at 30 ns), which VOUT follows. Near the top of the range the
@@ -523,7 +524,8 @@ passed two states, and under the trapezoidal rule the flops' nodes rang from ste
 `function` and `supply` benches, which wake the macro with the sequencer too, take the same options.
 Device bypass took a quarter off these runs but moved the wake-up figures, so it is not used. The
 `supply_ramp` bench keeps the default, since none of its figures depends on the phase lengths. With the
-break-before-make level shifters, `wake` at slow_cold (single run) gave 1212 ns at code 1023, 1147 to
+break-before-make level shifters, `wake` at slow_cold (single `signoff sim` run, schematic cells with
+the extracted core) gave 1212 ns at code 1023, 1147 to
 1185 ns at the other codes, and READY at 1645 ns. The hold slack of 0.1 ns is thin, and the sequencer's netlist in the macro benches is the one
 from synthesis, without the flow's clock tree and hold buffers.
 
