@@ -541,47 +541,50 @@ reltol.
 
 ## Bench run times
 
-CPU minutes by bench and corner in the CI run of 53d298d on a clean clone, 8 cores, eight runs at a time.
+CPU minutes by bench and corner in the last CI run, of 064c3b9 (a clean clone with shared/ beside it,
+an empty HOME and CI=true), 8 cores, eight runs at a time. Its circuits and benches are those of 53d298d.
 Each run uses one ngspice thread, so a run's wall time is its CPU time. The figure in brackets is the
 number of runs, and the last column gives when the bench's first run started and its last ended,
 counted from the start of the spec check.
 
 | Bench | Runs | CPU min | tt | slow_cold | fast_hot | Started, ended (min into the spec check) |
 |---|---|---|---|---|---|---|
-| dnl | 3 | 14.0 | 5.1 (1) | 4.3 (1) | 4.5 (1) | 0.0, 5.1 |
-| inl | 48 | 27.2 | 11.8 (16) | 8.4 (16) | 7.1 (16) | 0.0, 5.4 |
-| symmetry | 60 | 24.8 | 8.9 (20) | 8.9 (20) | 7.1 (20) | 5.0, 8.4 |
-| settle | 3 | 12.1 | 4.1 (1) | 4.0 (1) | 4.0 (1) | 8.1, 12.2 |
-| wake | 12 | 109.5 | 35.1 (4) | 42.2 (4) | 32.1 (4) | 8.3, 45.0 |
-| supply | 2 | 26.1 | 13.3 (1) |  | 12.8 (1) | 8.4, 21.7 |
-| function | 3 | 50.0 | 16.3 (1) | 18.7 (1) | 15.1 (1) | 12.2, 30.9 |
-| stab_refp | 3 | 1.2 | 0.3 (1) | 0.4 (1) | 0.5 (1) | 16.4, 17.5 |
-| stab_refn | 3 | 1.0 | 0.3 (1) | 0.3 (1) | 0.3 (1) | 17.1, 17.8 |
-| stab_buf | 3 | 0.3 | 0.1 (1) | 0.1 (1) | 0.1 (1) | 17.7, 17.9 |
-| startup | 3 | 0.5 | 0.2 (1) | 0.2 (1) | 0.1 (1) | 17.9, 18.2 |
-| model | 3 | 10.2 | 3.5 (1) | 3.4 (1) | 3.3 (1) | 18.1, 21.9 |
-| seq_bench | 1 | 0.0 | 0.0 (1) |  |  | 21.2, 21.3 |
-| seq_reset | 1 | 0.0 | 0.0 (1) |  |  | 21.3, 21.3 |
-| seq_flow | 1 | 1.2 | 1.2 (1) |  |  | 21.3, 22.4 |
-| small_steps | 27 | 32.3 | 12.0 (9) | 10.4 (9) | 9.9 (9) | 21.6, 28.5 |
-| supply_ramp | 2 | 18.6 |  | 10.1 (1) | 8.4 (1) | 27.7, 37.9 |
-| all | 178 | 328.9 | | | | 0, 45.0 |
+| dnl | 3 | 14.7 | 5.4 (1) | 4.5 (1) | 4.8 (1) | 0.0, 5.4 |
+| inl | 48 | 28.6 | 11.8 (16) | 9.2 (16) | 7.5 (16) | 0.0, 5.6 |
+| symmetry | 60 | 27.1 | 9.7 (20) | 9.8 (20) | 7.7 (20) | 5.3, 9.1 |
+| settle | 3 | 12.1 | 4.1 (1) | 4.0 (1) | 4.0 (1) | 8.6, 12.7 |
+| wake | 12 | 112.5 | 36.8 (4) | 44.0 (4) | 31.7 (4) | 8.8, 47.8 |
+| supply | 2 | 26.7 | 14.0 (1) |  | 12.7 (1) | 9.0, 23.0 |
+| function | 3 | 56.3 | 18.4 (1) | 21.1 (1) | 16.8 (1) | 12.6, 33.9 |
+| stab_refp | 3 | 1.2 | 0.3 (1) | 0.4 (1) | 0.5 (1) | 17.1, 18.1 |
+| stab_refn | 3 | 1.0 | 0.3 (1) | 0.4 (1) | 0.4 (1) | 17.8, 18.5 |
+| stab_buf | 3 | 0.3 | 0.1 (1) | 0.1 (1) | 0.1 (1) | 18.4, 18.6 |
+| startup | 3 | 0.5 | 0.2 (1) | 0.2 (1) | 0.1 (1) | 18.6, 18.9 |
+| model | 3 | 12.1 | 4.1 (1) | 4.1 (1) | 3.9 (1) | 18.8, 23.7 |
+| seq_bench | 1 | 0.0 | 0.0 (1) |  |  | 21.8, 21.8 |
+| seq_reset | 1 | 0.0 | 0.0 (1) |  |  | 21.8, 21.8 |
+| seq_flow | 1 | 1.3 | 1.3 (1) |  |  | 21.8, 23.1 |
+| small_steps | 27 | 38.7 | 14.2 (9) | 12.5 (9) | 12.0 (9) | 22.9, 31.0 |
+| supply_ramp | 2 | 20.1 |  | 10.9 (1) | 9.2 (1) | 30.3, 41.2 |
+| all | 178 | 353.3 | | | | 0, 47.8 |
+| whole `.ci/run`, wall minutes | | 56 | | | | spec check 47.9, faults 7.5 |
 
-The whole `.ci/run` took 52 minutes: 45.1 minutes of spec check, 7.0 minutes for the four planted
+This `.ci/run` took 56 wall minutes: 47.9 minutes of spec check, 7.5 minutes for the four planted
 faults, and the views, the measurement tests and the core configuration (beside the macro's) in the
-rest. A second `.ci/run` on a clean clone of 1df51a7, whose circuits and benches are those of 53d298d,
-took 54 minutes (46.8 of spec check, 7.4 of faults) and wrote the same values.csv. The CI run of cac775c took 67 minutes with 381 CPU minutes; this one spent 329, of which the
-`small_steps` bench is 32 (27 runs). What took the time back is the wake-up benches: Gear integration
-with 0.2 ns clock edges at the default reltol in place of reltol 1e-4 (Wake-up and READY) took `wake`
-from 213 to 110 CPU minutes. `function` (15 to 19 minutes a run) and `supply` (13 minutes) are now the
-longest single runs after the wake cases, and the last wake case ends the spec check at 45 minutes.
+rest. It ended SIGNOFF PASS with its four faults caught, and its values.csv is the same as that of the CI run of
+53d298d (52 minutes, 45.1 of spec check, 7.0 of faults) and of 1df51a7 (54 minutes), which share its
+circuits and benches, so no row's margin moved against those runs. The CI run of cac775c took 67 minutes with 381 CPU minutes; this one spent 353, of
+which the `small_steps` bench is 39 (27 runs). What took the time back is the wake-up benches: Gear
+integration with 0.2 ns clock edges at the default reltol in place of reltol 1e-4 (Wake-up and READY)
+took `wake` from 213 to 112 CPU minutes. `function` and `supply` are the longest single runs after the
+wake cases, and the last wake case ends the spec check.
 
-That still misses the 45 minutes aimed at for the whole of CI, by 7 minutes. Three attempts are on
+That still misses the 45 minutes aimed at for the whole of CI, by 11 minutes. Three attempts are on
 record: the cuts of the CI run of cac775c (the model bench from one operating point, the wake codes as
 separate runs, a shorter function dwell, the row order; 67 minutes), Gear integration with device
 bypass (e5ad0ca; bypass took a further quarter off these runs but moved the wake-up figures, so it was
-dropped, and was not run through CI), and Gear integration alone, this run (52 minutes). The range-1 work was planned to fit in 60 minutes: this
-run leaves it 8 minutes. A faster path would simulate the sequencer's wake-up once and start the
+dropped, and was not run through CI), and Gear integration alone (52, 54 and 56 minutes in three CI runs). The range-1 work was planned to fit in
+60 minutes: the slowest of these runs leaves it 4 minutes. A faster path would simulate the sequencer's wake-up once and start the
 function, supply and wake runs from its state.
 
 `make` runs the benches at tt in four groups, eight runs at a time: `function` on one core, the four
