@@ -8,12 +8,14 @@ module dac10_model #(
     input  logic       en_bias,
     input  logic       en_ref,
     input  logic       en_buf,
+    input  logic       en_range,                       // second output range, VCM +- (VREFIN - VCM) / 4
     output real        vout,
     output real        vrefp,
     output real        vrefn
 );
 
     localparam real LSB = 1.6 / 1024.0;
+    localparam real RANGE_RATIO = 0.25;                // range-1 divider tap, VCM to VREFIN
     localparam real STEP_NS = 1.0;                     // integration step
     localparam int  SEGMENTS = 32;
     localparam int  UNITS = 32;
@@ -47,6 +49,7 @@ module dac10_model #(
     real buffer_error_low_v, buffer_error_mid_v, buffer_error_high_v;
     real shape_error_v [TABLE_MAX];
     real vrefp_dc, vrefn_dc, vmid_dc;
+    real vrefp_range_dc, vrefn_range_dc;               // the same in the second range
     real fraction [SEGMENTS * UNITS];                  // tap position between VREFN and VREFP
 
     // PARAMETER FILE
@@ -262,6 +265,8 @@ module dac10_model #(
         vrefp_dc = vrefin_v + refp_offset_v + refp_error_v;
         vmid_dc = vcm_v + refn_offset_v + refn_error_v;
         vrefn_dc = vmid_dc - (vrefp_dc - vmid_dc) * low_r / high_r;
+        vrefp_range_dc = vcm_v + RANGE_RATIO * (vrefin_v - vcm_v) + refp_offset_v + refp_error_v;
+        vrefn_range_dc = vmid_dc - (vrefp_range_dc - vmid_dc) * low_r / high_r;
 
         node = 0.0;
         for (int j = 0; j < SEGMENTS; j++) begin
@@ -381,8 +386,10 @@ module dac10_model #(
         value = $isunknown(code) ? 0 : int'(code);
 
         // References
-        vrefp_state += ((ref_on ? vrefp_dc : 0.0) - vrefp_state) * (1.0 - $exp(-STEP_NS / tau_ref_ns));
-        vrefn_state += ((ref_on ? vrefn_dc : 0.0) - vrefn_state) * (1.0 - $exp(-STEP_NS / tau_ref_ns));
+        vrefp_state += ((ref_on ? (en_range === 1'b1 ? vrefp_range_dc : vrefp_dc) : 0.0) - vrefp_state)
+                       * (1.0 - $exp(-STEP_NS / tau_ref_ns));
+        vrefn_state += ((ref_on ? (en_range === 1'b1 ? vrefn_range_dc : vrefn_dc) : 0.0) - vrefn_state)
+                       * (1.0 - $exp(-STEP_NS / tau_ref_ns));
 
         // Tap and BUS
         // A new code connects BUS, still at the old level, to the new tap. The shared charge kicks the

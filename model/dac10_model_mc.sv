@@ -16,7 +16,7 @@ module dac10_model_mc #(
     localparam real LSB = 1.6 / 1024.0;
 
     logic [9:0] code = 0;
-    logic en_bias = 0, en_ref = 0, en_buf = 0;
+    logic en_bias = 0, en_ref = 0, en_buf = 0, en_range = 0;
     real vout, vrefp, vrefn;
 
     dac10_model #(.PARAMS(`MODEL_PARAMS), .SEED(0)) dut (.*);

@@ -10,6 +10,7 @@ module dac10_model_tb;
 
     logic [9:0] code;
     logic en_bias, en_ref, en_buf;
+    logic en_range = 1'b0;
     real vout, vrefp, vrefn;
 
     dac10_model #(.PARAMS(`MODEL_PARAMS), .SEED(0)) dut (.*);

@@ -43,6 +43,7 @@ module seq_bench;
         .en_bias(en_bias),
         .en_ref (en_ref),
         .en_buf (en_buf),
+        .en_range(1'b0),
         .vout   (vout),
         .vrefp  (vrefp),
         .vrefn  (vrefn)
