@@ -19,14 +19,17 @@ vd9 D9 0 pwl(0 0 {t1} 0 {t1+edge} {dvdd} {t2} {dvdd} {t2+edge} 0 {t3} 0 {t3+edge
 
 ven_source EN_SOURCE 0 {dvdd}
 ren EN_SOURCE EN 1k
+.param range=0
+vrange_source RANGE_SOURCE 0 {dvdd * range}
+rrange RANGE_SOURCE EN_RANGE 1k
 xdut AVDD DVDD 0 VREFIN VCM CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 CODE8 CODE9
-+ EN EN EN VOUT dac10_analog
++ EN EN EN EN_RANGE VOUT dac10_analog
 
 .control
 set wr_vecnames
 set wr_singlescale
-save vout code9 xdut.vrefn xdut.vmid
+save vout code9 xdut.vrefn xdut.vmid en_range
 tran 0.5n 3.8u 0 1n
-wrdata settle.txt v(vout) v(code9) v(xdut.vrefn) v(xdut.vmid)
+wrdata settle.txt v(vout) v(code9) v(xdut.vrefn) v(xdut.vmid) v(en_range)
 .endc
 .end

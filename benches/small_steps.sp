@@ -33,15 +33,18 @@ vd9 D9 0 pwl(0 {b9} {t1} {b9} {t1+edge} {n9} {t2} {n9} {t2+edge} {b9})
 
 ven_source EN_SOURCE 0 {dvdd}
 ren EN_SOURCE EN 1k
+.param range=0
+vrange_source RANGE_SOURCE 0 {dvdd * range}
+rrange RANGE_SOURCE EN_RANGE 1k
 xdut AVDD DVDD 0 VREFIN VCM CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 CODE8 CODE9
-+ EN EN EN VOUT dac10_analog
++ EN EN EN EN_RANGE VOUT dac10_analog
 
 .tran 0.5n {tstop} 0 1n
 
 .control
 set wr_vecnames
 set wr_singlescale
-save vout avdd xdut.vrefp xdut.vrefn code0 code1 code2 code3 code4 code5
+save vout avdd xdut.vrefp xdut.vrefn en_range code0 code1 code2 code3 code4 code5
 save code6 code7 code8 code9 xdut.inv xdut.a0 xdut.a1 xdut.a2 xdut.a3 xdut.a4
 save xdut.col0 xdut.col1 xdut.col2 xdut.col3 xdut.col4 xdut.col5 xdut.col6 xdut.col7 xdut.col8 xdut.col9
 save xdut.col10 xdut.col11 xdut.col12 xdut.col13 xdut.col14 xdut.col15 xdut.col16 xdut.col17 xdut.col18 xdut.col19
@@ -71,6 +74,6 @@ wrdata small_steps.txt v(vout) v(avdd) v(xdut.vrefp) v(xdut.vrefn) v(code0) v(co
 + v(xdut.row26) v(xdut.row27) v(xdut.row28) v(xdut.row29) v(xdut.row30) v(xdut.row31) v(xdut.rowb0) v(xdut.rowb1) v(xdut.rowb2) v(xdut.rowb3)
 + v(xdut.rowb4) v(xdut.rowb5) v(xdut.rowb6) v(xdut.rowb7) v(xdut.rowb8) v(xdut.rowb9) v(xdut.rowb10) v(xdut.rowb11) v(xdut.rowb12) v(xdut.rowb13)
 + v(xdut.rowb14) v(xdut.rowb15) v(xdut.rowb16) v(xdut.rowb17) v(xdut.rowb18) v(xdut.rowb19) v(xdut.rowb20) v(xdut.rowb21) v(xdut.rowb22) v(xdut.rowb23)
-+ v(xdut.rowb24) v(xdut.rowb25) v(xdut.rowb26) v(xdut.rowb27) v(xdut.rowb28) v(xdut.rowb29) v(xdut.rowb30) v(xdut.rowb31)
++ v(xdut.rowb24) v(xdut.rowb25) v(xdut.rowb26) v(xdut.rowb27) v(xdut.rowb28) v(xdut.rowb29) v(xdut.rowb30) v(xdut.rowb31) v(en_range)
 .endc
 .end

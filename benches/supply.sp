@@ -19,8 +19,11 @@ vd9 D9 0 {dvdd}
 vrst D_RST_N 0 pwl(0 0 50n 0 51n {dvdd})
 vpd D_PD 0 pwl(0 {dvdd} 100n {dvdd} 101n 0 2.5u 0 2.501u {dvdd})
 
+.param range=0
+vrange D_RANGE 0 {dvdd * range}
+
 xdut AVDD DVDD 0 VREFIN VCM CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 CODE8 CODE9
-+ PD CLK RST_N VOUT READY dac10
++ RANGE PD CLK RST_N VOUT READY dac10
 cready READY 0 20f
 
 * INTEGRATION

@@ -39,9 +39,10 @@ xlow G_LOW 0 0 DRIVE DRIVE CODE_LOW sky130_fd_sc_hd__buf_2
 vhigh D_HIGH 0 pwl(0 0 13.6u 0 13.601u {dvdd})
 rhigh D_HIGH G_HIGH 1k
 xhigh G_HIGH 0 0 DRIVE DRIVE CODE9 sky130_fd_sc_hd__buf_2
+xrange G_HIGH 0 0 DRIVE DRIVE RANGE_HIGH sky130_fd_sc_hd__buf_2
 
 xdut AVDD DVDD 0 VREFIN VCM CODE_LOW CODE_LOW CODE_LOW CODE_LOW CODE_LOW CODE_LOW CODE_LOW CODE_LOW CODE_LOW CODE9
-+ PD CLK RST_N VOUT READY dac10
++ RANGE_HIGH PD CLK RST_N VOUT READY dac10
 cready READY 0 20f
 cload VOUT 0 5p
 
@@ -49,6 +50,7 @@ cload VOUT 0 5p
 save avdd vout i(vavdd) i(vdvdd)
 save xdut.xana.enb_bias xdut.xana.enb_ref xdut.xana.enb_buf
 save xdut.xana.enb_bias_b xdut.xana.enb_ref_b xdut.xana.enb_buf_b
+save xdut.xana.range xdut.xana.range_b
 tran 1n 17.4u 0 20n
 
 * ENABLES WHILE POWERED DOWN
@@ -61,6 +63,8 @@ let up3 = v(xdut.xana.enb_buf)
 let up4 = v(avdd) - v(xdut.xana.enb_bias_b)
 let up5 = v(avdd) - v(xdut.xana.enb_ref_b)
 let up6 = v(avdd) - v(xdut.xana.enb_buf_b)
+let up7 = v(xdut.xana.range)
+let up8 = v(avdd) - v(xdut.xana.range_b)
 meas tran t_valid when v(avdd)=1.5 rise=1
 meas tran enable1 max up1 from=t_valid to=13.5u
 meas tran enable2 max up2 from=t_valid to=13.5u
@@ -68,13 +72,17 @@ meas tran enable3 max up3 from=t_valid to=13.5u
 meas tran enable4 max up4 from=t_valid to=13.5u
 meas tran enable5 max up5 from=t_valid to=13.5u
 meas tran enable6 max up6 from=t_valid to=13.5u
-let enables = vector(6)
+meas tran enable7 max up7 from=t_valid to=13.5u
+meas tran enable8 max up8 from=t_valid to=13.5u
+let enables = vector(8)
 let enables[0] = enable1
 let enables[1] = enable2
 let enables[2] = enable3
 let enables[3] = enable4
 let enables[4] = enable5
 let enables[5] = enable6
+let enables[6] = enable7
+let enables[7] = enable8
 * A level a few uV past its rail reads as zero, since a negative figure can't meet a lone maximum.
 let enable_max = vecmax(enables)
 let enable_max_v = (enable_max + abs(enable_max))/2

@@ -265,15 +265,17 @@ proc measure::run_deck {caller folder name text} {
 # At DC no current flows through the selected tap switches, so every tap of the macro comes from one
 # operating point, and the output at any code is the buffer's DC transfer at that tap's voltage.
 # The macro's operating point at one code prints VOUT as macro_0, VREFP as macro_1 and every tap as tap_K.
-proc measure::macro_taps_deck {title code} {
+# Range 1 sets the range select high.
+proc measure::macro_taps_deck {title code {range 0}} {
     set lines [list $title ".include $::env(SIGNOFF_HEADER)" ".include $::env(SIGNOFF_NETLIST)"]
     lappend lines ".include $::measure::root/spice/dac10_analog.spice"
     lappend lines ".include $::measure::root/benches/common/macro_bench.spice"
     lappend lines ".include $::measure::root/benches/common/code_bits.spice"
     lappend lines "vcode CODE_VALUE 0 $code"
     lappend lines "ven_source EN_SOURCE 0 {dvdd}" "ren EN_SOURCE EN 1k"
+    lappend lines "vrange_source RANGE_SOURCE 0 {dvdd * $range}" "rrange RANGE_SOURCE EN_RANGE 1k"
     lappend lines "xdut AVDD DVDD 0 VREFIN VCM CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 CODE8 CODE9"
-    lappend lines "+ EN EN EN VOUT dac10_analog"
+    lappend lines "+ EN EN EN EN_RANGE VOUT dac10_analog"
     lappend lines "* The floating inner nodes of the off stacks in the shifters and decoders need a path to ground at DC."
     lappend lines ".options rshunt=1e12"
     lappend lines ".control" "op"
@@ -339,8 +341,8 @@ proc measure::raw_op {path names} {
 
 # The buffer with its own bias block and enable shifter, in unity gain behind the tap path and BUS load of
 # the budget, at each input level; prints the input as in_I and the output as out_I. The buffer's ports are
-# wired by name from the netlist's own subcircuit line.
-proc measure::buffer_deck {title levels} {
+# wired by name from the netlist's own subcircuit line, and range 1 sets its range select high.
+proc measure::buffer_deck {title levels {range 0}} {
     set fd [open $::env(SIGNOFF_NETLIST)]
     set netlist [read $fd]
     close $fd
@@ -348,6 +350,13 @@ proc measure::buffer_deck {title levels} {
         error "measure: the netlist has no outbuf"
     }
     set wiring {AVDD AVDD VSS 0 EN EN EN_B EN_B IBIAS IBUF INP BUS INN VOUT OUT VOUT VCM VCM}
+    if {$range} {
+        dict set wiring RANGE AVDD
+        dict set wiring RANGE_B 0
+    } else {
+        dict set wiring RANGE 0
+        dict set wiring RANGE_B AVDD
+    }
     set instance xbuf
     foreach port [string toupper $ports] {
         if {![dict exists $wiring $port]} {

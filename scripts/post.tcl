@@ -4,6 +4,16 @@ source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 set lsb_nominal [expr {1.6 / 1024}]
 
+# Range of a run, from the range select that the deck writes beside its output: 0, or 1 for the second
+# range, whose span is a quarter of the first's. It must hold one level through the run.
+proc range_of {data name} {
+    lassign [measure::extremes [measure::column $data v(en_range)]] high low
+    if {$high - $low > 0.2} {
+        error "post: $name has the range select from [format %.3g $low] to [format %.3g $high] V, not one level"
+    }
+    return [expr {$high > 0.8}]
+}
+
 proc table {name} {
     set folder [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : "."}]
     return [measure::read_table [file join $folder $name]]
@@ -44,6 +54,9 @@ switch -- [lindex $argv 0] {
         }
         set starts [lsearch -index 0 -all -inline -subindices $steps *]
         set stops [concat [lrange $starts 1 end] [lindex $times end]]
+        set range [range_of $data settle.txt]
+        set span [expr {$range ? 0.4 : 1.6}]
+        set lsb_nominal [expr {$span / 1024}]
 
         # The LSB comes from the settled ends of the first two steps, so each band is one real LSB.
         set finals {}
@@ -52,7 +65,7 @@ switch -- [lindex $argv 0] {
         }
         set lsb [expr {([lindex $finals 0] - [lindex $finals 1]) / 1023}]
         if {$lsb < 0.5 * $lsb_nominal || $lsb > 1.5 * $lsb_nominal} {
-            error "post: the full-scale step spans [format %.4g [expr {1023 * $lsb}]] V, far from 1.6 V"
+            error "post: the full-scale step spans [format %.4g [expr {1023 * $lsb}]] V, far from $span V"
         }
         set results {}
         foreach start $starts stop $stops {
@@ -197,12 +210,15 @@ switch -- [lindex $argv 0] {
             error "post: small_steps.txt steps through the codes [list $codes], not up and back"
         }
 
+        set range [range_of $data small_steps.txt]
+        set span [expr {$range ? 0.4 : 1.6}]
+        set lsb_nominal [expr {$span / 1024}]
         set first [lindex $starts 0]
         set vrefp [measure::value_at $times [measure::column $data v(xdut.vrefp)] $first]
         set vrefn [measure::value_at $times [measure::column $data v(xdut.vrefn)] $first]
         set lsb [expr {($vrefp - $vrefn) / 1024}]
         if {$lsb < 0.5 * $lsb_nominal || $lsb > 1.5 * $lsb_nominal} {
-            error "post: small_steps.txt has VREFP - VREFN = [format %.4g [expr {$vrefp - $vrefn}]] V, far from 1.6 V"
+            error "post: small_steps.txt has VREFP - VREFN = [format %.4g [expr {$vrefp - $vrefn}]] V, far from $span V"
         }
 
         # Column and row lines, each with its off level

@@ -1,7 +1,7 @@
 .include ladder_array.spice
 
 .subckt dac10_analog AVDD DVDD VSS VREFIN VCM CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 CODE8 CODE9
-+ EN_BIAS EN_REF EN_BUF VOUT
++ EN_BIAS EN_REF EN_BUF EN_RANGE VOUT
 
 * CODE SHIFTERS
 xlsc0 AVDD DVDD VSS CODE0 A0 AB0 level_shift
@@ -25,6 +25,10 @@ xlsbias AVDD DVDD VSS EN_BIAS ENB_BIAS ENB_BIAS_B level_shift
 xlsref AVDD DVDD VSS EN_REF ENB_REF ENB_REF_B level_shift
 xlsbuf AVDD DVDD VSS EN_BUF ENB_BUF ENB_BUF_B level_shift
 
+* RANGE SELECT
+* With DVDD absent the shifter's output is low, which is range 0.
+xlsrange AVDD DVDD VSS EN_RANGE RANGE RANGE_B level_shift
+
 * COLUMN AND ROW DECODERS
 xcol AVDD VSS INV INVB A0 A1 A2 A3 A4 AB0 AB1 AB2 AB3 AB4
 + COL0 COL1 COL2 COL3 COL4 COL5 COL6 COL7 COL8 COL9 COL10 COL11 COL12 COL13 COL14 COL15
@@ -41,7 +45,8 @@ xrow AVDD VSS VSS AVDD A5 A6 A7 A8 A9 AB5 AB6 AB7 AB8 AB9
 
 * BIAS AND REFERENCES
 xbias AVDD VSS ENB_BIAS ENB_BIAS_B IREFP IREFN IBUF bias
-xrefp AVDD VSS ENB_REF ENB_REF_B IREFP VREFIN VREFP VREFP refp_amp
+xspan AVDD VSS ENB_REF ENB_REF_B RANGE RANGE_B VREFIN VCM REFP_IN range_divider
+xrefp AVDD VSS ENB_REF ENB_REF_B IREFP REFP_IN VREFP VREFP refp_amp
 xrefn AVDD VSS ENB_REF ENB_REF_B IREFN VCM VMID VREFN refn_amp
 
 * LADDER AND TAP MATRIX
@@ -57,7 +62,7 @@ xladder AVDD VSS VREFP VMID VREFN BUS
 + ladder_array
 
 * OUTPUT BUFFER
-xbuf AVDD VSS ENB_BUF ENB_BUF_B IBUF VCM BUS VOUT VOUT outbuf
+xbuf AVDD VSS ENB_BUF ENB_BUF_B RANGE RANGE_B IBUF VCM BUS VOUT VOUT outbuf
 
 * WIRE LOADS
 * The drawn core carries its own share of BUS, VREFP, VMID and VREFN. These estimates are the runs from

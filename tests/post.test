@@ -43,12 +43,12 @@ proc settle_rows {taus {dip 0.0} {stop 38000}} {
             }
         }
         set vrefn [expr {$t >= 0.81e-6 && $t < 0.86e-6 ? 0.7 - $dip : 0.7}]
-        lappend rows [list $t $value $code $vrefn 1.5]
+        lappend rows [list $t $value $code $vrefn 1.5 0.0]
     }
     return $rows
 }
 
-set settle_header "time v(vout) v(code9) v(xdut.vrefn) v(xdut.vmid)"
+set settle_header "time v(vout) v(code9) v(xdut.vrefn) v(xdut.vmid) v(en_range)"
 
 test settle-1 {each step takes tau times ln(steps in LSB), each figure from its own step} -setup {
     set folder [makeDirectory settle_known]
@@ -285,7 +285,7 @@ proc step_rows {base tau {back_lsb 0.0} {pulse {}} {bumps {}} {inv_lag 0.0} {siz
             lappend word_lines [expr {$line == 0 ? 3.3 : 0.0}]
             lappend word_lines_b [expr {$line == 0 ? 0.0 : 3.3}]
         }
-        lappend rows [concat $row $cols $colbs $word_lines $word_lines_b]
+        lappend rows [concat $row $cols $colbs $word_lines $word_lines_b 0.0]
     }
     return $rows
 }
@@ -300,6 +300,7 @@ foreach prefix {col colb row rowb} {
         append step_header " v(xdut.$prefix$line)"
     }
 }
+append step_header " v(en_range)"
 
 proc step_case {name args} {
     set folder [makeDirectory $name]
@@ -421,6 +422,6 @@ test small-steps-8 {a row cut short fails} -setup {
     write_table [file join $folder small_steps.txt] $step_header $rows
 } -body {
     run_post $folder small_steps
-} -returnCodes error -match glob -result {*line 302 has 148 values for 149 columns*}
+} -returnCodes error -match glob -result {*line 302 has 149 values for 150 columns*}
 
 cleanupTests
