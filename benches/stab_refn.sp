@@ -3,7 +3,9 @@ stab_refn: loop gain of the VREFN amplifier, broken at the refn_amp inverting in
 .include common/supplies.spice
 .include common/reference_loop.spice
 
-xloop AVDD DVDD 0 VREFIN VCM VREFP VREFP INN VMID VREFN VOUT reference_loop
+.param range=0
+vrange RANGE_SELECT 0 {dvdd * range}
+xloop AVDD DVDD 0 VREFIN VCM RANGE_SELECT VREFP VREFP INN VMID VREFN VOUT reference_loop
 cload VOUT 0 5p
 
 * LOOP BREAK

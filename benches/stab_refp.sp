@@ -3,7 +3,9 @@ stab_refp: loop gain of the VREFP buffer, broken at the refp_amp inverting input
 .include common/supplies.spice
 .include common/reference_loop.spice
 
-xloop AVDD DVDD 0 VREFIN VCM INN VREFP VMID VMID VREFN VOUT reference_loop
+.param range=0
+vrange RANGE_SELECT 0 {dvdd * range}
+xloop AVDD DVDD 0 VREFIN VCM RANGE_SELECT INN VREFP VMID VMID VREFN VOUT reference_loop
 cload VOUT 0 5p
 
 * LOOP BREAK

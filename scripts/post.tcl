@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Usage: tclsh scripts/post.tcl settle|wake|small_steps, in a run folder named by SIGNOFF_DIR (default: here).
+# Usage: tclsh scripts/post.tcl settle|wake|small_steps|range_change, in a run folder named by SIGNOFF_DIR (default: here).
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 set lsb_nominal [expr {1.6 / 1024}]
@@ -17,6 +17,25 @@ proc range_of {data name} {
 proc table {name} {
     set folder [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : "."}]
     return [measure::read_table [file join $folder $name]]
+}
+
+# Mean of a sampled signal over a window, by the trapezoid rule
+proc window_mean {times values from to} {
+    set area 0.0
+    set previous_time ""
+    foreach time $times value $values {
+        if {$time >= $from && $time <= $to} {
+            if {$previous_time ne ""} {
+                set area [expr {$area + ($time - $previous_time) * ($value + $previous_value) / 2}]
+            }
+            set previous_time $time
+            set previous_value $value
+        }
+    }
+    if {$previous_time eq ""} {
+        error "post: no sample between [format %.4g $from] and [format %.4g $to] s"
+    }
+    return [expr {$area / ($to - $from)}]
 }
 
 proc figure {name value} {
@@ -326,5 +345,80 @@ switch -- [lindex $argv 0] {
     default {
         puts stderr "usage: post.tcl settle|wake|small_steps"
         exit 1
+    }
+    range_change {
+        # One change of the RANGE pin on an awake macro at one code. VOUT must enter 2 LSB, in the new
+        # range's LSB, of its level at the end of the window (PD's rise, or the end of the run) and stay
+        # there. The level's own error against the ideal output is the DC transfer's, printed beside.
+        # READY must fall after the change and rise once again, and the VOUT error at that edge is
+        # signed. A run that takes PD high gives the active current over the 400 ns before it and the
+        # power-down current from 1.2 us after it, AVDD and DVDD together.
+        set data [table range_change.txt]
+        set times [measure::column $data time]
+        set vout [measure::column $data v(vout)]
+
+        lassign [measure::extremes [measure::column $data v(code_value)]] high low
+        set code [expr {round($high)}]
+        if {$high - $low > 0.01 || abs($high - $code) > 0.01 || $code < 0 || $code > 1023} {
+            error "post: range_change.txt has CODE_VALUE from [format %.4g $low] to [format %.4g $high] V, not one code"
+        }
+        set changes [measure::edges $times [measure::column $data v(range)]]
+        if {[llength $changes] != 1} {
+            error "post: range_change.txt has the RANGE edges {$changes}, not one"
+        }
+        lassign [lindex $changes 0] change direction
+        set range [expr {$direction > 0}]
+        set lsb [expr {($range ? 0.4 : 1.6) / 1024}]
+        set ideal [expr {($range ? 1.3 : 0.7) + $code * $lsb}]
+        set band [expr {2 * $lsb}]
+
+        set pd_edges [measure::edges $times [measure::column $data v(pd)]]
+        if {[llength $pd_edges] < 1 || [lindex $pd_edges 0 1] != -1 || [lindex $pd_edges 0 0] >= $change} {
+            error "post: range_change.txt has the PD edges {$pd_edges}, not a fall before the change"
+        }
+        set stop [lindex $times end]
+        set pd_at ""
+        if {[llength $pd_edges] == 2 && [lindex $pd_edges 1 1] == 1} {
+            set pd_at [lindex $pd_edges 1 0]
+            set stop $pd_at
+        } elseif {[llength $pd_edges] != 1} {
+            error "post: range_change.txt has the PD edges {$pd_edges}"
+        }
+        if {abs([measure::value_at $times $vout $change] - $ideal) <= 10 * $band} {
+            error "post: range_change.txt has VOUT near the new range's output already when RANGE changes"
+        }
+        lassign [settle_or_window $times $vout $change $stop $band] time final
+
+        # READY after the change
+        set ready [measure::column $data v(ready)]
+        set after {}
+        foreach edge [measure::edges $times $ready] {
+            if {[lindex $edge 0] > $change && [lindex $edge 0] < $stop} {
+                lappend after $edge
+            }
+        }
+        if {[lsearch -all -inline -index 1 -subindices $after *] ne {-1 1}} {
+            error "post: range_change.txt has the READY edges {$after} after the change, not a fall and a rise"
+        }
+        set ready_at [lindex $after 1 0]
+        set error_lsb [expr {([measure::value_at $times $vout $ready_at] - $final) / $lsb}]
+
+        puts "note: code $code to range $range"
+        figure level_err_lsb [expr {($final - $ideal) / $lsb}]
+        figure t_change_ns [expr {1e9 * $time}]
+        figure t_ready_change_ns [expr {1e9 * ($ready_at - $change)}]
+        figure ready_margin_ns [expr {1e9 * ($ready_at - $change - $time)}]
+        figure ready_err_lsb $error_lsb
+
+        if {$pd_at ne ""} {
+            set current [lmap avdd [measure::column $data i(vavdd)] dvdd [measure::column $data i(vdvdd)] {
+                expr {-($avdd + $dvdd)}
+            }]
+            if {[lindex $times end] < $pd_at + 1.5e-6} {
+                error "post: range_change.txt ends before 1.5 us of power-down"
+            }
+            figure idd_active_ma [expr {1e3 * [window_mean $times $current [expr {$pd_at - 400e-9}] $pd_at]}]
+            figure idd_pd_ua [expr {1e6 * [window_mean $times $current [expr {$pd_at + 1.2e-6}] [expr {$pd_at + 1.5e-6}]]}]
+        }
     }
 }
