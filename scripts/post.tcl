@@ -22,20 +22,23 @@ proc table {name} {
 # Mean of a sampled signal over a window, by the trapezoid rule
 proc window_mean {times values from to} {
     set area 0.0
+    set first ""
     set previous_time ""
     foreach time $times value $values {
         if {$time >= $from && $time <= $to} {
             if {$previous_time ne ""} {
                 set area [expr {$area + ($time - $previous_time) * ($value + $previous_value) / 2}]
+            } else {
+                set first $time
             }
             set previous_time $time
             set previous_value $value
         }
     }
-    if {$previous_time eq ""} {
-        error "post: no sample between [format %.4g $from] and [format %.4g $to] s"
+    if {$first eq "" || $previous_time <= $first} {
+        error "post: fewer than two samples between [format %.4g $from] and [format %.4g $to] s"
     }
-    return [expr {$area / ($to - $from)}]
+    return [expr {$area / ($previous_time - $first)}]
 }
 
 proc figure {name value} {
@@ -351,8 +354,9 @@ switch -- [lindex $argv 0] {
         # range's LSB, of its level at the end of the window (PD's rise, or the end of the run) and stay
         # there. The level's own error against the ideal output is the DC transfer's, printed beside.
         # READY must fall after the change and rise once again, and the VOUT error at that edge is
-        # signed. A run that takes PD high gives the active current over the 400 ns before it and the
-        # power-down current from 1.2 us after it, AVDD and DVDD together.
+        # signed. A run that takes PD high ends the window 20 ns before PD's edge, and gives the active
+        # current over the 400 ns before the edge and the power-down current from 1.2 us after it, AVDD and
+        # DVDD together.
         set data [table range_change.txt]
         set times [measure::column $data time]
         set vout [measure::column $data v(vout)]
@@ -380,7 +384,7 @@ switch -- [lindex $argv 0] {
         set pd_at ""
         if {[llength $pd_edges] == 2 && [lindex $pd_edges 1 1] == 1} {
             set pd_at [lindex $pd_edges 1 0]
-            set stop $pd_at
+            set stop [expr {$pd_at - 20e-9}]
         } elseif {[llength $pd_edges] != 1} {
             error "post: range_change.txt has the PD edges {$pd_edges}"
         }

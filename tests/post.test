@@ -424,4 +424,62 @@ test small-steps-8 {a row cut short fails} -setup {
     run_post $folder small_steps
 } -returnCodes error -match glob -result {*line 302 has 149 values for 150 columns*}
 
+# RANGE CHANGE
+# Code 557, awake in the first range, RANGE up at 2.0 us; VOUT leaves its first-range level 100 ns later
+# with the time constant given and tends to final (the second range's ideal output plus offset volts).
+# READY falls at 2.06 us and rises again at ready_at; PD rises at 4.1 us when pd is set. The supply current
+# is 1.0 mA awake and 0.5 uA in power-down.
+proc change_rows {tau ready_at {offset 0.0} {pd 1} {ready_falls 1}} {
+    set start [expr {0.7 + 557 * 1.6 / 1024}]
+    set final [expr {1.3 + 557 * 0.4 / 1024 + $offset}]
+    set stop [expr {$pd ? 5.6e-6 : 4.1e-6}]
+    set rows {}
+    for {set step 0} {$step * 5e-9 <= $stop + 1e-12} {incr step} {
+        set t [expr {$step * 5e-9}]
+        set pd_level [expr {$t < 100e-9 || ($pd && $t >= 4.1e-6) ? 1.8 : 0.0}]
+        set range [expr {$t < 2.0e-6 ? 0.0 : 1.8}]
+        set value [expr {$t < 2.1e-6 ? $start : $final + ($start - $final) * exp(-($t - 2.1e-6) / $tau)}]
+        if {$pd && $t >= 4.1e-6} {
+            set value 0.0
+        }
+        set ready [expr {$t >= 1.745e-6 && ($t < 2.06e-6 || !$ready_falls) || $t >= $ready_at ? 1.8 : 0.0}]
+        if {$pd && $t >= 4.1e-6} {
+            set ready 0.0
+        }
+        set current [expr {$pd_level > 0 && $t > 1e-6 ? -0.5e-6 : -1.0e-3}]
+        lappend rows [list $t $value $pd_level $ready $range 557 [expr {$range > 0 ? 1.8 : 0.0}] $current 0.0]
+    }
+    return $rows
+}
+
+set change_header "time v(vout) v(pd) v(ready) v(range) v(code_value) v(xdut.en_range) i(vavdd) i(vdvdd)"
+
+proc change_case {name args} {
+    set folder [makeDirectory $name]
+    write_table [file join $folder range_change.txt] $::change_header [change_rows {*}$args]
+    return [run_post $folder range_change]
+}
+
+test range-change-1 {settling into 2 LSB of the second range, READY's error and the currents} -body {
+    set output [change_case change_known 200e-9 3.4e-6 1e-3]
+    # 52.7 mV into a 0.78 mV band: 200 ns times ln(52.7 / 0.78) after the 100 ns delay
+    list [expr {abs([wake_figure $output t_change_ns] - 942) < 3}] [format %.0f [wake_figure $output t_ready_change_ns]] \
+        [format %.2f [wake_figure $output ready_err_lsb]] [format %.2f [wake_figure $output level_err_lsb]] \
+        [format %.3f [wake_figure $output idd_active_ma]] [format %.3f [wake_figure $output idd_pd_ua]]
+} -result {1 1400 0.19 2.57 1.000 0.500}
+
+test range-change-2 {READY that rises again before VOUT has settled reads as an error} -body {
+    set output [change_case change_early 400e-9 2.6e-6]
+    list [expr {[wake_figure $output ready_margin_ns] < 0}] [expr {[wake_figure $output ready_err_lsb] > 2}]
+} -result {1 1}
+
+test range-change-3 {READY that never falls at the change fails} -body {
+    change_case change_ready_high 200e-9 3.4e-6 0.0 1 0
+} -returnCodes error -match glob -result {*READY edges {} after the change, not a fall and a rise*}
+
+test range-change-4 {a run without power-down prints no current} -body {
+    set output [change_case change_no_pd 200e-9 3.4e-6 0.0 0]
+    list [llength [figures $output idd_active_ma]] [expr {abs([wake_figure $output t_change_ns] - 942) < 3}]
+} -result {0 1}
+
 cleanupTests
