@@ -4,19 +4,24 @@ module seq_bench;
 
     localparam real PERIOD = 20.0;                     // 50 MHz
     localparam real LSB = 1.6 / 1024.0;
+    localparam real RANGE_LSB = 0.4 / 1024.0;
+    localparam real RANGE_BOTTOM = 1.3;                // VOUT at code 0 in range 1, volts
     localparam int  BIAS_CYCLES = 16;
     localparam int  REF_CYCLES = 16;
     localparam int  BUF_CYCLES = 48;
     localparam int  SYNC_CYCLES = 3;                   // release to EN_BIAS, two synchroniser stages and the state
     localparam int  WAKE_CYCLES = SYNC_CYCLES + BIAS_CYCLES + REF_CYCLES + BUF_CYCLES;
+    localparam int  RANGE_CYCLES = REF_CYCLES + BUF_CYCLES;
+    localparam int  RANGE_DELAY = 3;                   // RANGE to EN_RANGE, two synchroniser stages and the register
     localparam real SETTLE_NS = 2000.0;
     localparam real OFF_LEVEL = 0.1;                   // VOUT in power-down, volts
 
     logic       clk = 1'b0;
     logic       rst_n;
     logic       pd;
+    logic       range_mode = 1'b0;
     logic [9:0] code = '0;
-    logic       en_bias, en_ref, en_buf, ready;
+    logic       en_bias, en_ref, en_buf, en_range, ready;
     real        vout, vrefp, vrefn;
 
     int failures = 0;
@@ -28,11 +33,13 @@ module seq_bench;
     dac_sequencer dut (
         .clk    (clk),
         .rst_n  (rst_n),
-        .pd     (pd),
-        .en_bias(en_bias),
-        .en_ref (en_ref),
-        .en_buf (en_buf),
-        .ready  (ready)
+        .pd        (pd),
+        .range_mode(range_mode),
+        .en_bias   (en_bias),
+        .en_ref    (en_ref),
+        .en_buf    (en_buf),
+        .en_range  (en_range),
+        .ready     (ready)
     );
 
     dac10_model #(
@@ -43,11 +50,31 @@ module seq_bench;
         .en_bias(en_bias),
         .en_ref (en_ref),
         .en_buf (en_buf),
-        .en_range(1'b0),
+        .en_range(en_range),
         .vout   (vout),
         .vrefp  (vrefp),
         .vrefn  (vrefn)
     );
+
+    // MONITORS
+    // Every rise of READY is checked against the ideal output of the range that EN_RANGE selects.
+    real ready_error = 0.0;                            // VOUT error at READY's last rise, LSB of its range
+
+    function automatic real ideal(input logic range_one, input logic [9:0] value);
+        return range_one ? RANGE_BOTTOM + value * RANGE_LSB : 0.7 + value * LSB;
+    endfunction
+
+    always @(posedge ready) begin
+        ready_error = (vout - ideal(en_range, code)) / (en_range ? RANGE_LSB : LSB);
+        check(ready_error >= -2.0 && ready_error <= 2.0,
+              $sformatf("VOUT %0.5f V when READY rises, %0.2f LSB from the ideal of range %b at code %0d",
+                        vout, ready_error, en_range, code));
+        check(en_range === range_mode, $sformatf("EN_RANGE %b and RANGE %b when READY rises", en_range, range_mode));
+    end
+
+    always @(posedge dut.gclk)
+        if ($realtime > 2.0 && (pd !== 1'b0 || rst_n !== 1'b1))
+            check(1'b0, $sformatf("gated clock edge with PD %b and RST_N %b", pd, rst_n));
 
     // CHECKS
     task automatic check(input bit condition, input string what);
@@ -216,6 +243,151 @@ module seq_bench;
         watch_wake({what, ", recovery"}, 1);
     endtask
 
+    // RANGE CHANGES
+    // Steps the given number of clock edges and notes where each output moves, counted from the call.
+    // EN_BIAS, EN_REF and EN_BUF may only rise, READY may fall and then rise, and EN_RANGE may move once.
+    // Each expected edge is -1 where the output must stay.
+    function automatic logic [4:0] levels();
+        return {en_range, ready, en_buf, en_ref, en_bias};
+    endfunction
+
+    task automatic watch(input string what, input int edges, input int bias_at, input int ref_at, input int buf_at,
+                         input int ready_fall_at, input int ready_rise_at, input int range_at);
+        int rise [5], fall [5], moves [5], expected_rise [5], expected_fall [5];
+        string names [5];
+        logic [4:0] now, previous;
+
+        names = '{"EN_BIAS", "EN_REF", "EN_BUF", "READY", "EN_RANGE"};
+        expected_rise = '{bias_at, ref_at, buf_at, ready_rise_at, -1};
+        expected_fall = '{-1, -1, -1, ready_fall_at, -1};
+        if (range_at >= 0) begin
+            if (en_range === 1'b1) expected_fall[4] = range_at;
+            else expected_rise[4] = range_at;
+        end
+        rise = '{-1, -1, -1, -1, -1};
+        fall = '{-1, -1, -1, -1, -1};
+        moves = '{0, 0, 0, 0, 0};
+        previous = levels();
+        for (int edge_count = 1; edge_count <= edges; edge_count++) begin
+            @(posedge clk);
+            #1;
+            now = levels();
+            for (int i = 0; i < 5; i++) begin
+                if (now[i] !== previous[i]) begin
+                    moves[i]++;
+                    if (now[i] === 1'b1 && rise[i] < 0) rise[i] = edge_count;
+                    if (now[i] === 1'b0 && fall[i] < 0) fall[i] = edge_count;
+                end
+            end
+            previous = now;
+        end
+        for (int i = 0; i < 5; i++)
+            check(rise[i] == expected_rise[i] && fall[i] == expected_fall[i]
+                  && moves[i] == (expected_rise[i] >= 0) + (expected_fall[i] >= 0),
+                  $sformatf("%s: %s rises at edge %0d and falls at %0d in %0d moves, expected %0d and %0d",
+                            what, names[i], rise[i], fall[i], moves[i], expected_rise[i], expected_fall[i]));
+    endtask
+
+    // RANGE WHILE READY
+    // The code is set a microsecond ahead, and RANGE moves 5 ns after a rising edge. The clock restarts at
+    // the next edge, READY falls with EN_RANGE and rises RANGE_CYCLES edges later, and the clock stops.
+    task automatic range_in_ready(input string what, input logic [9:0] value, input logic level);
+        int edges_before;
+
+        code = value;
+        check(outputs() === 4'b1111 && en_range === ~level,
+              $sformatf("%s: outputs %b and EN_RANGE %b before the change", what, outputs(), en_range));
+        check_clock_still(50, {what, ", before the change"});
+        after_edge();
+        edges_before = gated_edges;
+        range_mode = level;
+        watch(what, RANGE_DELAY + RANGE_CYCLES + 10, -1, -1, -1, RANGE_DELAY, RANGE_DELAY + RANGE_CYCLES, RANGE_DELAY);
+        check(gated_edges - edges_before == RANGE_DELAY + RANGE_CYCLES,
+              $sformatf("%s: %0d gated clock edges, expected %0d", what, gated_edges - edges_before,
+                        RANGE_DELAY + RANGE_CYCLES));
+        check_clock_still(10, {what, ", READY again"});
+        check(en_range === level, $sformatf("%s: EN_RANGE %b at the end", what, en_range));
+        $display("seq_bench: %s, VOUT %0.5f V at READY, %0.2f LSB of range %b", what, vout, ready_error, level);
+    endtask
+
+    // RANGE IN A WAKE PHASE
+    // RANGE moves at edge at_edge after the release. Edges buf_at and ready_at count from the release too.
+    task automatic range_in_wake(input string what, input int at_edge, input logic [3:0] state_seen, input int buf_at,
+                                 input int ready_at);
+        power_down();
+        release_pd();
+        after_edge(at_edge);
+        check(outputs() === state_seen && en_range === range_mode,
+              $sformatf("%s: outputs %b and EN_RANGE %b before the change, expected %b and %b", what, outputs(),
+                        en_range, state_seen, range_mode));
+        range_mode = ~range_mode;
+        watch(what, ready_at - at_edge + 10,
+              SYNC_CYCLES > at_edge ? SYNC_CYCLES - at_edge : -1,
+              SYNC_CYCLES + BIAS_CYCLES > at_edge ? SYNC_CYCLES + BIAS_CYCLES - at_edge : -1,
+              buf_at > at_edge ? buf_at - at_edge : -1, -1, ready_at - at_edge, RANGE_DELAY);
+        check_clock_still(10, {what, ", READY"});
+        check(en_range === range_mode, $sformatf("%s: EN_RANGE %b at the end", what, en_range));
+        $display("seq_bench: %s, VOUT %0.5f V at READY, %0.2f LSB of range %b", what, vout, ready_error, en_range);
+    endtask
+
+    // RANGE IN POWER-DOWN
+    // RANGE moves several times in power-down without a gated edge. EN_RANGE must hold the new level
+    // before EN_REF rises in the wake that follows.
+    task automatic range_in_power_down(input string what, input logic level);
+        power_down();
+        repeat (3) begin
+            range_mode = ~range_mode;
+            check_clock_still(3, {what, ", RANGE moving"});
+        end
+        range_mode = level;
+        check_clock_still(10, what);
+        check_all_low(what);
+        release_pd();
+        watch(what, WAKE_CYCLES + 10, SYNC_CYCLES, SYNC_CYCLES + BIAS_CYCLES, SYNC_CYCLES + BIAS_CYCLES + REF_CYCLES,
+              -1, WAKE_CYCLES, en_range !== level ? RANGE_DELAY : -1);
+        check_clock_still(10, {what, ", READY"});
+        $display("seq_bench: %s, VOUT %0.5f V at READY, %0.2f LSB of range %b", what, vout, ready_error, en_range);
+    endtask
+
+    // SHORT RANGE PULSE
+    // A pulse of width ns, starting offset ns after a rising edge. Whether it is taken or not, READY must
+    // stay low from the first move of EN_RANGE until min_wait edges after its last. At the end EN_RANGE
+    // must follow RANGE with the clock stopped and no sample of the pulse left in the synchroniser.
+    task automatic range_pulse(input string what, input real offset, input real width, input int edges,
+                               input int min_wait);
+        int moves, last_move;
+        logic previous;
+
+        moves = 0;
+        last_move = 0;
+        previous = en_range;
+        @(posedge clk);
+        #(offset);
+        range_mode = ~range_mode;
+        #(width);
+        range_mode = ~range_mode;
+        for (int edge_count = 1; edge_count <= edges; edge_count++) begin
+            @(posedge clk);
+            #1;
+            if (en_range !== previous) begin
+                moves++;
+                last_move = edge_count;
+                previous = en_range;
+            end
+            if (moves > 0 && ready !== 1'b0 && edge_count - last_move < min_wait)
+                check(1'b0, $sformatf("%s: READY %b %0d edges after EN_RANGE moved", what, ready,
+                                      edge_count - last_move));
+        end
+        check(outputs() === 4'b1111 && en_range === range_mode,
+              $sformatf("%s: outputs %b and EN_RANGE %b at the end, RANGE %b", what, outputs(), en_range, range_mode));
+        check_clock_still(10, {what, ", at the end"});
+        check(dut.range_sync_1 === range_mode && dut.range_sync_2 === range_mode,
+              $sformatf("%s: synchroniser holds %b%b with the clock stopped, RANGE %b", what, dut.range_sync_1,
+                        dut.range_sync_2, range_mode));
+        if (moves > 0) $display("seq_bench: %s, taken, EN_RANGE moved %0d times", what, moves);
+        else $display("seq_bench: %s, ignored", what);
+    endtask
+
     // SEQUENCE
     initial begin
         // reset and power-down hold the gated clock
@@ -270,10 +442,57 @@ module seq_bench;
         watch_wake("wake after a pulse in the reference phase", SYNC_CYCLES);
 
         // unused state encodings
-        illegal(3'd5, SYNC_CYCLES + 4, "state 5 in the bias phase");
-        illegal(3'd6, SYNC_CYCLES + BIAS_CYCLES + 9, "state 6 in the reference phase");
-        illegal(3'd7, SYNC_CYCLES + BIAS_CYCLES + REF_CYCLES + 3, "state 7 in the buffer phase");
+        illegal(3'd6, SYNC_CYCLES + 4, "state 6 in the bias phase");
+        illegal(3'd7, SYNC_CYCLES + BIAS_CYCLES + 9, "state 7 in the reference phase");
+        illegal(3'd6, SYNC_CYCLES + BIAS_CYCLES + REF_CYCLES + 3, "state 6 in the buffer phase");
         illegal(3'd7, 2, "state 7 in the synchroniser");
+
+        // RANGE while READY, both ways, at both ends of the code range
+        range_in_ready("RANGE 0 to 1 in READY, code 1023", 10'd1023, 1'b1);
+        range_in_ready("RANGE 1 to 0 in READY, code 1023", 10'd1023, 1'b0);
+        range_in_ready("RANGE 0 to 1 in READY, code 0", 10'd0, 1'b1);
+        range_in_ready("RANGE 1 to 0 in READY, code 0", 10'd0, 1'b0);
+
+        // RANGE in each wake phase
+        // A change in the reference phase restarts it, and one in the buffer phase waits RANGE_CYCLES.
+        code = 10'd700;
+        range_in_wake("RANGE 0 to 1 in the bias phase", SYNC_CYCLES + 5, 4'b0001, SYNC_CYCLES + BIAS_CYCLES + REF_CYCLES,
+                      WAKE_CYCLES);
+        range_in_wake("RANGE 1 to 0 in the reference phase", SYNC_CYCLES + BIAS_CYCLES + 6, 4'b0011,
+                      SYNC_CYCLES + BIAS_CYCLES + 6 + RANGE_DELAY + REF_CYCLES,
+                      SYNC_CYCLES + BIAS_CYCLES + 6 + RANGE_DELAY + REF_CYCLES + BUF_CYCLES);
+        range_in_wake("RANGE 0 to 1 in the buffer phase", SYNC_CYCLES + BIAS_CYCLES + REF_CYCLES + 10, 4'b0111,
+                      SYNC_CYCLES + BIAS_CYCLES + REF_CYCLES, SYNC_CYCLES + BIAS_CYCLES + REF_CYCLES + 10 + RANGE_DELAY
+                      + RANGE_CYCLES);
+        range_in_wake("RANGE 1 to 0 in the bias phase", SYNC_CYCLES + 12, 4'b0001, SYNC_CYCLES + BIAS_CYCLES + REF_CYCLES,
+                      WAKE_CYCLES);
+
+        // RANGE in power-down, then a wake
+        range_in_power_down("RANGE 0 to 1 in power-down", 1'b1);
+        range_in_power_down("RANGE held at 1 in power-down", 1'b1);
+        range_in_power_down("RANGE 1 to 0 in power-down", 1'b0);
+
+        // short RANGE pulses in READY and while waking
+        // A pulse that ends before the next rising edge starts no gated edge, and one across a rising edge
+        // is taken.
+        range_pulse("RANGE pulse of 7 ns in READY, clock high", 2.0, 7.0, RANGE_CYCLES + 10, RANGE_CYCLES);
+        range_pulse("RANGE pulse of 8 ns in READY, across a rising edge", 15.0, 8.0, RANGE_CYCLES + 10, RANGE_CYCLES);
+        range_pulse("RANGE pulse of 8 ns in READY, clock low", 11.0, 8.0, RANGE_CYCLES + 10, RANGE_CYCLES);
+        power_down();
+        release_pd();
+        after_edge(SYNC_CYCLES + BIAS_CYCLES + 4);
+        range_pulse("RANGE pulse of 8 ns in the reference phase, across a rising edge", 15.0, 8.0,
+                    WAKE_CYCLES + RANGE_CYCLES, REF_CYCLES + BUF_CYCLES);
+        power_down();
+        release_pd();
+        after_edge(SYNC_CYCLES + BIAS_CYCLES + REF_CYCLES + 20);
+        range_pulse("RANGE pulse of 5 ns in the buffer phase, between edges", 3.0, 5.0, WAKE_CYCLES + RANGE_CYCLES,
+                    RANGE_CYCLES);
+        power_down();
+        release_pd();
+        after_edge(SYNC_CYCLES + 6);
+        range_pulse("RANGE pulse of 8 ns in the bias phase, across a rising edge", 15.0, 8.0, WAKE_CYCLES + 10,
+                    REF_CYCLES + BUF_CYCLES);
 
         $display("failures = %0d", failures);
         $finish;
