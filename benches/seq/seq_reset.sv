@@ -4,22 +4,24 @@ module seq_reset;
 
     localparam real PERIOD = 20.0;
     localparam int  CASES = 6;
-    localparam int  OUTPUTS = 4;
+    localparam int  OUTPUTS = 5;
     localparam int  SAMPLES = 800;                     // every 5 ns from the reset, 4 us
     localparam real CLOCK_START = 1000.0;              // stopped clocks start here
 
     // CASES
     // Each case has its own sequencer. The clock runs from the start, or is held low or high until
-    // CLOCK_START, and PD is high or low after RST_N is released.
+    // CLOCK_START, PD is high or low after RST_N is released, and RANGE is set with RST_N.
     // Bit n of each mask belongs to case n.
     localparam logic [CASES-1:0] CLOCK_RUNS = 6'b000011;
     localparam logic [CASES-1:0] CLOCK_HELD = 6'b110000;
     localparam logic [CASES-1:0] PD_AFTER   = 6'b010101;
+    localparam logic [CASES-1:0] RANGE      = 6'b100110;
 
     logic [CASES-1:0] clk;
     logic [CASES-1:0] rst_n;
     logic [CASES-1:0] pd;
-    logic [CASES*OUTPUTS-1:0] outputs;                 // EN_BIAS, EN_REF, EN_BUF and READY of each case
+    logic [CASES-1:0] range_mode;
+    logic [CASES*OUTPUTS-1:0] outputs;                 // EN_BIAS, EN_REF, EN_BUF, READY and EN_RANGE of each case
     logic [CASES*OUTPUTS-1:0] unknown = '0;
     int   woken = 0;
 
@@ -27,11 +29,13 @@ module seq_reset;
         dac_sequencer dut (
             .clk    (clk[n]),
             .rst_n  (rst_n[n]),
-            .pd     (pd[n]),
-            .en_bias(outputs[n*OUTPUTS+0]),
-            .en_ref (outputs[n*OUTPUTS+1]),
-            .en_buf (outputs[n*OUTPUTS+2]),
-            .ready  (outputs[n*OUTPUTS+3])
+            .pd        (pd[n]),
+            .range_mode(range_mode[n]),
+            .en_bias   (outputs[n*OUTPUTS+0]),
+            .en_ref    (outputs[n*OUTPUTS+1]),
+            .en_buf    (outputs[n*OUTPUTS+2]),
+            .en_range  (outputs[n*OUTPUTS+4]),
+            .ready     (outputs[n*OUTPUTS+3])
         );
 
         // CLOCK
@@ -48,6 +52,7 @@ module seq_reset;
             #1;
             rst_n[n] = 1'b0;
             pd[n] = 1'b1;
+            range_mode[n] = RANGE[n];
             #99;
             rst_n[n] = 1'b1;
             pd[n] = PD_AFTER[n];
@@ -69,7 +74,7 @@ module seq_reset;
 
         // Cases with PD low must have woken, or the samples prove little.
         for (int n = 0; n < CASES; n++)
-            if (!PD_AFTER[n] && outputs[n*OUTPUTS +: OUTPUTS] === 4'b1111) woken++;
+            if (!PD_AFTER[n] && outputs[n*OUTPUTS +: OUTPUTS] === {RANGE[n], 4'b1111}) woken++;
         if (woken != 3) $fatal(1, "seq_reset: %0d of 3 cases with PD low reached READY", woken);
 
         $display("unknown_outputs = %0d", $countones(unknown));
