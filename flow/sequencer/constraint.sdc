@@ -2,7 +2,7 @@ current_design dac_sequencer
 
 set period 20.0
 set clock_port [get_ports clk]
-set asynchronous_inputs [get_ports {pd rst_n}]
+set asynchronous_inputs [get_ports {pd rst_n range_mode}]
 
 # CLOCK
 create_clock -name clk -period $period $clock_port
@@ -17,8 +17,9 @@ set_load 0.01 [all_outputs]
 set_max_transition 1.5 [current_design]
 
 # ASYNCHRONOUS INPUTS
-# PD and RST_N clear the registers at any time and their release is synchronised, so they have no
-# hold check. A bound of half a period keeps their wires short.
+# PD and RST_N clear the registers at any time and their release is synchronised, and RANGE passes a
+# synchroniser and starts the clock gate at any time, so none of them has a hold check. A bound of half a
+# period keeps their wires short.
 set_input_delay 0 -clock clk $asynchronous_inputs
 set_max_delay [expr {$period / 2}] -ignore_clock_latency -from $asynchronous_inputs
 set_false_path -hold -from $asynchronous_inputs
