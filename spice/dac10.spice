@@ -3,7 +3,8 @@
 
 .subckt dac10 AVDD DVDD VSS VREFIN VCM CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 CODE8 CODE9
 + PD CLK RST_N VOUT READY
-xseq CLK RST_N PD EN_BIAS EN_REF EN_BUF READY DVDD VSS dac_sequencer
+* RANGE is held low and EN_RANGE left open until dac10_analog takes the range select.
+xseq CLK RST_N PD VSS EN_BIAS EN_REF EN_BUF EN_RANGE READY DVDD VSS dac_sequencer
 xana AVDD DVDD VSS VREFIN VCM CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 CODE8 CODE9
 + EN_BIAS EN_REF EN_BUF VOUT dac10_analog
 
