@@ -13,6 +13,7 @@ module seq_bench;
     localparam int  WAKE_CYCLES = SYNC_CYCLES + BIAS_CYCLES + REF_CYCLES + BUF_CYCLES;
     localparam int  RANGE_CYCLES = REF_CYCLES + BUF_CYCLES;
     localparam int  RANGE_DELAY = 3;                   // RANGE to EN_RANGE, two synchroniser stages and the register
+    localparam int  BUF_CHANGE_READY = SYNC_CYCLES + BIAS_CYCLES + REF_CYCLES + 10 + RANGE_DELAY + RANGE_CYCLES;
     localparam real SETTLE_NS = 2000.0;
     localparam real OFF_LEVEL = 0.1;                   // VOUT in power-down, volts
 
@@ -454,7 +455,8 @@ module seq_bench;
         range_in_ready("RANGE 1 to 0 in READY, code 0", 10'd0, 1'b0);
 
         // RANGE in each wake phase
-        // A change in the reference phase restarts it, and one in the buffer phase waits RANGE_CYCLES.
+        // A change in the reference phase restarts it. One in the buffer phase waits RANGE_CYCLES, or the
+        // rest of the buffer phase where that is longer.
         code = 10'd700;
         range_in_wake("RANGE 0 to 1 in the bias phase", SYNC_CYCLES + 5, 4'b0001, SYNC_CYCLES + BIAS_CYCLES + REF_CYCLES,
                       WAKE_CYCLES);
@@ -462,8 +464,7 @@ module seq_bench;
                       SYNC_CYCLES + BIAS_CYCLES + 6 + RANGE_DELAY + REF_CYCLES,
                       SYNC_CYCLES + BIAS_CYCLES + 6 + RANGE_DELAY + REF_CYCLES + BUF_CYCLES);
         range_in_wake("RANGE 0 to 1 in the buffer phase", SYNC_CYCLES + BIAS_CYCLES + REF_CYCLES + 10, 4'b0111,
-                      SYNC_CYCLES + BIAS_CYCLES + REF_CYCLES, SYNC_CYCLES + BIAS_CYCLES + REF_CYCLES + 10 + RANGE_DELAY
-                      + RANGE_CYCLES);
+                      SYNC_CYCLES + BIAS_CYCLES + REF_CYCLES, BUF_CHANGE_READY > WAKE_CYCLES ? BUF_CHANGE_READY : WAKE_CYCLES);
         range_in_wake("RANGE 1 to 0 in the bias phase", SYNC_CYCLES + 12, 4'b0001, SYNC_CYCLES + BIAS_CYCLES + REF_CYCLES,
                       WAKE_CYCLES);
 
