@@ -1,10 +1,10 @@
-CELLS := bias refp_amp refn_amp outbuf ladder_core fine_segment decoder5 level_shift
+CELLS := bias refp_amp refn_amp outbuf range_divider ladder_core fine_segment decoder5 level_shift
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM := xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all views netlists generated sequencer bench-tt test measure-tests signoff clean
-.PHONY: crossings buffer buffer-offset
+.PHONY: crossings buffer buffer-offset range
 
 all: views bench-tt
 
@@ -154,6 +154,19 @@ buffer: views
 buffer-offset:
 	signoff sim benches/blocks/blocks.toml outbuf_offset -j $(BUFFER_JOBS) --corner tt,slow_cold,fast_hot \
 	--samples $(BUFFER_SAMPLES) --out $(BUFFER_RUN)
+
+# RANGE 1 BLOCK BENCHES
+# outbuf on its NMOS pair alone and the range divider with refp_amp, outside CI. The buffer runs at the
+# three corners and the crossing where its NMOS pair has least headroom.
+.PHONY: range
+
+RANGE_OUT := build/blocks/range
+
+range: views
+	signoff sim benches/blocks/blocks.toml outbuf_range --corner tt,slow_cold,fast_hot,ss_cold_3v0_rclow -j 3 \
+	--out $(RANGE_OUT)/outbuf_range
+	signoff sim benches/blocks/blocks.toml range_divider --corner tt,slow_cold,fast_hot -j 3 \
+	--out $(RANGE_OUT)/range_divider
 
 # SHEETS AND PLOTS
 # The block sheets are checked against their netlists at SHEETS_REV, device for device with properties, by

@@ -14,7 +14,7 @@ vsource SOURCE 0 dc 1.5
 rsource SOURCE BUS 5k
 cbus BUS 0 1.2p
 
-xbuf AVDD 0 EN EN_B IBUF VCM BUS INN VOUT outbuf
+xbuf AVDD 0 EN EN_B 0 AVDD IBUF VCM BUS INN VOUT outbuf
 cload VOUT 0 5p
 
 * LOOP BREAK

@@ -347,7 +347,7 @@ proc measure::buffer_deck {title levels} {
     if {![regexp -nocase -line {^\.subckt\s+outbuf\s+(.*)$} $netlist -> ports]} {
         error "measure: the netlist has no outbuf"
     }
-    set wiring {AVDD AVDD VSS 0 EN EN EN_B EN_B IBIAS IBUF INP BUS INN VOUT OUT VOUT VCM VCM}
+    set wiring {AVDD AVDD VSS 0 EN EN EN_B EN_B RANGE 0 RANGE_B AVDD IBIAS IBUF INP BUS INN VOUT OUT VOUT VCM VCM}
     set instance xbuf
     foreach port [string toupper $ports] {
         if {![dict exists $wiring $port]} {

@@ -198,7 +198,7 @@ lappend lines {*}[bias_lines DBIAS {IREFP IREFN}]
 lappend lines "venbuf DBUF_SOURCE 0 pulse(0 $dvdd 1u 1n 1n 8u 20u)" "renbuf DBUF_SOURCE DBUF 1k"
 lappend lines "xlsbuf AVDD DVDD 0 DBUF EN EN_B level_shift"
 lappend lines "vsource SOURCE 0 pulse(0.7 2.3 4u 1n 1n 3u 20u)" "rsource SOURCE BUS 5k" "cbus BUS 0 1.2p"
-lappend lines "xbuf AVDD 0 EN EN_B IBUF VCM BUS VOUT VOUT outbuf" "cload VOUT 0 5p"
+lappend lines "xbuf AVDD 0 EN EN_B 0 AVDD IBUF VCM BUS VOUT VOUT outbuf" "cload VOUT 0 5p"
 lappend lines ".options rshunt=1e12" ".control" "set wr_vecnames" "set wr_singlescale"
 lappend lines "save vout bus irefp" "tran 1n 11u" "wrdata buffer_tran.txt v(vout) v(bus) v(irefp)" ".endc" ".end"
 run_deck buffer_tran $lines

@@ -8,6 +8,8 @@ C {iopin.sym} -1900 -600 0 1 {name=p1 lab=AVDD}
 C {iopin.sym} -1900 700 0 1 {name=p2 lab=VSS}
 C {ipin.sym} -1900 -200 0 0 {name=p3 lab=EN}
 C {ipin.sym} -1900 -100 0 0 {name=p4 lab=EN_B}
+C {ipin.sym} -1900 -50 0 0 {name=p10 lab=RANGE}
+C {ipin.sym} -1900 -25 0 0 {name=p11 lab=RANGE_B}
 C {ipin.sym} -1900 400 0 0 {name=p5 lab=IBIAS}
 C {ipin.sym} -1900 0 0 0 {name=p9 lab=VCM}
 C {ipin.sym} -1900 100 0 0 {name=p6 lab=INP}
@@ -209,7 +211,7 @@ C {lab_pin.sym} 1040 -260 0 1 {name=l22 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 700 -260 0 1 {name=l23 sig_type=std_logic lab=TP}
 C {lab_pin.sym} 1000 -260 0 0 {name=l24 sig_type=std_logic lab=TP}
 C {lab_pin.sym} 1150 -380 0 1 {name=l25 sig_type=std_logic lab=TP}
-C {lab_pin.sym} 1110 -380 0 0 {name=l26 sig_type=std_logic lab=VCM}
+C {lab_pin.sym} 1110 -380 0 0 {name=l26 sig_type=std_logic lab=STEER}
 N 700 -230 700 -190 {}
 C {lab_pin.sym} 700 -190 0 1 {name=l27 sig_type=std_logic lab=C1}
 N 1000 -230 1000 -190 {}
@@ -453,3 +455,21 @@ C {lab_pin.sym} 680 -380 0 0 {name=l124 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 980 -380 0 0 {name=l125 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 680 360 0 0 {name=l126 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 980 360 0 0 {name=l127 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3500 400 0 0 {name=MSN L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {passes VCM to the steering gate in range 0} 3540 440 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3520 370 0 1 {name=l201 sig_type=std_logic lab=VCM}
+C {lab_pin.sym} 3520 430 0 1 {name=l202 sig_type=std_logic lab=STEER}
+C {lab_pin.sym} 3480 400 0 0 {name=l203 sig_type=std_logic lab=RANGE_B}
+C {lab_pin.sym} 3520 400 0 1 {name=l204 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3500 600 0 0 {name=MSP L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {passes VCM to the steering gate in range 0} 3540 640 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3520 570 0 1 {name=l205 sig_type=std_logic lab=VCM}
+C {lab_pin.sym} 3520 630 0 1 {name=l206 sig_type=std_logic lab=STEER}
+C {lab_pin.sym} 3480 600 0 0 {name=l207 sig_type=std_logic lab=RANGE}
+C {lab_pin.sym} 3520 600 0 1 {name=l208 sig_type=std_logic lab=AVDD}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3500 800 0 0 {name=MSL L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {steering gate to VSS in range 1, so the NMOS pair takes the whole tail} 3540 840 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3520 770 0 1 {name=l209 sig_type=std_logic lab=STEER}
+C {lab_pin.sym} 3520 830 0 1 {name=l210 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3480 800 0 0 {name=l211 sig_type=std_logic lab=RANGE}
+C {lab_pin.sym} 3520 800 0 1 {name=l212 sig_type=std_logic lab=VSS}

@@ -11,7 +11,7 @@ xdiode_refn IREFN IREFN 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=2 W=4 nf=1 ad=1.16 as
 vsource SOURCE 0 dc 1.5
 rsource SOURCE BUS 5k
 cbus BUS 0 1.2p
-xbuf AVDD 0 EN EN_B IBUF VCM BUS VOUT VOUT outbuf
+xbuf AVDD 0 EN EN_B 0 AVDD IBUF VCM BUS VOUT VOUT outbuf
 cload VOUT 0 5p
 
 .options rshunt=1e12

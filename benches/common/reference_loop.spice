@@ -38,7 +38,7 @@ xladder AVDD VSS VREFP VMID VREFN BUS
 + ROWB0 ROWB1 ROWB2 ROWB3 ROWB4 ROWB5 ROWB6 ROWB7 ROWB8 ROWB9 ROWB10 ROWB11 ROWB12 ROWB13 ROWB14 ROWB15
 + ROWB16 ROWB17 ROWB18 ROWB19 ROWB20 ROWB21 ROWB22 ROWB23 ROWB24 ROWB25 ROWB26 ROWB27 ROWB28 ROWB29 ROWB30 ROWB31
 + ladder_array
-xbuf AVDD VSS EN EN_B IBUF VCM BUS VOUT VOUT outbuf
+xbuf AVDD VSS EN EN_B VSS AVDD IBUF VCM BUS VOUT VOUT outbuf
 cbus BUS VSS 0.1p
 cvrefp VREFP VSS 50f
 cvrefn VREFN VSS 50f
