@@ -158,8 +158,6 @@ buffer-offset:
 # RANGE 1 BLOCK BENCHES
 # outbuf on its NMOS pair alone and the range divider with refp_amp, outside CI. The buffer runs at the
 # three corners and the crossing where its NMOS pair has least headroom.
-.PHONY: range
-
 RANGE_OUT := build/blocks/range
 
 range: views
