@@ -41,7 +41,8 @@ xrow AVDD VSS VSS AVDD A5 A6 A7 A8 A9 AB5 AB6 AB7 AB8 AB9
 
 * BIAS AND REFERENCES
 xbias AVDD VSS ENB_BIAS ENB_BIAS_B IREFP IREFN IBUF bias
-xrefp AVDD VSS ENB_REF ENB_REF_B IREFP VREFIN VREFP VREFP refp_amp
+xdivider AVDD VSS ENB_REF ENB_REF_B VSS AVDD VREFIN VCM REFP_INP range_divider
+xrefp AVDD VSS ENB_REF ENB_REF_B IREFP REFP_INP VREFP VREFP refp_amp
 xrefn AVDD VSS ENB_REF ENB_REF_B IREFN VCM VMID VREFN refn_amp
 
 * LADDER AND TAP MATRIX
@@ -57,7 +58,7 @@ xladder AVDD VSS VREFP VMID VREFN BUS
 + ladder_array
 
 * OUTPUT BUFFER
-xbuf AVDD VSS ENB_BUF ENB_BUF_B IBUF VCM BUS VOUT VOUT outbuf
+xbuf AVDD VSS ENB_BUF ENB_BUF_B VSS AVDD IBUF VCM BUS VOUT VOUT outbuf
 
 * WIRE LOADS
 * The drawn core carries its own share of BUS, VREFP, VMID and VREFN. These estimates are the runs from
