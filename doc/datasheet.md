@@ -49,6 +49,7 @@ references and the buffer in turn after power-down.
 | VREFIN | input | analog | top reference, 2.3 V (VCM + 0.8 V) |
 | VCM | input | analog | common mode, 1.5 V |
 | CODE[9:0] | input | DVDD | code, binary, CODE[9] the MSB |
+| RANGE | input | DVDD | output range, asynchronous: 0 for 0.7 V + CODE x 1.5625 mV, 1 for 1.3 V + CODE x 0.390625 mV |
 | PD | input | DVDD | power-down, active high, asynchronous |
 | CLK | input | DVDD | sequencer clock, 50 MHz |
 | RST_N | input | DVDD | reset, active low, asynchronous |
