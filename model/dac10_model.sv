@@ -15,7 +15,6 @@ module dac10_model #(
 );
 
     localparam real LSB = 1.6 / 1024.0;
-    localparam real RANGE_RATIO = 0.25;                // range-1 divider tap, VCM to VREFIN
     localparam real STEP_NS = 1.0;                     // integration step
     localparam int  SEGMENTS = 32;
     localparam int  UNITS = 32;
@@ -42,6 +41,17 @@ module dac10_model #(
     real shape_level_v [TABLE_MAX];
     real shape_mode_v [MODES_MAX][TABLE_MAX];         // one measured sample's deviation a mode, over sqrt(n - 1)
 
+    // SECOND RANGE PARAMETERS
+    real range_ratio, range_divider_r, source_r;      // divider tap from VCM to VREFIN, its total, the pins' source
+    real refp_range_offset_v, refn_range_offset_v;
+    real slew_range_up, slew_range_down, tau_buffer_range_ns;
+    int  range_points, range_shape_points, range_shape_modes;
+    real buffer_range_v [TABLE_MAX];
+    real buffer_range_offset [TABLE_MAX];              // the NMOS pair alone with the whole tail
+    real range_shape_level_v [TABLE_MAX];
+    real range_shape_mode_v [MODES_MAX][TABLE_MAX];
+    logic has_range;
+
     // DRAWN VALUES AND THE SOLVED LADDER
     real segment_r [SEGMENTS];
     real unit_r [SEGMENTS * UNITS];
@@ -49,7 +59,11 @@ module dac10_model #(
     real buffer_error_low_v, buffer_error_mid_v, buffer_error_high_v;
     real shape_error_v [TABLE_MAX];
     real vrefp_dc, vrefn_dc, vmid_dc;
-    real vrefp_range_dc, vrefn_range_dc;               // the same in the second range
+    real vrefp_range_dc, vrefn_range_dc, vmid_range_dc; // the same in the second range
+    real range_current_a, vrefin_range_pin, vcm_range_pin;
+    real mode_weight [MODES_MAX];
+    real range_shape_error_v [TABLE_MAX];
+    real buffer_error_range_v;
     real fraction [SEGMENTS * UNITS];                  // tap position between VREFN and VREFP
 
     // PARAMETER FILE
@@ -79,6 +93,7 @@ module dac10_model #(
         string line, name, stem;
         real value;
         int segments_found, units_found, switch_found, buffer_found, scalars_found, shape_found;
+        int range_found, range_table_found, range_shape_found;
 
         fd = $fopen(path, "r");
         if (fd == 0) $fatal(1, "dac10_model: cannot open %s", path);
@@ -92,6 +107,12 @@ module dac10_model #(
         shape_modes = 0;
         switch_points = 0;
         buffer_points = 0;
+        range_found = 0;
+        range_table_found = 0;
+        range_shape_found = 0;
+        range_points = 0;
+        range_shape_points = 0;
+        range_shape_modes = 0;
         while (!$feof(fd)) begin
             line = "";
             if ($fgets(line, fd) == 0) break;
@@ -99,7 +120,7 @@ module dac10_model #(
             found = $sscanf(line, "%s = %f", name, value);
             if (found != 2) $fatal(1, "dac10_model: %s: unreadable line '%s'", path, line);
             split_name(name, stem, index, position, numbers);
-            if (stem == "buffer_shape_v" && numbers == 2) begin
+            if ((stem == "buffer_shape_v" || stem == "buffer_range_shape_v") && numbers == 2) begin
                 if (index < 0 || index >= MODES_MAX || position < 0 || position >= TABLE_MAX)
                     $fatal(1, "dac10_model: %s: %s out of range", path, name);
             end else if (numbers > 0 && (index < 0 || index >= (numbers == 2 || stem == "segment_r_ohm" ? SEGMENTS : TABLE_MAX)
@@ -133,6 +154,45 @@ module dac10_model #(
                 shape_mode_v[index][position] = value;
                 shape_found++;
                 if (index + 1 > shape_modes) shape_modes = index + 1;
+            end else if (numbers == 1 && stem == "buffer_range_v") begin
+                buffer_range_v[index] = value;
+                range_table_found++;
+                if (index + 1 > range_points) range_points = index + 1;
+            end else if (numbers == 1 && stem == "buffer_range_offset_v") begin
+                buffer_range_offset[index] = value;
+                range_table_found++;
+            end else if (numbers == 1 && stem == "buffer_range_shape_level_v") begin
+                range_shape_level_v[index] = value;
+                range_shape_found++;
+                if (index + 1 > range_shape_points) range_shape_points = index + 1;
+            end else if (numbers == 2 && stem == "buffer_range_shape_v") begin
+                range_shape_mode_v[index][position] = value;
+                range_shape_found++;
+                if (index + 1 > range_shape_modes) range_shape_modes = index + 1;
+            end else if (name == "range_ratio") begin
+                range_ratio = value;
+                range_found++;
+            end else if (name == "range_divider_r_ohm") begin
+                range_divider_r = value;
+                range_found++;
+            end else if (name == "source_r_ohm") begin
+                source_r = value;
+                range_found++;
+            end else if (name == "refp_range_offset_v") begin
+                refp_range_offset_v = value;
+                range_found++;
+            end else if (name == "refn_range_offset_v") begin
+                refn_range_offset_v = value;
+                range_found++;
+            end else if (name == "slew_range_up_v_per_ns") begin
+                slew_range_up = value;
+                range_found++;
+            end else if (name == "slew_range_down_v_per_ns") begin
+                slew_range_down = value;
+                range_found++;
+            end else if (name == "tau_buffer_range_ns") begin
+                tau_buffer_range_ns = value;
+                range_found++;
             end else begin
                 scalars_found++;
                 if (name == "vrefin_v") vrefin_v = value;
@@ -177,6 +237,20 @@ module dac10_model #(
             $fatal(1, "dac10_model: %s has an incomplete buffer shape table", path);
         if (scalars_found != 26)
             $fatal(1, "dac10_model: %s has %0d of 26 scalar parameters", path, scalars_found);
+
+        // A file from before the second range has none of its parameters, and RANGE = 1 then stops the run.
+        has_range = range_found > 0;
+        if (has_range && range_found != 8)
+            $fatal(1, "dac10_model: %s has %0d of 8 second-range parameters", path, range_found);
+        if (has_range && (range_points < 2 || range_table_found != 2 * range_points))
+            $fatal(1, "dac10_model: %s has an incomplete second-range buffer table", path);
+        if (!has_range && range_table_found > 0)
+            $fatal(1, "dac10_model: %s has a second-range buffer table without the range's parameters", path);
+        if (range_shape_found > 0 && (range_shape_points < 2 || range_shape_modes < 1
+                                      || range_shape_found != (range_shape_modes + 1) * range_shape_points))
+            $fatal(1, "dac10_model: %s has an incomplete second-range shape table", path);
+        if (has_range && range_divider_r <= 0.0)
+            $fatal(1, "dac10_model: %s gives the range divider %g Ohm", path, range_divider_r);
     endtask
 
     // GAUSSIAN DRAWS
@@ -208,6 +282,7 @@ module dac10_model #(
         refp_error_v = seed == 0 ? 0.0 : sigma_refp_v * gaussian();
         refn_error_v = seed == 0 ? 0.0 : sigma_refn_v * gaussian();
         draw_buffer(seed);
+        draw_range_buffer(seed);
         solve_ladder();
     endtask
 
@@ -221,6 +296,7 @@ module dac10_model #(
             for (int i = 0; i < shape_points; i++) shape_error_v[i] = 0.0;
             for (int m = 0; m < shape_modes; m++) begin
                 weight = seed == 0 ? 0.0 : gaussian();
+                mode_weight[m] = weight;
                 for (int i = 0; i < shape_points; i++) shape_error_v[i] += weight * shape_mode_v[m][i];
             end
             buffer_error_low_v = shape_error(0.7);
@@ -241,6 +317,20 @@ module dac10_model #(
         buffer_error_low_v = seed == 0 ? 0.0 : sigma_buffer_low_v * first;
         buffer_error_mid_v = seed == 0 ? 0.0 : sigma_buffer_mid_v * (l21 * first + l22 * second);
         buffer_error_high_v = seed == 0 ? 0.0 : sigma_buffer_high_v * (l31 * first + l32 * second + l33 * third);
+    endtask
+
+    // In the second range the buffer runs on its NMOS pair alone. Its modes come from the same samples as
+    // the first range's, in the same order, so they share the weights and the two curves of one draw belong
+    // to the same devices. Without them the draw holds the NMOS pair's offset from the top of the first
+    // range's curve over the whole span. The extra weights are drawn last to keep the first range's draw.
+    task automatic draw_range_buffer(input int seed);
+        real weight;
+        buffer_error_range_v = shape_modes > 0 ? shape_error_v[shape_points - 1] : buffer_error_high_v;
+        for (int i = 0; i < range_shape_points; i++) range_shape_error_v[i] = 0.0;
+        for (int m = 0; m < range_shape_modes; m++) begin
+            weight = m < shape_modes ? mode_weight[m] : (seed == 0 ? 0.0 : gaussian());
+            for (int i = 0; i < range_shape_points; i++) range_shape_error_v[i] += weight * range_shape_mode_v[m][i];
+        end
     endtask
 
     // LADDER
@@ -265,8 +355,17 @@ module dac10_model #(
         vrefp_dc = vrefin_v + refp_offset_v + refp_error_v;
         vmid_dc = vcm_v + refn_offset_v + refn_error_v;
         vrefn_dc = vmid_dc - (vrefp_dc - vmid_dc) * low_r / high_r;
-        vrefp_range_dc = vcm_v + RANGE_RATIO * (vrefin_v - vcm_v) + refp_offset_v + refp_error_v;
-        vrefn_range_dc = vmid_dc - (vrefp_range_dc - vmid_dc) * low_r / high_r;
+
+        // The divider's current drops across the sources of both pins, so the tap and VMID move with it.
+        if (has_range) begin
+            range_current_a = (vrefin_v - vcm_v) / (range_divider_r + 2.0 * source_r);
+            vrefin_range_pin = vrefin_v - range_current_a * source_r;
+            vcm_range_pin = vcm_v + range_current_a * source_r;
+            vrefp_range_dc = vcm_range_pin + range_ratio * (vrefin_range_pin - vcm_range_pin)
+                             + refp_range_offset_v + refp_error_v;
+            vmid_range_dc = vcm_range_pin + refn_range_offset_v + refn_error_v;
+            vrefn_range_dc = vmid_range_dc - (vrefp_range_dc - vmid_range_dc) * low_r / high_r;
+        end
 
         node = 0.0;
         for (int j = 0; j < SEGMENTS; j++) begin
@@ -291,6 +390,15 @@ module dac10_model #(
         return buffer_offset[buffer_points - 1];
     endfunction
 
+    function automatic real range_table(input real level);
+        if (level <= buffer_range_v[0]) return buffer_range_offset[0];
+        for (int i = 1; i < range_points; i++)
+            if (level <= buffer_range_v[i])
+                return buffer_range_offset[i - 1] + (buffer_range_offset[i] - buffer_range_offset[i - 1])
+                       * (level - buffer_range_v[i - 1]) / (buffer_range_v[i] - buffer_range_v[i - 1]);
+        return buffer_range_offset[range_points - 1];
+    endfunction
+
     function automatic real switch_resistance(input real level);
         if (level <= switch_v[0]) return switch_r[0];
         for (int i = 1; i < switch_points; i++)
@@ -308,6 +416,16 @@ module dac10_model #(
         return shape_error_v[shape_points - 1];
     endfunction
 
+    function automatic real range_shape_error(input real level);
+        if (range_shape_modes == 0) return buffer_error_range_v;
+        if (level <= range_shape_level_v[0]) return range_shape_error_v[0];
+        for (int i = 1; i < range_shape_points; i++)
+            if (level <= range_shape_level_v[i])
+                return range_shape_error_v[i - 1] + (range_shape_error_v[i] - range_shape_error_v[i - 1])
+                       * (level - range_shape_level_v[i - 1]) / (range_shape_level_v[i] - range_shape_level_v[i - 1]);
+        return range_shape_error_v[range_shape_points - 1];
+    endfunction
+
     // Drawn buffer offset, spread between the three levels that the mismatch runs give
     function automatic real buffer_error(input real level);
         if (shape_modes > 0) return shape_error(level);
@@ -321,17 +439,20 @@ module dac10_model #(
         return level < out_min_v ? out_min_v : (level > out_max_v ? out_max_v : level);
     endfunction
 
-    function automatic real buffer_dc(input real level);
+    function automatic real buffer_dc(input real level, input logic range);
+        if (range) return clamp(level + range_table(level) + range_shape_error(level));
         return clamp(level + buffer_table(level) + buffer_error(level));
     endfunction
 
     // STATIC TRANSFER
-    function automatic real tap_dc(input int value);
+    function automatic real tap_dc(input int value, input logic range);
+        if (range && !has_range) $fatal(1, "dac10_model: %s has no second-range parameters (make model-params)", PARAMS);
+        if (range) return vrefn_range_dc + (vrefp_range_dc - vrefn_range_dc) * fraction[value];
         return vrefn_dc + (vrefp_dc - vrefn_dc) * fraction[value];
     endfunction
 
-    function automatic real vout_dc(input int value);
-        return buffer_dc(tap_dc(value));
+    function automatic real vout_dc(input int value, input logic range);
+        return buffer_dc(tap_dc(value, range), range);
     endfunction
 
 
@@ -374,8 +495,8 @@ module dac10_model #(
     endfunction
 
     always begin
-        real now, target, tau, change, limit, tap;
-        logic bias_ready, ref_on, buffer_on;
+        real now, target, tau, change, limit, tap, rise, fall, settle;
+        logic bias_ready, ref_on, buffer_on, range;
         int value;
 
         #(STEP_NS);
@@ -384,11 +505,14 @@ module dac10_model #(
         ref_on = bias_ready && en_ref === 1'b1;
         buffer_on = bias_ready && en_buf === 1'b1;
         value = $isunknown(code) ? 0 : int'(code);
+        range = en_range === 1'b1;
+        if (range && !has_range) $fatal(1, "dac10_model: %s has no second-range parameters (make model-params)", PARAMS);
 
         // References
-        vrefp_state += ((ref_on ? (en_range === 1'b1 ? vrefp_range_dc : vrefp_dc) : 0.0) - vrefp_state)
+        // The second range reuses the first range's start and recovery, which its own runs do not measure.
+        vrefp_state += ((ref_on ? (range ? vrefp_range_dc : vrefp_dc) : 0.0) - vrefp_state)
                        * (1.0 - $exp(-STEP_NS / tau_ref_ns));
-        vrefn_state += ((ref_on ? (en_range === 1'b1 ? vrefn_range_dc : vrefn_dc) : 0.0) - vrefn_state)
+        vrefn_state += ((ref_on ? (range ? vrefn_range_dc : vrefn_dc) : 0.0) - vrefn_state)
                        * (1.0 - $exp(-STEP_NS / tau_ref_ns));
 
         // Tap and BUS
@@ -404,10 +528,13 @@ module dac10_model #(
         vbus_state += (tap + kick_state - vbus_state) * (1.0 - $exp(-STEP_NS / tau));
 
         // Buffer
+        rise = range ? slew_range_up : slew_up;
+        fall = range ? slew_range_down : slew_down;
+        settle = range ? tau_buffer_range_ns : tau_buffer_ns;
         if (buffer_on && buffer_active(now)) begin
-            target = buffer_dc(vbus_state);
-            change = (target - vout_state) * (1.0 - $exp(-STEP_NS / tau_buffer_ns));
-            limit = (change > 0.0 ? slew_up : slew_down) * STEP_NS;
+            target = buffer_dc(vbus_state, range);
+            change = (target - vout_state) * (1.0 - $exp(-STEP_NS / settle));
+            limit = (change > 0.0 ? rise : fall) * STEP_NS;
             if (change > limit) change = limit;
             if (change < -limit) change = -limit;
             vout_state += change;

@@ -67,40 +67,78 @@ module dac10_model_mc #(
         end
     endtask
 
+    // The second range's transfer of the current draw, with its INL in its own LSB
+    real range_boundary_inl, range_full_inl, range_dnl, range_ladder_inl;
+
+    task automatic range_linearity();
+        for (int k = 0; k < 1024; k++) levels[k] = dut.vout_dc(k, 1'b1);
+        for (int k = 0; k < 1024; k++) taps[k] = dut.tap_dc(k, 1'b1);
+        linearity();
+        ladder_linearity();
+        range_boundary_inl = boundary_inl;
+        range_full_inl = full_inl;
+        range_dnl = worst_dnl;
+        range_ladder_inl = ladder_inl;
+    endtask
+
     initial begin
-        int fd, within_two, within_one;
-        real worst_boundary, worst_full, worst_step;
+        int fd, within_two, within_one, range_two, range_one;
+        real worst_boundary, worst_full, worst_step, range_worst, range_worst_full, range_worst_step;
 
         #1;
         dut.draw(0);
-        for (int k = 0; k < 1024; k++) levels[k] = dut.vout_dc(k);
+        if (dut.has_range) range_linearity();
+        for (int k = 0; k < 1024; k++) levels[k] = dut.vout_dc(k, 1'b0);
         linearity();
         $display("nominal_inl_lsb = %.6f", boundary_inl);
         $display("nominal_full_inl_lsb = %.6f", full_inl);
         $display("nominal_dnl_lsb = %.6f", worst_dnl);
+        if (dut.has_range) begin
+            $display("range_nominal_inl_lsb = %.6f", range_boundary_inl);
+            $display("range_nominal_full_inl_lsb = %.6f", range_full_inl);
+            $display("range_nominal_dnl_lsb = %.6f", range_dnl);
+        end
 
         fd = $fopen(`MODEL_MC_OUT, "w");
         if (fd == 0) $fatal(1, "dac10_model_mc: cannot write %s", `MODEL_MC_OUT);
-        $fdisplay(fd, "seed inl_worst_lsb dnl_worst_lsb ladder_inl_lsb tap256_error_lsb buffer_low_mv buffer_mid_mv buffer_high_mv refp_mv refn_mv");
+        $fwrite(fd, "seed inl_worst_lsb dnl_worst_lsb ladder_inl_lsb tap256_error_lsb buffer_low_mv buffer_mid_mv buffer_high_mv refp_mv refn_mv");
+        if (dut.has_range) $fwrite(fd, " range_inl_worst_lsb range_dnl_worst_lsb range_ladder_inl_lsb range_buffer_low_mv range_buffer_high_mv");
+        $fwrite(fd, "\n");
         within_two = 0;
         within_one = 0;
+        range_two = 0;
+        range_one = 0;
         worst_boundary = 0.0;
         worst_full = 0.0;
         worst_step = 0.0;
+        range_worst = 0.0;
+        range_worst_full = 0.0;
+        range_worst_step = 0.0;
         for (int seed = 1; seed <= SEEDS; seed++) begin
             dut.draw(seed);
-            for (int k = 0; k < 1024; k++) levels[k] = dut.vout_dc(k);
-            for (int k = 0; k < 1024; k++) taps[k] = dut.tap_dc(k);
+            for (int k = 0; k < 1024; k++) levels[k] = dut.vout_dc(k, 1'b0);
+            for (int k = 0; k < 1024; k++) taps[k] = dut.tap_dc(k, 1'b0);
             linearity();
             ladder_linearity();
-            $fdisplay(fd, "%0d %.6f %.6f %.6f %.6f %.6f %.6f %.6f %.6f %.6f", seed, boundary_inl, worst_dnl, ladder_inl,
-                      tap256_error, 1e3 * dut.buffer_error_low_v, 1e3 * dut.buffer_error_mid_v,
-                      1e3 * dut.buffer_error_high_v, 1e3 * dut.refp_error_v, 1e3 * dut.refn_error_v);
+            $fwrite(fd, "%0d %.6f %.6f %.6f %.6f %.6f %.6f %.6f %.6f %.6f", seed, boundary_inl, worst_dnl, ladder_inl,
+                    tap256_error, 1e3 * dut.buffer_error_low_v, 1e3 * dut.buffer_error_mid_v,
+                    1e3 * dut.buffer_error_high_v, 1e3 * dut.refp_error_v, 1e3 * dut.refn_error_v);
             if (magnitude(boundary_inl) <= 2.0) within_two++;
             if (magnitude(boundary_inl) <= 1.0) within_one++;
             if (magnitude(boundary_inl) > magnitude(worst_boundary)) worst_boundary = boundary_inl;
             if (magnitude(full_inl) > magnitude(worst_full)) worst_full = full_inl;
             if (magnitude(worst_dnl) > magnitude(worst_step)) worst_step = worst_dnl;
+            if (dut.has_range) begin
+                range_linearity();
+                $fwrite(fd, " %.6f %.6f %.6f %.6f %.6f", range_boundary_inl, range_dnl, range_ladder_inl,
+                        1e3 * dut.range_shape_error(1.3), 1e3 * dut.range_shape_error(1.7));
+                if (magnitude(range_boundary_inl) <= 2.0) range_two++;
+                if (magnitude(range_boundary_inl) <= 1.0) range_one++;
+                if (magnitude(range_boundary_inl) > magnitude(range_worst)) range_worst = range_boundary_inl;
+                if (magnitude(range_full_inl) > magnitude(range_worst_full)) range_worst_full = range_full_inl;
+                if (magnitude(range_dnl) > magnitude(range_worst_step)) range_worst_step = range_dnl;
+            end
+            $fwrite(fd, "\n");
         end
         $fclose(fd);
 
@@ -110,6 +148,13 @@ module dac10_model_mc #(
         $display("dnl_worst_lsb = %.4f", worst_step);
         $display("yield_inl_2lsb_pct = %.2f", 100.0 * within_two / SEEDS);
         $display("yield_inl_1lsb_pct = %.2f", 100.0 * within_one / SEEDS);
+        if (dut.has_range) begin
+            $display("range_inl_worst_lsb = %.4f", range_worst);
+            $display("range_full_inl_worst_lsb = %.4f", range_worst_full);
+            $display("range_dnl_worst_lsb = %.4f", range_worst_step);
+            $display("range_yield_inl_2lsb_pct = %.2f", 100.0 * range_two / SEEDS);
+            $display("range_yield_inl_1lsb_pct = %.2f", 100.0 * range_one / SEEDS);
+        end
         $finish;
     end
 

@@ -17,9 +17,11 @@ module dac10_model_tb;
 
     initial begin
         string path;
-        int fd, value, index;
+        int fd, value, index, range;
 
         if (!$value$plusargs("codes=%s", path)) $fatal(1, "dac10_model_tb: no +codes=FILE");
+        if (!$value$plusargs("range=%d", range)) range = 0;
+        en_range = range != 0;
         fd = $fopen(path, "r");
         if (fd == 0) $fatal(1, "dac10_model_tb: cannot open %s", path);
 
@@ -43,7 +45,7 @@ module dac10_model_tb;
         end
         $fclose(fd);
 
-        for (int k = 0; k < 1024; k++) $display("static_%0d = %.10f", k, dut.vout_dc(k));
+        for (int k = 0; k < 1024; k++) $display("static_%0d = %.10f", k, dut.vout_dc(k, en_range));
         $finish;
     end
 
