@@ -45,6 +45,7 @@ module dac10_model #(
     real range_ratio, range_divider_r, source_r;      // divider tap from VCM to VREFIN, its total, the pins' source
     real refp_range_offset_v, refn_range_offset_v;
     real slew_range_up, slew_range_down, tau_buffer_range_ns;
+    real t_ref_range_ns, kick_range_ratio, tau_recovery_range_ns;
     int  range_points, range_shape_points, range_shape_modes;
     real buffer_range_v [TABLE_MAX];
     real buffer_range_offset [TABLE_MAX];              // the NMOS pair alone with the whole tail
@@ -193,6 +194,15 @@ module dac10_model #(
             end else if (name == "tau_buffer_range_ns") begin
                 tau_buffer_range_ns = value;
                 range_found++;
+            end else if (name == "t_ref_range_ns") begin
+                t_ref_range_ns = value;
+                range_found++;
+            end else if (name == "kick_range_ratio") begin
+                kick_range_ratio = value;
+                range_found++;
+            end else if (name == "tau_recovery_range_ns") begin
+                tau_recovery_range_ns = value;
+                range_found++;
             end else begin
                 scalars_found++;
                 if (name == "vrefin_v") vrefin_v = value;
@@ -240,8 +250,8 @@ module dac10_model #(
 
         // A file from before the second range has none of its parameters, and RANGE = 1 then stops the run.
         has_range = range_found > 0;
-        if (has_range && range_found != 8)
-            $fatal(1, "dac10_model: %s has %0d of 8 second-range parameters", path, range_found);
+        if (has_range && range_found != 11)
+            $fatal(1, "dac10_model: %s has %0d of 11 second-range parameters", path, range_found);
         if (has_range && (range_points < 2 || range_table_found != 2 * range_points))
             $fatal(1, "dac10_model: %s has an incomplete second-range buffer table", path);
         if (!has_range && range_table_found > 0)
@@ -458,7 +468,7 @@ module dac10_model #(
 
     // TIME RESPONSE
     real vrefp_state, vrefn_state, vbus_state, vout_state, kick_state;
-    real bias_rise_ns, buffer_rise_ns, buffer_start_ns, tau_ref_ns, tau_off_ns;
+    real bias_rise_ns, buffer_rise_ns, buffer_start_ns, tau_ref_ns, tau_ref_range_ns, tau_off_ns;
     int  code_last;
 
     initial begin
@@ -467,6 +477,7 @@ module dac10_model #(
 
         // Reference start as one time constant that meets the measured settling to 1 LSB
         tau_ref_ns = t_ref_ns / $ln(vrefp_dc / LSB);
+        if (has_range) tau_ref_range_ns = t_ref_range_ns / $ln(vrefp_range_dc / (LSB / 4.0));
         tau_off_ns = t_off_ns / $ln(7.0);
 
         // The buffer is idle for the part of its measured start that its slew and settling do not explain.
@@ -495,7 +506,7 @@ module dac10_model #(
     endfunction
 
     always begin
-        real now, target, tau, change, limit, tap, rise, fall, settle;
+        real now, target, tau, change, limit, tap, rise, fall, settle, reference, kick, recovery;
         logic bias_ready, ref_on, buffer_on, range;
         int value;
 
@@ -509,21 +520,23 @@ module dac10_model #(
         if (range && !has_range) $fatal(1, "dac10_model: %s has no second-range parameters (make model-params)", PARAMS);
 
         // References
-        // The second range reuses the first range's start and recovery, which its own runs do not measure.
+        reference = range ? tau_ref_range_ns : tau_ref_ns;
+        kick = range ? kick_range_ratio : kick_ratio;
+        recovery = range ? tau_recovery_range_ns : tau_recovery_ns;
         vrefp_state += ((ref_on ? (range ? vrefp_range_dc : vrefp_dc) : 0.0) - vrefp_state)
-                       * (1.0 - $exp(-STEP_NS / tau_ref_ns));
+                       * (1.0 - $exp(-STEP_NS / reference));
         vrefn_state += ((ref_on ? (range ? vrefn_range_dc : vrefn_dc) : 0.0) - vrefn_state)
-                       * (1.0 - $exp(-STEP_NS / tau_ref_ns));
+                       * (1.0 - $exp(-STEP_NS / reference));
 
         // Tap and BUS
         // A new code connects BUS, still at the old level, to the new tap. The shared charge kicks the
         // ladder, and the reference loop takes it back.
         tap = vrefn_state + (vrefp_state - vrefn_state) * fraction[value];
         if (value != code_last) begin
-            if (code_last >= 0 && ref_on) kick_state += kick_ratio * (vbus_state - tap);
+            if (code_last >= 0 && ref_on) kick_state += kick * (vbus_state - tap);
             code_last = value;
         end
-        kick_state *= $exp(-STEP_NS / tau_recovery_ns);
+        kick_state *= $exp(-STEP_NS / recovery);
         tau = switch_resistance(tap) * bus_c_f * 1e9;
         vbus_state += (tap + kick_state - vbus_state) * (1.0 - $exp(-STEP_NS / tau));
 

@@ -21,7 +21,7 @@ set nominal [model::read_params $params]
 set spread [model::read_params $sigmas]
 set merged {}
 dict for {name value} $nominal {
-    if {![regexp {^(sigma_|rho_|buffer_shape_)} $name]} {
+    if {![regexp {^(sigma_|rho_|buffer_shape_|buffer_range_shape_)} $name]} {
         lappend merged $name $value
     }
 }
@@ -52,15 +52,23 @@ if {[catch {exec vvp -n $binary 2>@1} output]} {
 }
 
 # CHECKS
-# Every seed must have its line, and the summary must be complete.
+# Every seed must have its line, and the summary must be complete. A parameter file with the second range
+# gives its columns and figures too.
 set table [measure::read_table $out]
 set count [llength [measure::column $table seed]]
 if {$count != $seeds} {
     puts stderr "model_mc: $out has $count seeds, not $seeds"
     exit 1
 }
-foreach name {nominal_inl_lsb nominal_full_inl_lsb nominal_dnl_lsb inl_worst_lsb full_inl_worst_lsb dnl_worst_lsb
-        yield_inl_2lsb_pct yield_inl_1lsb_pct} {
+set names {nominal_inl_lsb nominal_full_inl_lsb nominal_dnl_lsb inl_worst_lsb full_inl_worst_lsb dnl_worst_lsb
+    yield_inl_2lsb_pct yield_inl_1lsb_pct}
+set ranges {""}
+if {[dict exists $nominal range_ratio]} {
+    lappend ranges range_
+    lappend names range_nominal_inl_lsb range_nominal_full_inl_lsb range_nominal_dnl_lsb range_inl_worst_lsb \
+        range_full_inl_worst_lsb range_dnl_worst_lsb range_yield_inl_2lsb_pct range_yield_inl_1lsb_pct
+}
+foreach name $names {
     if {![regexp -line "^$name = (\\S+)$" $output -> value] || ![string is double -strict $value]} {
         puts stderr "model_mc: the model run printed no $name"
         exit 1
@@ -69,22 +77,25 @@ foreach name {nominal_inl_lsb nominal_full_inl_lsb nominal_dnl_lsb inl_worst_lsb
 puts $output
 
 # YIELD
-# Clopper-Pearson intervals, 95 %, of the share of seeds with INL within each bound
-set inl [measure::column $table inl_worst_lsb]
-foreach bound {1 2} {
-    set passed 0
-    foreach value $inl {
-        if {abs($value) <= $bound} {
-            incr passed
+# Clopper-Pearson intervals, 95 %, of the share of seeds with INL within each bound, in each range's own LSB
+foreach prefix $ranges {
+    set worst [measure::column $table ${prefix}inl_worst_lsb]
+    foreach bound {1 2} {
+        set passed 0
+        foreach value $worst {
+            if {abs($value) <= $bound} {
+                incr passed
+            }
         }
+        lassign [statistics::clopper_pearson $passed $seeds] lower upper
+        puts [format "%syield_inl_%dlsb_seeds = %d" $prefix $bound $passed]
+        puts [format "%syield_inl_%dlsb_low_pct = %.2f" $prefix $bound [expr {100.0 * $lower}]]
+        puts [format "%syield_inl_%dlsb_high_pct = %.2f" $prefix $bound [expr {100.0 * $upper}]]
     }
-    lassign [statistics::clopper_pearson $passed $seeds] lower upper
-    puts [format "yield_inl_%dlsb_seeds = %d" $bound $passed]
-    puts [format "yield_inl_%dlsb_low_pct = %.2f" $bound [expr {100.0 * $lower}]]
-    puts [format "yield_inl_%dlsb_high_pct = %.2f" $bound [expr {100.0 * $upper}]]
 }
 
 # SPREAD OF THE DRAW
+set inl [measure::column $table inl_worst_lsb]
 set low [measure::column $table buffer_low_mv]
 set high [measure::column $table buffer_high_mv]
 set columns [dict create \
@@ -101,3 +112,14 @@ dict for {name values} $columns {
     puts [format "sigma_%s = %.4g" $name [statistics::sigma $values]]
 }
 puts [format "mean_abs_inl_lsb = %.4f" [statistics::mean [lmap value $inl {expr {abs($value)}}]]]
+if {"range_" in $ranges} {
+    set low [measure::column $table range_buffer_low_mv]
+    set high [measure::column $table range_buffer_high_mv]
+    set inl [measure::column $table range_inl_worst_lsb]
+    puts [format "sigma_range_buffer_low_mv = %.4g" [statistics::sigma $low]]
+    puts [format "sigma_range_buffer_high_mv = %.4g" [statistics::sigma $high]]
+    puts [format "sigma_range_buffer_span_mv = %.4g" [statistics::sigma [lmap a $low b $high {expr {$b - $a}}]]]
+    puts [format "sigma_range_ladder_inl_lsb = %.4g" [statistics::sigma [measure::column $table range_ladder_inl_lsb]]]
+    puts [format "sigma_range_inl_lsb = %.4g" [statistics::sigma $inl]]
+    puts [format "range_mean_abs_inl_lsb = %.4f" [statistics::mean [lmap value $inl {expr {abs($value)}}]]]
+}

@@ -159,8 +159,12 @@ proc model::read_params {path} {
 }
 
 # COMPARISON
-# Largest difference between the model and the transistors, in LSB, and the code where it falls
-proc model::worst_error {codes model transistors} {
+# Largest difference between the model and the transistors, in LSB (the first range's unless given), and
+# the code where it falls
+proc model::worst_error {codes model transistors {lsb ""}} {
+    if {$lsb eq ""} {
+        set lsb $model::lsb
+    }
     if {[llength $codes] == 0 || [llength $model] != [llength $codes] || [llength $transistors] != [llength $codes]} {
         error "model: [llength $codes] codes, [llength $model] model and [llength $transistors] transistor values"
     }
@@ -170,7 +174,7 @@ proc model::worst_error {codes model transistors} {
         if {![string is double -strict $left] || ![string is double -strict $right]} {
             error "model: code $code has no number ('$left', '$right')"
         }
-        set error [expr {abs($left - $right) / $model::lsb}]
+        set error [expr {abs($left - $right) / $lsb}]
         if {$error > $worst} {
             set worst $error
             set where $code
@@ -241,4 +245,69 @@ proc model::correlated_spread {names rows} {
         }
     }
     return [list $sigma $rho]
+}
+
+# NETLIST WIRING
+# Ports of a subcircuit, from its .subckt line and any continuation lines, in upper case.
+proc model::subckt_ports {text cell} {
+    set ports ""
+    set inside 0
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {!$inside} {
+            if {[regexp -nocase "^\\.subckt\\s+$cell\\s+(.*)$" $line -> rest]} {
+                set ports $rest
+                set inside 1
+            }
+            continue
+        }
+        if {[string index $line 0] ne "+"} {
+            break
+        }
+        append ports " " [string range $line 1 end]
+    }
+    if {!$inside} {
+        error "model: the netlist has no subcircuit $cell"
+    }
+    return [lmap port [regexp -all -inline {\S+} $ports] {
+        if {[string first = $port] >= 0} break
+        string toupper $port
+    }]
+}
+
+# Nodes of an instance line and its continuation lines, without the cell name at the end.
+proc model::instance_nodes {text instance} {
+    set words {}
+    set inside 0
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {!$inside} {
+            if {[string equal -nocase [lindex [regexp -all -inline {\S+} $line] 0] $instance]} {
+                set words [lrange [regexp -all -inline {\S+} $line] 1 end]
+                set inside 1
+            }
+            continue
+        }
+        if {[string index $line 0] ne "+"} {
+            break
+        }
+        lappend words {*}[regexp -all -inline {\S+} [string range $line 1 end]]
+    }
+    if {!$inside} {
+        error "model: the netlist has no instance $instance"
+    }
+    return [lrange $words 0 end-1]
+}
+
+# Nets of an instance line for a subcircuit's ports, looked up by port name in a dictionary. A port that
+# the dictionary does not name is an error, so a changed subcircuit never gets a silently shifted line.
+proc model::wire {caller cell ports wiring} {
+    set nets {}
+    foreach port $ports {
+        if {![dict exists $wiring $port]} {
+            error "$caller: $cell has a port $port that the deck does not wire"
+        }
+        lappend nets [dict get $wiring $port]
+    }
+    return $nets
 }
