@@ -4,7 +4,7 @@ XSCHEM := xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all views netlists generated sequencer bench-tt test measure-tests signoff clean
-.PHONY: crossings buffer buffer-offset
+.PHONY: crossings buffer buffer-offset buffer-offset-range
 
 all: views bench-tt
 
@@ -144,6 +144,7 @@ clean:
 # buffer draw takes samples BUFFER_FIRST on and the inl row stays an independent check of it.
 BUFFER_JOBS ?= 4
 BUFFER_RUN ?= build/runs/outbuf_offset
+BUFFER_RANGE_RUN ?= build/runs/outbuf_offset_range
 BUFFER_SAMPLES := 60
 BUFFER_FIRST := 17
 
@@ -154,6 +155,10 @@ buffer: views
 buffer-offset:
 	signoff sim benches/blocks/blocks.toml outbuf_offset -j $(BUFFER_JOBS) --corner tt,slow_cold,fast_hot \
 	--samples $(BUFFER_SAMPLES) --out $(BUFFER_RUN)
+
+buffer-offset-range:
+	signoff sim benches/blocks/blocks.toml outbuf_offset_range -j $(BUFFER_JOBS) --corner tt,slow_cold,fast_hot \
+	--samples $(BUFFER_SAMPLES) --out $(BUFFER_RANGE_RUN)
 
 # SHEETS AND PLOTS
 # The block sheets are checked against their netlists at SHEETS_REV, device for device with properties, by
@@ -229,7 +234,8 @@ model-params:
 	cp $(MODEL_OUT)/tt/spec/model/tt/params.txt model/params_tt.txt
 
 model-sigmas:
-	tclsh scripts/model_sigmas.tcl $(MODEL_OUT)/sigmas $(MODEL_SAMPLES) $(BUFFER_RUN) $(BUFFER_FIRST) $(MISMATCH_RUNS)
+	tclsh scripts/model_sigmas.tcl $(MODEL_OUT)/sigmas $(MODEL_SAMPLES) $(BUFFER_RUN) $(BUFFER_FIRST) $(MISMATCH_RUNS) \
+	$(BUFFER_RANGE_RUN)
 
 $(MODEL_OUT)/slow_cold/spec/model/slow_cold/params.txt:
 	signoff sim signoff/dac.toml model --corner slow_cold --out $(MODEL_OUT)/slow_cold
@@ -281,7 +287,7 @@ mismatch-runs:
 # it cannot read.
 mismatch:
 	$(MAKE) --no-print-directory mismatch-runs
-	-$(MAKE) --no-print-directory buffer-offset
+	-$(MAKE) --no-print-directory buffer-offset buffer-offset-range
 	$(MAKE) --no-print-directory model-params
 	$(MAKE) --no-print-directory -B -j 2 $(MODEL_PARAMS_slow_cold) $(MODEL_PARAMS_fast_hot)
 	$(MAKE) --no-print-directory model-sigmas model-mc mismatch-spread
