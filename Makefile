@@ -217,7 +217,7 @@ sheets-png:
 # three corners, outside CI. Each corner's sigmas come from its own samples: the buffer's from make buffer,
 # the reference amplifiers' from the symmetry runs of make mismatch-runs, the ladder's from its own bench.
 # The parameter files of slow_cold and fast_hot come from the model bench, about 15 minutes a corner.
-.PHONY: model-params model-sigmas model-mc
+.PHONY: model-params model-sigmas model-sigmas-range model-mc
 
 MODEL_OUT := build/model
 MODEL_SEEDS := 1000
@@ -225,6 +225,9 @@ MODEL_SAMPLES := 8
 MODEL_SIGMAS_tt := model/sigmas.txt
 MODEL_SIGMAS_slow_cold := model/sigmas_slow_cold.txt
 MODEL_SIGMAS_fast_hot := model/sigmas_fast_hot.txt
+MODEL_RANGE_SIGMAS_tt := model/sigmas_range.txt
+MODEL_RANGE_SIGMAS_slow_cold := model/sigmas_range_slow_cold.txt
+MODEL_RANGE_SIGMAS_fast_hot := model/sigmas_range_fast_hot.txt
 MODEL_PARAMS_tt := model/params_tt.txt
 MODEL_PARAMS_slow_cold := $(MODEL_OUT)/slow_cold/spec/model/slow_cold/params.txt
 MODEL_PARAMS_fast_hot := $(MODEL_OUT)/fast_hot/spec/model/fast_hot/params.txt
@@ -234,8 +237,12 @@ model-params:
 	cp $(MODEL_OUT)/tt/spec/model/tt/params.txt model/params_tt.txt
 
 model-sigmas:
-	tclsh scripts/model_sigmas.tcl $(MODEL_OUT)/sigmas $(MODEL_SAMPLES) $(BUFFER_RUN) $(BUFFER_FIRST) $(MISMATCH_RUNS) \
-	$(BUFFER_RANGE_RUN)
+	tclsh scripts/model_sigmas.tcl $(MODEL_OUT)/sigmas $(MODEL_SAMPLES) $(BUFFER_RUN) $(BUFFER_FIRST) $(MISMATCH_RUNS)
+
+# The second range's buffer modes, from make buffer-offset-range. Without their files model-mc holds the
+# NMOS pair's offset flat over the second range, which leaves its INL to the ladder.
+model-sigmas-range:
+	tclsh scripts/model_range_sigmas.tcl $(BUFFER_RANGE_RUN) $(BUFFER_FIRST)
 
 $(MODEL_OUT)/slow_cold/spec/model/slow_cold/params.txt:
 	signoff sim signoff/dac.toml model --corner slow_cold --out $(MODEL_OUT)/slow_cold
@@ -244,9 +251,12 @@ $(MODEL_OUT)/fast_hot/spec/model/fast_hot/params.txt:
 	signoff sim signoff/dac.toml model --corner fast_hot --out $(MODEL_OUT)/fast_hot
 
 model-mc: $(MODEL_PARAMS_slow_cold) $(MODEL_PARAMS_fast_hot)
-	tclsh scripts/model_mc.tcl $(MODEL_PARAMS_tt) $(MODEL_SIGMAS_tt) $(MODEL_OUT)/mc_tt.txt $(MODEL_SEEDS)
-	tclsh scripts/model_mc.tcl $(MODEL_PARAMS_slow_cold) $(MODEL_SIGMAS_slow_cold) $(MODEL_OUT)/mc_slow_cold.txt $(MODEL_SEEDS)
-	tclsh scripts/model_mc.tcl $(MODEL_PARAMS_fast_hot) $(MODEL_SIGMAS_fast_hot) $(MODEL_OUT)/mc_fast_hot.txt $(MODEL_SEEDS)
+	tclsh scripts/model_mc.tcl $(MODEL_PARAMS_tt) $(MODEL_SIGMAS_tt) $(MODEL_OUT)/mc_tt.txt $(MODEL_SEEDS) \
+	$(wildcard $(MODEL_RANGE_SIGMAS_tt))
+	tclsh scripts/model_mc.tcl $(MODEL_PARAMS_slow_cold) $(MODEL_SIGMAS_slow_cold) $(MODEL_OUT)/mc_slow_cold.txt $(MODEL_SEEDS) \
+	$(wildcard $(MODEL_RANGE_SIGMAS_slow_cold))
+	tclsh scripts/model_mc.tcl $(MODEL_PARAMS_fast_hot) $(MODEL_SIGMAS_fast_hot) $(MODEL_OUT)/mc_fast_hot.txt $(MODEL_SEEDS) \
+	$(wildcard $(MODEL_RANGE_SIGMAS_fast_hot))
 
 # The datasheet plots from a signoff run's folders. DATA can hold several folders, such as one a bench
 # from signoff sim --out, and PLOTS names a few of them (dnl inl model_mc settle switch_r symmetry wake supply
@@ -290,7 +300,7 @@ mismatch:
 	-$(MAKE) --no-print-directory buffer-offset buffer-offset-range
 	$(MAKE) --no-print-directory model-params
 	$(MAKE) --no-print-directory -B -j 2 $(MODEL_PARAMS_slow_cold) $(MODEL_PARAMS_fast_hot)
-	$(MAKE) --no-print-directory model-sigmas model-mc mismatch-spread
+	$(MAKE) --no-print-directory model-sigmas model-sigmas-range model-mc mismatch-spread
 
 mismatch-spread:
 	tclsh scripts/mismatch_spread.tcl $(MISMATCH_RUNS) $(BUFFER_RUN) $(BUFFER_FIRST) $(MODEL_OUT) > $(MISMATCH_RUNS)/mismatch_spread.md

@@ -1,14 +1,14 @@
 #!/usr/bin/env tclsh
-# Usage: tclsh scripts/model_mc.tcl PARAMS SIGMAS OUT SEEDS, from the project's root.
+# Usage: tclsh scripts/model_mc.tcl PARAMS SIGMAS OUT SEEDS [RANGE_SIGMAS], from the project's root.
 source [file join [file dirname [file normalize [info script]]] model_measure.tcl]
 source [file join [file dirname [file normalize [info script]]] statistics.tcl]
 
-lassign $argv params sigmas out seeds
-if {$params eq "" || $sigmas eq "" || $out eq "" || ![string is integer -strict $seeds] || $seeds < 1} {
-    puts stderr "usage: model_mc.tcl PARAMS SIGMAS OUT SEEDS"
+lassign $argv params sigmas out seeds range_sigmas
+if {$params eq "" || $sigmas eq "" || $out eq "" || ![string is integer -strict $seeds] || $seeds < 1 || [llength $argv] > 5} {
+    puts stderr "usage: model_mc.tcl PARAMS SIGMAS OUT SEEDS \[RANGE_SIGMAS\]"
     exit 1
 }
-foreach path [list $params $sigmas] {
+foreach path [concat $params $sigmas $range_sigmas] {
     if {![file exists $path]} {
         puts stderr "model_mc: no parameter file $path"
         exit 1
@@ -33,6 +33,20 @@ foreach name {sigma_segment_rel sigma_unit_rel sigma_refp_v sigma_refn_v sigma_b
     }
 }
 lappend merged "# MISMATCH ([file tail $sigmas])" {} {*}$spread
+set range_modes 0
+if {$range_sigmas ne ""} {
+    set range_spread [model::read_params $range_sigmas]
+    dict for {name value} $range_spread {
+        if {![regexp {^buffer_range_shape_} $name] || [dict exists $spread $name]} {
+            puts stderr "model_mc: $range_sigmas gives $name, which is not its own"
+            exit 1
+        }
+        if {[regexp {^buffer_range_shape_v_(\d+)_0$} $name -> mode]} {
+            incr range_modes
+        }
+    }
+    lappend merged "# SECOND RANGE MISMATCH ([file tail $range_sigmas])" {} {*}$range_spread
+}
 file mkdir [file dirname $out]
 set corner_params [file rootname $out]_params.txt
 model::write_params $corner_params "Written by scripts/model_mc.tcl from [file tail $params] and [file tail $sigmas]" $merged
@@ -113,6 +127,7 @@ dict for {name values} $columns {
 }
 puts [format "mean_abs_inl_lsb = %.4f" [statistics::mean [lmap value $inl {expr {abs($value)}}]]]
 if {"range_" in $ranges} {
+    puts "range_buffer_modes = $range_modes"
     set low [measure::column $table range_buffer_low_mv]
     set high [measure::column $table range_buffer_high_mv]
     set inl [measure::column $table range_inl_worst_lsb]
