@@ -308,12 +308,16 @@ plan for drawing them:
 the loaded ladder from the 32 segment and 1024 unit resistances, sets VREFN from refn_amp's loop
 equation with the actual halves, and adds the buffer's offset against input level, its slew, its
 settling time constant, the tap switch resistance, the recovery of VREFN after a BUS charge step and
-the three enables.
+the three enables. With en_range high it models the second range: VREFP follows the range divider's
+measured tap plus refp_amp's offset at that level, the divider's current moves both reference pins
+through their 100 Ohm sources, and the buffer takes its own offset table, slew and time constant for the
+NMOS pair alone.
 
 | Port or parameter | Type | Function |
 |---|---|---|
 | code | input logic [9:0] | code |
 | en_bias, en_ref, en_buf | input logic | enables from the sequencer |
+| en_range | input logic | second output range (RANGE) |
 | vout | output real | output voltage |
 | vrefp, vrefn | output real | references |
 | PARAMS | string | parameter file, such as model/params_tt.txt |
