@@ -230,7 +230,7 @@ lappend lines {*}[bias_lines DBIAS {IREFP IREFN}]
 lappend lines "venbuf DBUF_SOURCE 0 pulse(0 $dvdd 1u 1n 1n 8u 20u)" "renbuf DBUF_SOURCE DBUF 1k"
 lappend lines "xlsbuf AVDD DVDD 0 DBUF EN EN_B level_shift"
 lappend lines "vsource SOURCE 0 pulse(0.7 2.3 4u 1n 1n 3u 20u)" "rsource SOURCE BUS 5k" "cbus BUS 0 1.2p"
-lappend lines [outbuf_line 0 EN EN_B BUS VOUT] "cload VOUT 0 5p"
+lappend lines "xbuf AVDD 0 EN EN_B 0 AVDD IBUF VCM BUS VOUT VOUT outbuf" "cload VOUT 0 5p"
 lappend lines ".options rshunt=1e12" ".control" "set wr_vecnames" "set wr_singlescale"
 lappend lines "save vout bus irefp" "tran 1n 11u" "wrdata buffer_tran.txt v(vout) v(bus) v(irefp)" ".endc" ".end"
 run_deck buffer_tran $lines
@@ -405,23 +405,8 @@ set second_ratio [expr {($second_tap - $second_vcm) / ($second_vrefin - $second_
 # The buffer alone in its second-range mode, NMOS pair with the whole tail, every 12.5 mV from 1.25 to
 # 1.75 V and at the second range's taps of the compared codes and of the check code.
 set levels [concat $second_levels [lmap code [concat $compare_codes $check_code] {lindex $second_taps $code}]]
-set lines [deck_head "model: outbuf in the second range, offset and transfer at the taps"]
-lappend lines ".include $root/benches/common/supplies.spice"
-lappend lines "xlsen AVDD DVDD 0 DVDD EN EN_B level_shift" [bias_line 1 EN EN_B]
-foreach net {IREFP IREFN} {
-    lappend lines "xdiode_[string tolower $net] $net $net 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0"
-}
-lappend lines "vsource SOURCE 0 dc 1.5" "rsource SOURCE BUS 5k" "cbus BUS 0 1.2p"
-lappend lines [outbuf_line 1 EN EN_B BUS VOUT] "cload VOUT 0 5p"
-lappend lines ".options rshunt=1e12" ".control"
-set index 0
-foreach level $levels {
-    lappend lines "alter vsource dc = [format %.9f $level]" "op"
-    lappend lines "let in_$index = v(bus)" "print in_$index" "let out_$index = v(vout)" "print out_$index"
-    incr index
-}
-lappend lines ".endc" ".end"
-set log [run_deck second_buffer $lines]
+set log [run_deck second_buffer [split [measure::buffer_deck \
+    "model: outbuf in the second range, offset and transfer at the taps" $levels 1] \n]]
 set count [llength $levels]
 set inputs [measure::indexed $log in $count]
 set outputs [measure::indexed $log out $count]

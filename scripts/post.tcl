@@ -1,12 +1,44 @@
 #!/usr/bin/env tclsh
-# Usage: tclsh scripts/post.tcl settle|wake|small_steps, in a run folder named by SIGNOFF_DIR (default: here).
+# Usage: tclsh scripts/post.tcl settle|wake|small_steps|range_change, in a run folder named by SIGNOFF_DIR (default: here).
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 set lsb_nominal [expr {1.6 / 1024}]
 
+# Range of a run, from the range select that the deck writes beside its output: 0, or 1 for the second
+# range, whose span is a quarter of the first's. It must hold one level through the run.
+proc range_of {data name} {
+    lassign [measure::extremes [measure::column $data v(en_range)]] high low
+    if {$high - $low > 0.2} {
+        error "post: $name has the range select from [format %.3g $low] to [format %.3g $high] V, not one level"
+    }
+    return [expr {$high > 0.8}]
+}
+
 proc table {name} {
     set folder [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : "."}]
     return [measure::read_table [file join $folder $name]]
+}
+
+# Mean of a sampled signal over a window, by the trapezoid rule
+proc window_mean {times values from to} {
+    set area 0.0
+    set first ""
+    set previous_time ""
+    foreach time $times value $values {
+        if {$time >= $from && $time <= $to} {
+            if {$previous_time ne ""} {
+                set area [expr {$area + ($time - $previous_time) * ($value + $previous_value) / 2}]
+            } else {
+                set first $time
+            }
+            set previous_time $time
+            set previous_value $value
+        }
+    }
+    if {$first eq "" || $previous_time <= $first} {
+        error "post: fewer than two samples between [format %.4g $from] and [format %.4g $to] s"
+    }
+    return [expr {$area / ($previous_time - $first)}]
 }
 
 proc figure {name value} {
@@ -44,6 +76,9 @@ switch -- [lindex $argv 0] {
         }
         set starts [lsearch -index 0 -all -inline -subindices $steps *]
         set stops [concat [lrange $starts 1 end] [lindex $times end]]
+        set range [range_of $data settle.txt]
+        set span [expr {$range ? 0.4 : 1.6}]
+        set lsb_nominal [expr {$span / 1024}]
 
         # The LSB comes from the settled ends of the first two steps, so each band is one real LSB.
         set finals {}
@@ -52,7 +87,7 @@ switch -- [lindex $argv 0] {
         }
         set lsb [expr {([lindex $finals 0] - [lindex $finals 1]) / 1023}]
         if {$lsb < 0.5 * $lsb_nominal || $lsb > 1.5 * $lsb_nominal} {
-            error "post: the full-scale step spans [format %.4g [expr {1023 * $lsb}]] V, far from 1.6 V"
+            error "post: the full-scale step spans [format %.4g [expr {1023 * $lsb}]] V, far from $span V"
         }
         set results {}
         foreach start $starts stop $stops {
@@ -197,12 +232,15 @@ switch -- [lindex $argv 0] {
             error "post: small_steps.txt steps through the codes [list $codes], not up and back"
         }
 
+        set range [range_of $data small_steps.txt]
+        set span [expr {$range ? 0.4 : 1.6}]
+        set lsb_nominal [expr {$span / 1024}]
         set first [lindex $starts 0]
         set vrefp [measure::value_at $times [measure::column $data v(xdut.vrefp)] $first]
         set vrefn [measure::value_at $times [measure::column $data v(xdut.vrefn)] $first]
         set lsb [expr {($vrefp - $vrefn) / 1024}]
         if {$lsb < 0.5 * $lsb_nominal || $lsb > 1.5 * $lsb_nominal} {
-            error "post: small_steps.txt has VREFP - VREFN = [format %.4g [expr {$vrefp - $vrefn}]] V, far from 1.6 V"
+            error "post: small_steps.txt has VREFP - VREFN = [format %.4g [expr {$vrefp - $vrefn}]] V, far from $span V"
         }
 
         # Column and row lines, each with its off level
@@ -310,5 +348,81 @@ switch -- [lindex $argv 0] {
     default {
         puts stderr "usage: post.tcl settle|wake|small_steps"
         exit 1
+    }
+    range_change {
+        # One change of the RANGE pin on an awake macro at one code. VOUT must enter 2 LSB, in the new
+        # range's LSB, of its level at the end of the window (PD's rise, or the end of the run) and stay
+        # there. The level's own error against the ideal output is the DC transfer's, printed beside.
+        # READY must fall after the change and rise once again, and the VOUT error at that edge is
+        # signed. A run that takes PD high ends the window 20 ns before PD's edge, and gives the active
+        # current over the 400 ns before the edge and the power-down current from 1.2 us after it, AVDD and
+        # DVDD together.
+        set data [table range_change.txt]
+        set times [measure::column $data time]
+        set vout [measure::column $data v(vout)]
+
+        lassign [measure::extremes [measure::column $data v(code_value)]] high low
+        set code [expr {round($high)}]
+        if {$high - $low > 0.01 || abs($high - $code) > 0.01 || $code < 0 || $code > 1023} {
+            error "post: range_change.txt has CODE_VALUE from [format %.4g $low] to [format %.4g $high] V, not one code"
+        }
+        set changes [measure::edges $times [measure::column $data v(range)]]
+        if {[llength $changes] != 1} {
+            error "post: range_change.txt has the RANGE edges {$changes}, not one"
+        }
+        lassign [lindex $changes 0] change direction
+        set range [expr {$direction > 0}]
+        set lsb [expr {($range ? 0.4 : 1.6) / 1024}]
+        set ideal [expr {($range ? 1.3 : 0.7) + $code * $lsb}]
+        set band [expr {2 * $lsb}]
+
+        set pd_edges [measure::edges $times [measure::column $data v(pd)]]
+        if {[llength $pd_edges] < 1 || [lindex $pd_edges 0 1] != -1 || [lindex $pd_edges 0 0] >= $change} {
+            error "post: range_change.txt has the PD edges {$pd_edges}, not a fall before the change"
+        }
+        set stop [lindex $times end]
+        set pd_at ""
+        if {[llength $pd_edges] == 2 && [lindex $pd_edges 1 1] == 1} {
+            set pd_at [lindex $pd_edges 1 0]
+            set stop [expr {$pd_at - 20e-9}]
+        } elseif {[llength $pd_edges] != 1} {
+            error "post: range_change.txt has the PD edges {$pd_edges}"
+        }
+        if {abs([measure::value_at $times $vout $change] - $ideal) <= 10 * $band} {
+            error "post: range_change.txt has VOUT near the new range's output already when RANGE changes"
+        }
+        lassign [settle_or_window $times $vout $change $stop $band] time final
+
+        # READY after the change
+        set ready [measure::column $data v(ready)]
+        set after {}
+        foreach edge [measure::edges $times $ready] {
+            if {[lindex $edge 0] > $change && [lindex $edge 0] < $stop} {
+                lappend after $edge
+            }
+        }
+        if {[lsearch -all -inline -index 1 -subindices $after *] ne {-1 1}} {
+            error "post: range_change.txt has the READY edges {$after} after the change, not a fall and a rise"
+        }
+        set ready_at [lindex $after 1 0]
+        set error_lsb [expr {([measure::value_at $times $vout $ready_at] - $final) / $lsb}]
+
+        puts "note: code $code to range $range"
+        figure level_err_lsb [expr {($final - $ideal) / $lsb}]
+        figure t_change_ns [expr {1e9 * $time}]
+        figure t_ready_change_ns [expr {1e9 * ($ready_at - $change)}]
+        figure ready_margin_ns [expr {1e9 * ($ready_at - $change - $time)}]
+        figure ready_err_lsb $error_lsb
+
+        if {$pd_at ne ""} {
+            set current [lmap avdd [measure::column $data i(vavdd)] dvdd [measure::column $data i(vdvdd)] {
+                expr {-($avdd + $dvdd)}
+            }]
+            if {[lindex $times end] < $pd_at + 1.5e-6} {
+                error "post: range_change.txt ends before 1.5 us of power-down"
+            }
+            figure idd_active_ma [expr {1e3 * [window_mean $times $current [expr {$pd_at - 400e-9}] $pd_at]}]
+            figure idd_pd_ua [expr {1e6 * [window_mean $times $current [expr {$pd_at + 1.2e-6}] [expr {$pd_at + 1.5e-6}]]}]
+        }
     }
 }
