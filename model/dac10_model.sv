@@ -42,7 +42,8 @@ module dac10_model #(
     real shape_mode_v [MODES_MAX][TABLE_MAX];         // one measured sample's deviation a mode, over sqrt(n - 1)
 
     // SECOND RANGE PARAMETERS
-    real range_ratio, range_divider_r, source_r;      // divider tap from VCM to VREFIN, its total, the pins' source
+    real range_ratio, source_r;                        // divider tap from VCM to VREFIN, the pins' source
+    real vrefin_current_a, vcm_current_a;              // drawn from each pin by the second range
     real refp_range_offset_v, refn_range_offset_v;
     real slew_range_up, slew_range_down, tau_buffer_range_ns;
     real t_ref_range_ns, kick_range_ratio, tau_recovery_range_ns;
@@ -61,7 +62,7 @@ module dac10_model #(
     real shape_error_v [TABLE_MAX];
     real vrefp_dc, vrefn_dc, vmid_dc;
     real vrefp_range_dc, vrefn_range_dc, vmid_range_dc; // the same in the second range
-    real range_current_a, vrefin_range_pin, vcm_range_pin;
+    real vrefin_range_pin, vcm_range_pin;
     real mode_weight [MODES_MAX];
     real range_shape_error_v [TABLE_MAX];
     real buffer_error_range_v;
@@ -173,8 +174,11 @@ module dac10_model #(
             end else if (name == "range_ratio") begin
                 range_ratio = value;
                 range_found++;
-            end else if (name == "range_divider_r_ohm") begin
-                range_divider_r = value;
+            end else if (name == "range_vrefin_current_a") begin
+                vrefin_current_a = value;
+                range_found++;
+            end else if (name == "range_vcm_current_a") begin
+                vcm_current_a = value;
                 range_found++;
             end else if (name == "source_r_ohm") begin
                 source_r = value;
@@ -250,8 +254,8 @@ module dac10_model #(
 
         // A file from before the second range has none of its parameters, and RANGE = 1 then stops the run.
         has_range = range_found > 0;
-        if (has_range && range_found != 11)
-            $fatal(1, "dac10_model: %s has %0d of 11 second-range parameters", path, range_found);
+        if (has_range && range_found != 12)
+            $fatal(1, "dac10_model: %s has %0d of 12 second-range parameters", path, range_found);
         if (has_range && (range_points < 2 || range_table_found != 2 * range_points))
             $fatal(1, "dac10_model: %s has an incomplete second-range buffer table", path);
         if (!has_range && range_table_found > 0)
@@ -259,8 +263,6 @@ module dac10_model #(
         if (range_shape_found > 0 && (range_shape_points < 2 || range_shape_modes < 1
                                       || range_shape_found != (range_shape_modes + 1) * range_shape_points))
             $fatal(1, "dac10_model: %s has an incomplete second-range shape table", path);
-        if (has_range && range_divider_r <= 0.0)
-            $fatal(1, "dac10_model: %s gives the range divider %g Ohm", path, range_divider_r);
     endtask
 
     // GAUSSIAN DRAWS
@@ -366,11 +368,10 @@ module dac10_model #(
         vmid_dc = vcm_v + refn_offset_v + refn_error_v;
         vrefn_dc = vmid_dc - (vrefp_dc - vmid_dc) * low_r / high_r;
 
-        // The divider's current drops across the sources of both pins, so the tap and VMID move with it.
+        // The currents that the divider draws drop across the pins' sources, so the tap and VMID move with them.
         if (has_range) begin
-            range_current_a = (vrefin_v - vcm_v) / (range_divider_r + 2.0 * source_r);
-            vrefin_range_pin = vrefin_v - range_current_a * source_r;
-            vcm_range_pin = vcm_v + range_current_a * source_r;
+            vrefin_range_pin = vrefin_v - vrefin_current_a * source_r;
+            vcm_range_pin = vcm_v - vcm_current_a * source_r;
             vrefp_range_dc = vcm_range_pin + range_ratio * (vrefin_range_pin - vcm_range_pin)
                              + refp_range_offset_v + refp_error_v;
             vmid_range_dc = vcm_range_pin + refn_range_offset_v + refn_error_v;

@@ -303,8 +303,8 @@ set kick_ratio [expr {abs($kick) / 1.6}]
 
 # SECOND RANGE: REFERENCE LOOP
 # The same loop with the range divider ahead of refp_amp and RANGE high. Its operating point gives the
-# divider's ratio between the pins, the current that it draws through their 100 Ohm sources and each
-# amplifier's offset at the second range's levels. The kick is a full-scale falling step of the second
+# divider's ratio between the pins, the current that it draws from each pin through its 100 Ohm source
+# and each amplifier's offset at the second range's levels. The kick is a full-scale falling step of the second
 # range, 0.4 V through the same 1.2 pF.
 set divider_ports [model::subckt_ports [netlist_text] range_divider]
 set wiring [dict create AVDD AVDD VSS 0 EN ENR EN_B ENR_B RANGE AVDD RANGE_B 0 VREFIN VREFIN VCM VCM OUT REFSEL]
@@ -323,7 +323,8 @@ lappend lines "cbus BUS 0 0.1p" "cvrefp VREFP 0 50f" "cvrefn VREFN 0 50f" "cvmid
 lappend lines "vkick KICK_SOURCE 0 dc 0.4 pulse(0.4 0 3.5u 1n 1n 1 2)" "rkick KICK_SOURCE KICK 100"
 lappend lines "xkick BUS KICK sky130_fd_pr__cap_mim_m3_1 W=24.5 L=24.5 MF=1"
 lappend lines ".options rshunt=1e12" ".control" "op"
-set probes {v(refsel) v(vrefin) v(vcm) i(vrefin_source) v(vrefp)-v(refsel) v(vmid)-v(vcm) v(vrefp) v(vrefn)}
+set probes {v(refsel) v(vrefin) v(vcm) -i(vrefin_source) -i(vvcm_source) v(vrefp)-v(refsel) v(vmid)-v(vcm) v(vrefp)
+    v(vrefn)}
 set index 0
 foreach probe $probes {
     lappend lines "let loop_$index = $probe" "print loop_$index"
@@ -333,14 +334,12 @@ lappend lines "destroy all" "set wr_vecnames" "set wr_singlescale"
 lappend lines "save vrefp vrefn [tap_net $select]"
 lappend lines "tran 1n 5.5u" "wrdata second_reference_tran.txt v(vrefp) v(vrefn) v([tap_net $select])" ".endc" ".end"
 set log [run_deck second_reference $lines]
-lassign [measure::indexed $log loop [llength $probes]] loop_tap loop_vrefin loop_vcm loop_current \
+lassign [measure::indexed $log loop [llength $probes]] loop_tap loop_vrefin loop_vcm vrefin_current vcm_current \
     refp_range_offset refn_range_offset loop_range_vrefp loop_range_vrefn
-set loop_current [expr {abs($loop_current)}]
-if {$loop_current <= 0} {
-    error "model_bench: the range divider draws no current with RANGE high"
+if {$vrefin_current <= 0} {
+    error "model_bench: the range divider draws no current from VREFIN with RANGE high"
 }
 set range_ratio [expr {($loop_tap - $loop_vcm) / ($loop_vrefin - $loop_vcm)}]
-set divider_r [expr {($loop_vrefin - $loop_vcm) / $loop_current}]
 set table [measure::read_table [file join $folder second_reference_tran.txt]]
 set times [measure::column $table time]
 set ref_tap [measure::column $table v([tap_net $select])]
@@ -387,7 +386,7 @@ lappend lines "ven_source EN_SOURCE 0 {dvdd}" "ren EN_SOURCE EN 1k"
 lappend lines "vrange_source RANGE_SOURCE 0 {dvdd}" "rrange RANGE_SOURCE RANGE 1k"
 lappend lines "xdut [join $nets] dac10_analog"
 lappend lines ".options rshunt=1e12" ".control" "op"
-set probes [list v(vout) v(xdut.vrefp) v(xdut.vmid) v(vrefin) v(vcm) v(xdut.[string tolower $divider_tap]) i(vrefin_source)]
+set probes [list v(vout) v(xdut.vrefp) v(xdut.vmid) v(vrefin) v(vcm) v(xdut.[string tolower $divider_tap])]
 set index 0
 foreach probe $probes {
     lappend lines "let second_$index = $probe" "print second_$index"
@@ -397,8 +396,7 @@ lappend lines "set filetype=ascii" "write second_taps.raw" ".endc" ".end"
 set log [run_deck second_macro $lines]
 set second_taps [measure::macro_taps [file join $folder second_taps.raw]]
 lassign [measure::indexed $log second [llength $probes]] second_check second_vrefp second_vmid \
-    second_vrefin second_vcm second_tap second_current
-set second_current [expr {abs($second_current)}]
+    second_vrefin second_vcm second_tap
 set second_ratio [expr {($second_tap - $second_vcm) / ($second_vrefin - $second_vcm)}]
 
 # SECOND RANGE: BUFFER
@@ -475,7 +473,7 @@ lappend values kick_ratio $kick_ratio tau_recovery_ns [expr {1e9 * $tau_recovery
 lappend values t_bias_ns [expr {1e9 * $t_bias}] t_ref_ns [expr {1e9 * $t_ref}]
 lappend values t_buffer_ns [expr {1e9 * $t_buffer}] t_off_ns [expr {1e9 * $t_off}]
 lappend values "# SECOND RANGE" {}
-lappend values range_ratio $range_ratio range_divider_r_ohm $divider_r
+lappend values range_ratio $range_ratio range_vrefin_current_a $vrefin_current range_vcm_current_a $vcm_current
 # The pins' source resistance is the macro benches' own 100 Ohm.
 lappend values source_r_ohm 100
 lappend values refp_range_offset_v $refp_range_offset refn_range_offset_v $refn_range_offset
@@ -561,8 +559,8 @@ figure model_range_dnl_lsb [model::signed_worst [list $high $low]]
 figure model_range_inl_lsb [model::signed_worst [measure::inl $all_codes $second_static]]
 figure range_ratio $range_ratio
 figure range_ratio_macro $second_ratio
-figure range_divider_kohm [expr {1e-3 * $divider_r}]
-figure range_pin_current_ua [expr {1e6 * $second_current}]
+figure range_vrefin_current_ua [expr {1e6 * $vrefin_current}]
+figure range_vcm_current_ua [expr {1e6 * $vcm_current}]
 figure refp_range_offset_mv [expr {1000 * $refp_range_offset}]
 figure refn_range_offset_mv [expr {1000 * $refn_range_offset}]
 figure vrefp_range_v $second_vrefp
