@@ -23,7 +23,7 @@ vcode CODE_VALUE 0 {code}
 * 4.1 us with RANGE still high, and the power-down current is taken from 1.2 us later, as the supply
 * bench takes it.
 .param direction=1
-.param change=2.0u pd_at={direction > 0.5 ? 4.1u : 10u} tstop={direction > 0.5 ? 5.6u : 4.1u}
+.param change=2.0u pd_at={direction > 0.5 ? 4.1u : 10u} tstop={direction > 0.5 ? 5.65u : 4.1u}
 vrst D_RST_N 0 pwl(0 0 50n 0 51n {dvdd})
 vpd D_PD 0 pwl(0 {dvdd} 100n {dvdd} 101n 0 {pd_at} 0 {pd_at + 1n} {dvdd})
 vrange D_RANGE 0 pwl(0 {dvdd * (1 - direction)} {change} {dvdd * (1 - direction)} {change + 1n} {dvdd * direction})
