@@ -375,7 +375,9 @@ proc measure::buffer_deck {title levels {range 0}} {
     }
     lappend lines "vsource SOURCE 0 dc 1.5" "rsource SOURCE BUS 5k" "cbus BUS 0 1.2p"
     lappend lines $instance "cload VOUT 0 5p"
-    lappend lines ".options rshunt=1e12"
+    lappend lines "* Each point is a cold start. At the default reltol a point that needs gmin stepping can stop"
+    lappend lines "* 0.1 mV from its solution, a third of an LSB of the second range, so the tolerance is tighter."
+    lappend lines ".options rshunt=1e12 reltol=1e-5"
     lappend lines ".control"
     set index 0
     foreach level $levels {
