@@ -37,11 +37,11 @@ build/seq/dac_sequencer.spice: rtl/dac_sequencer.sv scripts/synth_sequencer.tcl 
 # The macro's benches at tt in four groups side by side, eight decks at most. A group is one or more
 # signoff calls, one after another (joined by +), each with its benches and its number of decks; signoff
 # starts a call's runs in the order of the rows, so the long transients get calls of their own and start
-# at once, and the four wake cases make way for the linearity samples. The function bench, about 16
-# minutes at tt, sets the time; the other groups are packed to end before it. The model bench and the
+# at once. The range change (about 20 minutes for its longer run), the function bench (about 18) and
+# the four wake cases set the time; the other calls are packed behind them. The model bench and the
 # supply ramp, whose rows sit at other corners, run in CI only.
-BENCH_GROUPS := function:1 wake:4+inl,symmetry:4 supply:1 \
-	small_steps:2+dnl,settle,stab_refp,stab_refn,stab_buf,startup,seq_bench,seq_reset,seq_flow:2
+BENCH_GROUPS := range_change:2+seq_bench,seq_reset,seq_flow,stab_refp,stab_refn,stab_buf,startup:2 \
+	function:1+settle:1 supply:1+dnl:1 wake:4+inl,symmetry:4+small_steps:4
 BENCH_OUT := build/bench-tt
 
 bench-tt: views
