@@ -61,7 +61,8 @@ T {wide for a sharp crossover at VCM} 1170 -470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1130 520 0 0 {name=MND L=1 W=40 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 T {steering mirror input, same as MNT} 1170 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 870 520 0 1 {name=MNT L=1 W=40 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-T {NMOS tail, W/L 40 for a low Vdsat at the bottom of range 1, where the pair takes the whole tail} 910 580 0 0 0.2 0.2 {}
+T {NMOS tail, W/L 40 for a low Vdsat at the bottom of range 1, where the pair takes the whole tail,
+at L=1 to keep the gate on TD small for the handover in range 0} 910 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1330 520 0 0 {name=MNF L=1 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 T {a quarter of the NMOS tail into the fold reference, half of it at each fold source} 1480 730 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 700 360 0 0 {name=RN1 W=2.85 L=21.88 model=res_high_po spiceprefix=X mult=1}
