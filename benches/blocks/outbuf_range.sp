@@ -2,7 +2,10 @@ outbuf in range 1, the NMOS pair alone: transconductance, loop gain into 5 pF an
 .include ../common/supplies.spice
 
 * BIAS
-xlsen AVDD DVDD 0 DVDD EN EN_B level_shift
+* The enables are ideal sources at AVDD level. With the shifter's latch in the deck, one point of the DC
+* sweep at tt (1.575 V) settled 0.74 mV off its neighbours under KLU.
+ven EN 0 {vdd}
+ven_b EN_B 0 0
 xbias AVDD 0 EN EN_B IREFP IREFN IBUF bias
 xdiode_refp IREFP IREFP 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
 xdiode_refn IREFN IREFN 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
