@@ -539,6 +539,137 @@ from synthesis, without the flow's clock tree and hold buffers.
 These crossing runs were made before the buffer change and, apart from the one marked, at the default
 reltol.
 
+## Second output range
+
+RANGE = 1 spans VCM +- 0.2 V in 0.390625 mV steps for the fine threshold search. refp_amp's input
+takes the quarter tap of a divider from VCM to VREFIN in place of VREFIN, and the self-adjusted loop
+then puts VREFN at VCM - 0.2 V with no other change. The sequencer registers RANGE, and a level
+shifter of its own takes the select to AVDD, so with DVDD absent the macro is in range 0.
+
+### Divider
+
+A plain divider from VCM to VREFIN can't meet its three budgets together: 0.1 mV at VOUT from its pin
+current through the bench's 100 Ohm sources, 0.1 mV rms of noise at VOUT, and settling well inside the
+2 us of a range change. Settling takes at least 8.5 Rth kT / vn^2 with Rth = (3/16) dV / I, about 0.8 us
+with every budget at its limit. A first cut of 16 x 100 kOhm (0.49 uA, no filter) gave 124, 102 and
+150 uV of noise at tt, slow_cold and fast_hot; a 0.5 pF filter brought that to 73 uV but took settling
+to 1.4 to 1.7 us. We added a return string of the same res_high_po instance from VCM to VSS (15 units
+against the divider's 8, so both draw the same current), which leaves the VCM pin with no net current.
+VOUT then moves by 25 I through VREFIN's 100 Ohm in place of 150 I, so the divider runs at about 2 uA
+with a tap resistance of 77 kOhm and a 0.4 pF filter. A capacitor from the divider's top to the tap
+was tried and dropped: when the select switches, refp_amp's input (about 0.17 pF, at 2.3 V) shares its
+charge with the tap, which then overshot to 1.72 to 1.78 V and settled in 1.42 us at slow_cold.
+
+The kit's res_high_po has `isnoisy=0`, so the divider bench (`benches/blocks/range_divider.sp`, `make
+range`) puts the thermal noise back as the Norton current of the tap's resistance.
+
+| Figure (block bench, schematic) | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| current from VREFIN | 1.955 uA | 1.796 uA | 2.163 uA |
+| net current into VCM | 0.007 uA | 0.010 uA | 0.007 uA |
+| VOUT shift from the pin currents | 0.050 mV | 0.046 mV | 0.055 mV |
+| divider noise at VREFP, 10 Hz to 100 MHz | 72.5 uV | 59.1 uV | 88.1 uV |
+| tap within 0.04 mV after RANGE rises | 355 ns | 515 ns | 261 ns |
+| current with RANGE or EN low | 0.068 nA | 0.068 nA | 0.071 nA |
+
+VREFN mirrors VREFP's noise, so the VREFP figure bounds the noise at VOUT at either end of the span.
+The switches' drop puts the tap 0.08 to 0.12 mV low, a gain error of the range that the model takes
+from its own measured ratio.
+
+### Buffer on one pair
+
+The span straddles VCM, where outbuf hands over between its pairs, and the pairs' offsets differ by
+1.7 to 3.1 mV sigma, 5 to 8 LSB of range 1. In range 1 the steering gate's reference is switched from
+VCM to VSS, so the NMOS pair takes the whole tail over the span. The NMOS tail and the steering mirror
+went from L=2 W=40 to L=1 W=40, which doubles W/L and cuts the tail's Vdsat at the bottom of the span.
+`benches/blocks/outbuf_range.sp` gives:
+
+| Figure (block bench, schematic) | tt | slow_cold | fast_hot | ss_cold_3v0_rclow |
+|---|---|---|---|---|
+| gm at 1.30 V over gm at 1.50 V | 0.975 | 0.972 | 0.974 | 0.969 |
+| phase margin at 1.3 / 1.5 / 1.7 V | 75.5 / 73.8 / 72.8 deg | 76.4 / 74.8 / 74.4 deg | 73.2 / 71.9 / 69.9 deg | 73.2 / 70.6 / 69.8 deg |
+| bend after the endpoint line | 0.003 LSB | 0.001 LSB | 0.140 LSB | 0.003 LSB |
+
+Two other tails were tried. L=2 W=80 gave a gm ratio of 0.976 but doubled the gate on TD, which slowed
+the range-0 steps at slow_cold by 5 to 8 ns. The pair's bulk on its source in a deep n-well gave 0.995,
+but the range-0 loop lost 3.3 deg at fast_hot (67.8 to 64.5 deg). With the L=1 tail, stab_buf in range 0
+is unchanged (69.8, 71.5 and 67.8 deg) and so are the crossings (67.3 to 71.7 deg). No freed ladder
+current goes to the buffer.
+
+### Sequencer
+
+A RANGE change restarts the gated clock through one kit cell, `o21a_1`, whose only asynchronous term is
+RANGE against the registered select, while the other terms come from flops. It is one cell so that
+synthesis cannot build an OR in which RANGE glitches an enable that the registered terms already hold
+high. A first version held the clock only on READY low or RANGE against the select. A pulse caught by
+the first synchroniser stage then stopped the clock with a stale sample. The stages' disagreement now
+keeps the clock running until they agree, and `seq_bench` checks that nothing is left in the
+synchroniser. A change while awake goes to a state of its own (CHANGE) that keeps every enable high and
+counts RANGE_CYCLES (64) before READY rises again. The netlist grew from 59 cells and 14 flops to 76 and
+18, and the library's leakage figures at ff_100C_1v95 rise from 750 to 974 nW. With the fault of EN_REF
+without its register, seq_bench now counts 50 failures.
+
+### Second operating point
+
+The range-1 DC figures come from the same runs as range 0's: `dnl` and `inl` solve the macro and the
+buffer alone a second time with the select high, `symmetry` runs a second operating point after an
+`alter` of the select, and the `model` bench adds its range-1 decks. A first `dnl` run gave a range-1
+DNL of +-0.31 LSB at codes 489 and 490 at tt. The buffer-alone point at 1.4913 V had needed true gmin
+stepping and stopped 0.12 mV short of its solution, which reltol = 1e-3 allows at 1.5 V. The buffer
+deck now runs at reltol = 1e-5, and the same point came out within 0.5 uV of its neighbours' line
+(range-1 DNL 0.0012 LSB). Each of the 1024 points is a cold start and most need gmin stepping, as the
+block benches of the buffer always did.
+
+### Settling in range 1
+
+The full-scale step of range 1 misses its 200 ns row. Runs of `settle --at range=1` at slow_cold
+(schematic cells, extracted core) give 298.5 ns for the rise and 273.1 ns for 1023 to 256, where the
+full-scale fall takes 131 ns. A run with VREFP and BUS saved shows why. BUS is within 5 LSB of its
+level 120 ns after the edge, but VREFP dips 21 mV at the code change and overshoots by 5 mV (13 LSB) at
+100 ns, and VREFN dips 18 mV on the step to 256. Both recover with a time constant of 40 to 60 ns. The
+kick is the decoders' and the switches' charge as well as BUS's, so in millivolts it is about the same
+as in range 0 (VREFN 22.7 mV on the full-scale fall at tt, against 55 mV at slow_cold in range 0), and
+in the LSB of range 1 it is four times larger. The buffer alone settles its 0.4 V step to 1 LSB in
+151 ns at slow_cold (the `model` bench's step deck, tau 21.5 ns), so it is close behind.
+
+| Attempt (slow_cold, macro schematic) | Rise | 1023 to 256 |
+|---|---|---|
+| as built | 298.5 ns | 273.1 ns |
+| a 3.6 kOhm load across VREFP and VREFN in range 1, so the reference amplifiers keep their range-0 currents | 304.2 ns | 310.3 ns |
+| the buffer's tail doubled in range 1 by a switched copy of MP0 | 292.3 ns | 263.4 ns |
+| 10 pF from VREFP and from VREFN to VSS | 299.6 ns | 268.9 ns |
+
+The first attempt and the range-change runs below ran with outbuf's NMOS tail at an earlier size (before
+its last change to L=1 W=40), the other rows of the table on the final netlists. None comes near 200 ns,
+so the rows stay in `signoff/pending`. Meeting them needs less charge into the
+references at a code change, which is the row gates' and the decoders' design, or reference loops of
+about twice the bandwidth.
+
+The one-LSB steps of range 1 meet their size and excursion rows, but their settling misses 60 ns at the
+upper row carries at slow_cold (65.2 ns at 767, 76.4 ns at 959), where range 0 takes 43.8 ns. VREFP and
+VREFN stay within 0.2 LSB. VOUT falls 0.6 LSB below its old level at the edge and recovers with a time
+constant of about 42 ns, which is the new row's SEG node recovering through the fine ladder from the row
+gate's channel charge. That charge is the same in millivolts in both ranges. The same three attempts at
+959 gave 74.0 ns (the doubled tail), 76.1 ns (10 pF on each reference) and 86.8 ns (BUS at 1 pF, which
+halved the excursion to 0.61 LSB). The row gates are in the drawn core, and balancing their charge is in
+the datasheet's layout plan.
+
+### Range change
+
+`benches/range_change.sp` wakes the macro at code 557 with the sequencer, changes RANGE at 2.0 us and
+takes VOUT's time into 2 LSB of the new range's level. The default run goes from range 0 to 1 and then
+to power-down with RANGE still high, which gives range 1's active and power-down currents from the same
+run. At tt VOUT settles in 385 ns (up) and 235 ns (down), and READY rises again 1325 ns after the
+change. At slow_cold the figures are 422 and 350 ns, with READY 1445 ns after the change.
+
+### Planted fault
+
+`tests/faults/steering_gate_left_on_vcm.patch` leaves the range select off outbuf's steering gate, so
+the buffer still hands over inside range 1's span. On a patched copy (outbuf's NMOS tail at its earlier
+size) the `inl` run at tt reached -2.15 and +2.09 LSB in range 1 (two of 16 samples outside 2 LSB),
+against -0.29 to +0.21 LSB unpatched, while `dnl` at nominal saw nothing (0.0001 LSB). The offset difference needs mismatch to show, so the fault is aimed at
+inl_range.
+
 ## Bench run times
 
 CPU minutes by bench and corner in the last CI run, of 064c3b9 (a clean clone with shared/ beside it,
@@ -666,7 +797,7 @@ about 9 ns to spare) and no routing violation. The flow takes about a minute. In
 asynchronous reset acts only on an edge, so both testbenches drive RST_N and PD after time zero. The
 flow keeps the state encoding (`-nofsm`), because a one-hot recoding would change what the unused
 encodings do. `tests/faults/seq_ref_enable_unregistered.patch` raises EN_REF from the next state
-without its register. On a patched copy seq_bench counted 45 failures, since the bias phase is 15
+without its register. On a patched copy seq_bench counted 50 failures, since the bias phase is 15
 cycles in place of 16.
 
 ## Sheets
