@@ -8,7 +8,8 @@ run of this project that covers the finding, or says that the part is not built 
 
 A second reading of the plan added cases R2.1 and R2.2. Both were found by reading, not by
 simulation. A review of the first whole run added R3.1 to R3.9, and a review of the specification as
-built added R4.1 to R4.7, on margin, READY, the model's spread and CI time. A review of one-LSB steps
+built added R4.1 to R4.7, on margin, READY, the model's spread and CI time, and R4.8 to R4.12 on the
+second output range. A review of one-LSB steps
 that the benches did not make added R5.1, and a reading of the serpentine plan against the netlists and
 scripts added R5.2 to R5.6.
 
@@ -219,6 +220,52 @@ scripts added R5.2 to R5.6.
      - The comments give the reason for the pair size. The mismatch deck is typed out by
        model/ladder_mismatch_gen.tcl and marked generated.
      - ``make generated`` in CI, which fails if the committed deck differs from the script's.
+   * - R4.8
+     - No single outbuf pair covers 1.3 to 1.7 V at slow_cold: the PMOS pair tops out near 1.5 V and
+       the NMOS pair's floor is 1.26 to 1.34 V, and a pair that loses gm at one end bends the range-1
+       transfer.
+     - high
+     - In range 1 the steering gate's reference is switched from VCM to VSS, so the NMOS pair takes the
+       whole tail. The NMOS tail and its steering mirror are at L=1 W=40, twice the W/L, for a lower
+       Vdsat at the bottom of the span.
+     - ``make range`` (block bench outbuf_range, outside CI): gm at 1.30 V over gm at 1.50 V 0.969 to
+       0.975 at tt, slow_cold, fast_hot and the ss, -40 C, 3.0 V, res-low crossing, margin 69.8 deg or
+       more. Rows dnl_range and inl_range in CI.
+   * - R4.9
+     - The gated sequencer clock can't see a RANGE change once READY is set.
+     - high
+     - A change of RANGE against the registered select restarts the gated clock through one kit cell,
+       RANGE passes a two-flop synchroniser, the select comes only from its second stage, and a change
+       while awake drops READY and counts 64 cycles with every enable held.
+     - ``seq_bench`` cases: RANGE toggled while READY both ways at codes 0 and 1023, in the bias,
+       reference and buffer phases, in power-down before a wake, and pulses shorter than a clock period
+       while READY and while waking; VOUT within 2 LSB of the selected range's ideal output at every
+       rise of READY (model, tt); no gated edge in power-down. ``range_change`` on the transistor macro
+       (rows range_change_up, range_change_down and their READY errors at every corner).
+   * - R4.10
+     - The planned 150 ns range-1 step does not close.
+     - high
+     - A row of the project's own at 200 ns. Three recorded attempts (a dummy ladder load, a doubled
+       buffer tail, reference decoupling) left the step at 263 to 310 ns at slow_cold, set by the
+       references' recovery from the code change's charge, so the rows are pending.
+     - ``settle`` in range 1 (rows settle_range_rise and settle_range_fall, in ``signoff/pending`` with
+       the attempts in the design notes).
+   * - R4.11
+     - Range 1 would double CI.
+     - high
+     - The range-1 DC figures are a second operating point in the runs of dnl, inl, symmetry and model;
+       the new transients are range 1's steps, its one-LSB steps and the range change, which also gives
+       range 1's currents.
+     - CI wall time and the CPU table in the design notes.
+   * - R4.12
+     - The range divider loads the bench pins and would stay on in power-down.
+     - medium
+     - The divider conducts only with RANGE and EN_REF both high, and a return string from VCM to VSS
+       takes its current back, so only VREFIN carries about 2 uA. Its noise and settling are budgeted in
+       its block bench.
+     - ``make range`` (block bench range_divider): VOUT shift 0.05 mV, noise 59 to 88 uV, tap settled
+       in 0.26 to 0.52 us, 0.07 nA when off. Row idd_pd_range (``range_change``, RANGE held high in
+       power-down at fast_hot).
    * - R5.1
      - A one-LSB step across a row carry glitched by tens of LSB and settled as slowly as a full-scale
        step: 511 to 512 and back left the band between the levels by 18 LSB at slow_cold and 44 LSB at
