@@ -9,7 +9,8 @@ namespace eval plots {
     variable temperature {slow_cold -40 tt 27 fast_hot 100}
     variable colour {slow_cold #1f4e9c tt #2a9d3a fast_hot #d1495b}
     variable lsb_nominal [expr {1.6 / 1024}]
-    variable names {dnl inl model_mc settle switch_r symmetry wake supply buffer_shape step_sizes carry_step}
+    variable names {dnl inl model_mc settle switch_r symmetry wake supply buffer_shape step_sizes carry_step
+        range_linearity settle_range range_change}
 }
 
 # READERS
@@ -214,13 +215,15 @@ set title 'Model: worst INL over mismatch seeds'\nwidth = $width\nbin(x) = width
 set boxwidth width\nset yrange \[0:*\]\nplot [join $curves ", \\\n    "]"
 }
 
-proc plots::plot_settle {roots work out} {
+proc plots::plot_settle {roots work out {range 0}} {
     variable corners
-    variable lsb_nominal
+    set lsb_nominal [expr {($range ? 0.4 : 1.6) / 1024}]
+    set suffix [expr {$range ? "_range_1.0" : ""}]
+    set name [expr {$range ? "settle_range" : "settle"}]
     set curves {rise {} fall {}}
     set bands {}
     foreach corner $corners {
-        set folder [corner_folder $roots settle $corner]
+        set folder [corner_folder $roots settle $corner$suffix]
         if {$folder eq ""} continue
         lassign [read_columns [file join $folder settle.txt] {time v(vout) v(code9)}] times vout code9
         set edges [measure::edges $times $code9]
@@ -235,19 +238,21 @@ proc plots::plot_settle {roots work out} {
                 if {$time < $start - 20e-9 || $time > $stop} continue
                 lappend rows [list [expr {1e9 * ($time - $start)}] $value [expr {($value - $final) / $lsb_nominal}]]
             }
-            write_data [file join $work settle.$step.$corner.dat] $rows
-            dict lappend curves $step "'[file join $work settle.$step.$corner.dat]' using 1:COLUMN with lines\
+            write_data [file join $work $name.$step.$corner.dat] $rows
+            dict lappend curves $step "'[file join $work $name.$step.$corner.dat]' using 1:COLUMN with lines\
                 [styled $corner]"
         }
     }
     if {![llength [dict get $curves rise]]} {
         error "plots: no settle run at any of $corners under $roots"
     }
-    set script "set multiplot layout 2,2 title 'Full-scale steps into 5 pF'\nset xrange \[-20:600\]\n"
+    set span [expr {$range ? {1.25:1.75} : {0.6:2.4}}]
+    set script "set multiplot layout 2,2 title 'Full-scale steps into 5 pF[expr {$range ? ", second range" : ""}]'
+set xrange \[-20:600\]\n"
     foreach step {rise fall} title {{Rising, code 0 to 1023} {Falling, code 1023 to 0}} {
         set plot [string map {COLUMN 2} [join [dict get $curves $step] ", \\\n    "]]
         append script "set title '$title'\nset xlabel 'time after the code edge (ns)'\nset ylabel 'VOUT (V)'
-set yrange \[0.6:2.4\]\nset key [expr {$step eq "rise" ? "bottom right" : "top right"}]\nplot $plot\n"
+set yrange \[$span\]\nset key [expr {$step eq "rise" ? "bottom right" : "top right"}]\nplot $plot\n"
     }
     foreach step {rise fall} title {{Rising, error} {Falling, error}} {
         set plot [string map {COLUMN 3} [join [dict get $curves $step] ", \\\n    "]]
@@ -256,7 +261,79 @@ set yrange \[-4:4\]\nset key top right\nplot 1 with lines lc rgb 'gray' dt 2 tit
             lc rgb 'gray' dt 2 notitle, $plot\n"
     }
     append script "unset multiplot"
-    gnuplot $work settle $out 900 640 $script
+    gnuplot $work $name $out 900 640 $script
+}
+
+# DNL and INL of the second range, from the dnl run's second operating point
+proc plots::plot_range_linearity {roots work out} {
+    variable corners
+    set curves {dnl {} inl {}}
+    foreach corner $corners {
+        set folder [corner_folder $roots dnl $corner]
+        if {$folder eq "" || ![file exists [file join $folder transfer_range.txt]]} continue
+        lassign [linearity [file join $folder transfer_range.txt]] codes dnl inl
+        write_data [file join $work range_dnl.$corner.dat] [lmap code [lrange $codes 1 end] value $dnl {list $code $value}]
+        write_data [file join $work range_inl.$corner.dat] [lmap code $codes value $inl {list $code $value}]
+        foreach kind {dnl inl} {
+            dict lappend curves $kind "'[file join $work range_$kind.$corner.dat]' using 1:2 with lines [styled $corner]"
+        }
+    }
+    if {![llength [dict get $curves dnl]]} {
+        error "plots: no transfer_range.txt of a dnl run at any of $corners under $roots"
+    }
+    gnuplot $work range_linearity $out 640 560 "set multiplot layout 2,1 title 'Second range, nominal'
+set xrange \[0:1023\]\nset xlabel 'code'\nset format y '%g'\nset key top right
+set ylabel 'DNL (LSB)'\nplot [join [dict get $curves dnl] ", \\\n    "]
+set ylabel 'INL (LSB)'\nplot [join [dict get $curves inl] ", \\\n    "]\nunset multiplot"
+}
+
+# VOUT and READY through a RANGE change at code 557, both ways
+proc plots::plot_range_change {roots work out} {
+    variable corners
+    set curves {}
+    foreach corner $corners {
+        foreach direction {up down} patterns [list [list $corner ${corner}_direction_1.0] ${corner}_direction_0.0] {
+            set folder ""
+            foreach pattern $patterns {
+                set folder [corner_folder $roots range_change $pattern]
+                if {$folder ne ""} break
+            }
+            if {$folder eq ""} continue
+            lassign [read_columns [file join $folder range_change.txt] {time v(vout) v(ready) v(range)}] \
+                times vout ready range
+            set edges [measure::edges $times $range]
+            if {[llength $edges] != 1} {
+                error "plots: $folder/range_change.txt has the RANGE edges {$edges}, not one"
+            }
+            set change [lindex $edges 0 0]
+            set rows {}
+            foreach time $times value $vout level $ready {
+                if {$time < $change - 100e-9 || $time > $change + 2.0e-6} continue
+                lappend rows [list [expr {1e6 * ($time - $change)}] $value $level]
+            }
+            write_data [file join $work range_change.$direction.$corner.dat] $rows
+            set data "'[file join $work range_change.$direction.$corner.dat]'"
+            dict lappend curves $direction "$data using 1:2 with lines lw 2 [styled $corner {VOUT, }]"
+            dict lappend curves ${direction}_ready "$data using 1:3 with lines [styled $corner {READY, }]"
+        }
+    }
+    if {![dict exists $curves up]} {
+        error "plots: no range_change run at any of $corners under $roots"
+    }
+    set script "set multiplot layout 2,2 title 'RANGE changed at code 557 on an awake macro'
+set xrange \[-0.1:2.0\]\nset xlabel 'time after RANGE (us)'\n"
+    foreach direction {up down} title {{0 to 1} {1 to 0}} {
+        if {![dict exists $curves $direction]} continue
+        append script "set title 'RANGE $title'\nset ylabel 'VOUT (V)'\nset yrange \[*:*\]\nset key right
+plot [join [dict get $curves $direction] ", \\\n    "]\n"
+    }
+    foreach direction {up down} {
+        if {![dict exists $curves $direction]} continue
+        append script "set title 'READY'\nset ylabel 'READY (V)'\nset yrange \[-0.2:2.2\]\nset key right
+plot [join [dict get $curves ${direction}_ready] ", \\\n    "]\n"
+    }
+    append script "unset multiplot"
+    gnuplot $work range_change $out 900 640 $script
 }
 
 proc plots::plot_switch_r {roots work out} {
@@ -514,6 +591,7 @@ proc plots::main {argv} {
         set status [catch {
             switch -- $name {
                 dnl - inl { plot_linearity $name $roots $work $out }
+                settle_range { plot_settle $roots $work $out 1 }
                 model_mc { plot_model_mc [dict get $options -model] $work $out }
                 step_sizes { plot_step_sizes [dict get $options -steps] $work $out }
                 carry_step { plot_carry_step $roots [dict get $options -before] $work $out }
