@@ -14,14 +14,24 @@ the column code inverted for odd rows), so a one-LSB step across a row boundary 
 gate. A beta-multiplier bias feeds the three amplifiers, and a SystemVerilog
 sequencer releases the bias, the references and the buffer in turn. There is no trim.
 
+A second output range, selected by the DVDD input RANGE, spans VCM +- 0.2 V in steps of 0.390625 mV for
+the fine threshold search near the eye centre. refp_amp then takes the quarter tap of a res_high_po
+divider from VCM to VREFIN, which the self-adjusted loop mirrors to VREFN = VCM - 0.2 V, and outbuf runs
+on its NMOS input pair alone. The sequencer registers RANGE, and a change while awake drops READY until
+the output has moved.
+
 ```
- VREFIN -> refp_amp -> VREFP --+------ coarse ladder, 32 segments, fine ladder on each ------+-- VREFN <- refn_amp <- VCM
+ VREFIN ----+--------------------+
+ VCM -------+-- range_divider ---+-- select (RANGE) -> refp_amp -> VREFP
+ VREFP ------------------------+------ coarse ladder, 32 segments, fine ladder on each ------+-- VREFN <- refn_amp <- VCM
                                |      CB across each half, VMID = C16 -----------------------|------------^ (-)
                                v
       fine tap i of segment j -> column TG i -> SEG[j] -> row TG j -> BUS -> outbuf -> VOUT (5 pF)
+                                                         (one input pair in range 1) ^
  CODE[4:0], CODE[5] -> level shifters -> column decoder (inverts when CODE[5] is 1)
  CODE[9:5] -> level shifters -> row decoder
- PD, CLK, RST_N -> sequencer -> EN_BIAS, EN_REF, EN_BUF -> level shifters -> bias, references, outbuf
+ PD, CLK, RST_N, RANGE -> sequencer -> EN_BIAS, EN_REF, EN_BUF, EN_RANGE -> level shifters -> bias, references,
+                                                                                   divider and select, outbuf
 ```
 
 ## Results

@@ -4,7 +4,8 @@ kendal-ladder is a 10-bit voltage-output DAC hard macro in SKY130 that sets the 
 slicer in an optical-link receiver. It is built for fast steps. A full-scale step settles to 1 LSB
 within 300 ns into 5 pF at every corner, so link training can move the slicer offset every few hundred
 nanoseconds. The output spans 0.7 to 2.2984 V about a common mode of 1.5 V, in steps of 1.5625 mV, on a
-3.0 to 3.6 V analog supply from -40 to 100 C. There is no trim.
+3.0 to 3.6 V analog supply from -40 to 100 C. There is no trim. A second output range (RANGE = 1)
+spans 1.3 to 1.6996 V in steps of 0.390625 mV for the fine threshold search.
 
 ## Function
 
@@ -30,13 +31,17 @@ bias with a start-up leg feeds the three amplifiers, and a sequencer on DVDD rel
 references and the buffer in turn after power-down.
 
 ```
- VREFIN -> refp_amp -> VREFP --+------ coarse ladder, 32 segments, fine ladder on each ------+-- VREFN <- refn_amp <- VCM
+ VREFIN ----+--------------------+
+ VCM -------+-- range_divider ---+-- select (RANGE) -> refp_amp -> VREFP
+ VREFP ------------------------+------ coarse ladder, 32 segments, fine ladder on each ------+-- VREFN <- refn_amp <- VCM
                                |      CB across each half, VMID = C16 -----------------------|------------^ (-)
                                v
       fine tap i of segment j -> column TG i -> SEG[j] -> row TG j -> BUS -> outbuf -> VOUT (5 pF)
+                                                         (one input pair in range 1) ^
  CODE[4:0], CODE[5] -> level shifters -> column decoder (inverts when CODE[5] is 1)
  CODE[9:5] -> level shifters -> row decoder
- PD, CLK, RST_N -> sequencer -> EN_BIAS, EN_REF, EN_BUF -> level shifters -> bias, references, outbuf
+ PD, CLK, RST_N, RANGE -> sequencer -> EN_BIAS, EN_REF, EN_BUF, EN_RANGE -> level shifters -> bias, references,
+                                                                                   divider and select, outbuf
 ```
 
 ## Pins
