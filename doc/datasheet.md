@@ -13,7 +13,12 @@ The transfer is
 
     VOUT = VREFN + CODE x (VREFP - VREFN) / 1024,    VREFP = VREFIN,    VREFN = 2 VCM - VREFP
 
-with VREFIN = 2.3 V and VCM = 1.5 V from the system, so VREFN is 0.7 V and one LSB is 1.5625 mV.
+with VREFIN = 2.3 V and VCM = 1.5 V from the system, so VREFN is 0.7 V and one LSB is 1.5625 mV. With
+RANGE = 1, refp_amp copies the quarter tap of a divider from VCM to VREFIN in place of VREFIN,
+
+    VREFP = VCM + (VREFIN - VCM) / 4,    VREFN = 2 VCM - VREFP,
+
+so VREFP is 1.7 V, VREFN 1.3 V and one LSB 0.390625 mV.
 
 VREFN is made by a self-adjusted reference. refp_amp, a two-stage Miller buffer in unity gain, copies
 VREFIN to the top of a coarse ladder of 32 res_high_po segments. refn_amp, a two-stage Miller inverting
@@ -59,7 +64,7 @@ references and the buffer in turn after power-down.
 | CLK | input | DVDD | sequencer clock, 50 MHz |
 | RST_N | input | DVDD | reset, active low, asynchronous |
 | VOUT | output | analog | threshold output, into the slicer's 5 pF |
-| READY | output | DVDD | high once VOUT is within 2 LSB of its code after a wake-up |
+| READY | output | DVDD | high once VOUT is within 2 LSB of its code after a wake-up or a RANGE change |
 
 ## Operating conditions
 
@@ -89,6 +94,13 @@ phases on the gated 50 MHz clock and stops the clock once READY is set.
 | References released | 19 | 360 to 380 ns | EN_BIAS, EN_REF |
 | Buffer released | 35 | 680 to 700 ns | EN_BIAS, EN_REF, EN_BUF |
 | Ready | 83 | 1640 to 1660 ns | all, and READY |
+
+RANGE passes a two-flop synchroniser. A change while the macro is awake drops READY three gated edges
+later, keeps the bias, the references and the buffer on, and raises READY again 64 gated edges after
+that, once VOUT has moved to the new range. A change in the reference phase restarts that phase, and a
+change in power-down takes effect at the next wake-up, ahead of the references. A RANGE pulse shorter
+than a clock period is either ignored or taken and undone, and READY stays low until the count after the
+last change is complete.
 
 The time range is set by where PD falls within the clock period. The bias and reference phases are 16
 cycles each and the buffer phase 48 cycles. READY is a count, not a measurement of VOUT. The count is set
