@@ -41,6 +41,16 @@ proc window_mean {times values from to} {
     return [expr {$area / ($previous_time - $first)}]
 }
 
+# The one code that CODE_VALUE holds through a run, one volt a code
+proc held_code {data name} {
+    lassign [measure::extremes [measure::column $data v(code_value)]] high low
+    set code [expr {round($high)}]
+    if {$high - $low > 0.01 || abs($high - $code) > 0.01 || $code < 0 || $code > 1023} {
+        error "post: $name has CODE_VALUE from [format %.4g $low] to [format %.4g $high] V, not one code"
+    }
+    return $code
+}
+
 proc figure {name value} {
     puts [format "%s = %.6g" $name $value]
 }
@@ -120,11 +130,7 @@ switch -- [lindex $argv 0] {
         set times [measure::column $data time]
         set vout [measure::column $data v(vout)]
 
-        lassign [measure::extremes [measure::column $data v(code_value)]] high low
-        set code [expr {round($high)}]
-        if {$high - $low > 0.01 || abs($high - $code) > 0.01 || $code < 0 || $code > 1023} {
-            error "post: wake.txt has CODE_VALUE from [format %.4g $low] to [format %.4g $high] V, not one code"
-        }
+        set code [held_code $data wake.txt]
         set ideal [expr {0.7 + $code * $lsb_nominal}]
 
         set steps [measure::edges $times [measure::column $data v(pd)]]
@@ -361,11 +367,7 @@ switch -- [lindex $argv 0] {
         set times [measure::column $data time]
         set vout [measure::column $data v(vout)]
 
-        lassign [measure::extremes [measure::column $data v(code_value)]] high low
-        set code [expr {round($high)}]
-        if {$high - $low > 0.01 || abs($high - $code) > 0.01 || $code < 0 || $code > 1023} {
-            error "post: range_change.txt has CODE_VALUE from [format %.4g $low] to [format %.4g $high] V, not one code"
-        }
+        set code [held_code $data range_change.txt]
         set changes [measure::edges $times [measure::column $data v(range)]]
         if {[llength $changes] != 1} {
             error "post: range_change.txt has the RANGE edges {$changes}, not one"
