@@ -218,12 +218,15 @@ set boxwidth width\nset yrange \[0:*\]\nplot [join $curves ", \\\n    "]"
 proc plots::plot_settle {roots work out {range 0}} {
     variable corners
     set lsb_nominal [expr {($range ? 0.4 : 1.6) / 1024}]
-    set suffix [expr {$range ? "_range_1.0" : ""}]
+    set suffixes [expr {$range ? {_range_1 _range_1.0} : {{}}}]
     set name [expr {$range ? "settle_range" : "settle"}]
     set curves {rise {} fall {}}
     set bands {}
     foreach corner $corners {
-        set folder [corner_folder $roots settle $corner$suffix]
+        foreach suffix $suffixes {
+            set folder [corner_folder $roots settle $corner$suffix]
+            if {$folder ne ""} break
+        }
         if {$folder eq ""} continue
         lassign [read_columns [file join $folder settle.txt] {time v(vout) v(code9)}] times vout code9
         set edges [measure::edges $times $code9]
@@ -292,7 +295,8 @@ proc plots::plot_range_change {roots work out} {
     variable corners
     set curves {}
     foreach corner $corners {
-        foreach direction {up down} patterns [list [list $corner ${corner}_direction_1.0] ${corner}_direction_0.0] {
+        foreach direction {up down} patterns [list [list $corner ${corner}_direction_1 ${corner}_direction_1.0] \
+            [list ${corner}_direction_0 ${corner}_direction_0.0]] {
             set folder ""
             foreach pattern $patterns {
                 set folder [corner_folder $roots range_change $pattern]

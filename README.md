@@ -110,8 +110,9 @@ Aims beyond the rows, on the schematic amplifiers with the extracted core:
 | full-scale steps and the step to 557 within 200 ns at slow_cold | 206.5, 218.4, 146.4 ns (rise, fall, mid) | missed |
 | excursion of the one-LSB steps within 2 LSB, every corner | 0.68 LSB at worst | met |
 | one-LSB steps settled to 0.5 LSB within 30 ns, every corner | 43.8 ns at worst (767 at slow_cold); 29.4 ns at worst at 511/512 | missed |
-| CI within 45 minutes on 8 cores | 52 minutes | missed |
-| `make` within 15 minutes on 8 cores | 16.6 minutes (on a clean clone with an empty HOME, after 53d298d) | missed |
+| second range's full-scale steps within 150 ns, every corner | 298.5 ns at worst (slow_cold rise); the 200 ns row is pending | missed |
+| CI within 45 minutes on 8 cores, and within 60 with the second range | CI_MINUTES | missed |
+| `make` within 15 minutes on 8 cores | 16.6 minutes on a clean clone after 53d298d; not timed since the range-change bench joined its groups | missed |
 
 The core configuration (`signoff run signoff/core.toml`) signs off ladder_core alone with SIGNOFF PASS:
 zero DRC errors in Magic's and KLayout's decks, an LVS match, and the ratio of the two ladder halves on
@@ -129,9 +130,10 @@ The project needs the SKY130 PDK under `PDK_ROOT`, ngspice, xschem, Magic, Netge
 Tcl with tcllib, and `signoff`, the project's sign-off tool. Only a run whose last line reads SIGNOFF PASS is signed off;
 SIGNOFF OPEN means that everything that failed is on the list in `signoff/pending`.
 
-Build every view and run the macro's benches at the typical corner, side by side (16.6 minutes on 8
-cores, timed on a clean clone with an empty HOME). The model bench and the supply ramp, whose rows sit at other corners, run in CI
-only:
+Build every view and run the macro's benches at the typical corner, in four groups side by side on 8
+cores (16.6 minutes on a clean clone before the second range; its range-change bench adds about 20
+minutes of one run, and it has not been timed since; we estimate about 25). The model bench and the supply ramp, whose rows sit at other
+corners, run in CI only:
 
     make
 

@@ -272,6 +272,45 @@ in a single run of that bench on the same design.
 | 512 | 177.3 / 147.0 | 199.4 / 191.8 | 144.6 / 116.5 |
 | 1023 | 167.0 / 153.2 | 206.5 / 218.4 | 157.6 / 138.4 |
 
+## Second output range
+
+With RANGE = 1 the output spans 1.3 to 1.6996 V in steps of 0.390625 mV, a quarter of the first range
+about the same VCM, for the fine threshold search near the eye centre. The ladder, the tap matrix and
+the decoders are shared. refp_amp takes the quarter tap of a divider from VCM to VREFIN, and outbuf
+runs on its NMOS input pair alone, with the whole tail, so the transfer has no handover between pairs
+inside the span. Every figure in LSB below is in the second range's LSB.
+
+| Figure (CI run of ed98db2, schematic cells with the extracted core) | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| DNL, all 1024 codes | 0.00019 | 0.00023 | 0.00083 |
+| INL at the 33 boundaries, worst of 16 mismatch samples | -0.284 | -0.287 | 0.354 |
+| Vrefp + Vrefn - 2 VCM, worst of 20 samples (reported, not gated) | -3.31 mV | -3.39 mV | -3.68 mV |
+| full-scale rise to 1 LSB, 5 pF | 213.7 ns | 298.5 ns | 169.4 ns |
+| full-scale fall to 1 LSB (and 1023 to 256), 5 pF | 86.8 (209.6) ns | 131.3 (273.1) ns | 73.2 (162.9) ns |
+| one-LSB steps to 0.5 LSB, worst of eight bases | 42.6 ns | 76.4 ns | 38.6 ns |
+| one-LSB steps, worst excursion | 1.11 | 0.92 | 1.03 |
+| model against the transistors, 32 codes | 0.046 | 0.055 | 0.050 |
+
+The full-scale steps miss the row of 200 ns at tt and slow_cold, and the one-LSB steps miss 60 ns at the
+upper row carries at slow_cold. Both are set by charge that a code change puts into the ladder: the
+references' recovery for the full-scale steps, and the row gate's channel charge at a row carry. That
+charge is the same in millivolts in both ranges, so it is four times as many LSB here. Both rows are in
+`signoff/pending` with three recorded attempts each (design notes, Second output range).
+
+RANGE_CHANGE_TABLE
+
+The divider draws about 2 uA from VREFIN (1.8 to 2.2 uA over the corners) and returns it through a
+string of its own to VSS, so VCM carries 0.01 uA at most. It conducts only while RANGE and EN_REF are
+both high. These pin currents move VOUT by 0.05 mV through the 100 Ohm sources of the bench, and the
+divider's noise at VREFP is 59 to 88 uV rms from 10 Hz to 100 MHz (block bench range_divider, `make
+range`).
+
+![Second range, DNL and INL](plots/range_linearity.png)
+
+![Second range, full-scale steps](plots/settle_range.png)
+
+![RANGE change at code 557](plots/range_change.png)
+
 ## Schematics
 
 The leaf cells are xschem sheets drawn in signal-flow order, with the reason for each size beside the
