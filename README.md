@@ -48,44 +48,60 @@ distance to its limit, in the row's unit and as a percentage of the limit. The t
 
 | Row | Limit | Worst | Where | Margin | Status |
 |---|---|---|---|---|---|
-| DNL at all 1024 codes, transistors | within +-0.5 LSB | -0.000773 LSB | fast_hot | 0.4992 LSB (99.8 %) | met |
-| INL, endpoint fit at the 33 coarse boundaries, under mismatch | within +-2 LSB | 0.9683 LSB | fast_hot | 1.032 LSB (51.6 %) | met |
-| INL stretch goal, same run (stretch) | within +-1 LSB | 0.9683 LSB | fast_hot | 0.03174 LSB (3.2 %) | met |
-| Vrefp + Vrefn - 2 VCM under mismatch | within +-10 mV | 4.433 mV | slow_cold | 5.567 mV (55.7 %) | met |
-| full-scale rising step to within 1 LSB, 5 pF | at most 300 ns | 206.5 ns | slow_cold | 93.53 ns (31.2 %) | met |
-| full-scale falling step to within 1 LSB, 5 pF | at most 300 ns | 218.4 ns | slow_cold | 81.56 ns (27.2 %) | met |
-| power-down release to output within 2 LSB, with the sequencer | at most 2000 ns | 1212 ns | slow_cold | 788.4 ns (39.4 %) | met |
-| active supply current at 3.3 V | at most 1.3 mA | 0.9959 mA | tt | 0.3041 mA (23.4 %) | met |
-| power-down supply current at 3.6 V and 100 C | at most 2 uA | 0.559 uA | fast_hot | 1.441 uA (72.0 %) | met |
+| DNL at all 1024 codes, transistors | within +-0.5 LSB | -0.0006371 LSB | fast_hot | 0.4994 LSB (99.9 %) | met |
+| INL, endpoint fit at the 33 coarse boundaries, under mismatch | within +-2 LSB | 1.003 LSB | fast_hot | 0.9971 LSB (49.9 %) | met |
+| INL stretch goal, same run (stretch) | within +-1 LSB | 1.003 LSB | fast_hot | -0.00294 LSB (-0.3 %) | missed |
+| Vrefp + Vrefn - 2 VCM under mismatch | within +-10 mV | 3.188 mV | slow_cold | 6.812 mV (68.1 %) | met |
+| full-scale rising step to within 1 LSB, 5 pF | at most 300 ns | 201.3 ns | slow_cold | 98.72 ns (32.9 %) | met |
+| full-scale falling step to within 1 LSB, 5 pF | at most 300 ns | 220.8 ns | slow_cold | 79.24 ns (26.4 %) | met |
+| power-down release to output within 2 LSB, with the sequencer | at most 2000 ns | 1211 ns | slow_cold | 789 ns (39.4 %) | met |
+| active supply current at 3.3 V | at most 1.3 mA | 0.9943 mA | tt | 0.3057 mA (23.5 %) | met |
+| power-down supply current at 3.6 V and 100 C | at most 2 uA | 0.5573 uA | fast_hot | 1.443 uA (72.1 %) | met |
 | whole macro woken by the sequencer, output error against the ideal transfer, typical | at most 4 LSB | 0.4568 LSB | tt | 3.543 LSB (88.6 %) | met |
 | whole macro woken by the sequencer, output error against the ideal transfer | at most 4 LSB | 0.7277 LSB | slow_cold | 3.272 LSB (81.8 %) | met |
-| phase margin of the Vrefp buffer loop | at least 60 deg | 84.09 deg | fast_hot | 24.09 deg (40.2 %) | met |
-| phase margin of the Vrefn amplifier loop | at least 60 deg | 69.66 deg | fast_hot | 9.657 deg (16.1 %) | met |
-| phase margin of the output buffer loop into 5 pF | at least 60 deg | 67.84 deg | fast_hot | 7.836 deg (13.1 %) | met |
+| phase margin of the Vrefp buffer loop | at least 60 deg | 83.68 deg | fast_hot | 23.68 deg (39.5 %) | met |
+| phase margin of the Vrefn amplifier loop | at least 60 deg | 69.72 deg | fast_hot | 9.721 deg (16.2 %) | met |
+| phase margin of the output buffer loop into 5 pF | at least 60 deg | 67.78 deg | fast_hot | 7.785 deg (13.0 %) | met |
 | bias start-up time from enable and from a supply ramp | at most 300 ns | 192.2 ns | fast_hot | 107.8 ns (35.9 %) | met |
-| real-number model against the transistors at 32 codes | at most 0.5 LSB | 0.01363 LSB | slow_cold | 0.4864 LSB (97.3 %) | met |
+| real-number model against the transistors at 32 codes | at most 0.5 LSB | 0.01364 LSB | slow_cold | 0.4864 LSB (97.3 %) | met |
 | sequencer self-checking bench around the model, failures | at most 0 | 0 | tt | 0 | met |
 | sequencer reset test in Icarus, unknown outputs | at most 0 | 0 | tt | 0 | met |
-| sequencer setup and hold slack at the slow and fast corners, 5% derate | at least 0 ns | 0.1057 ns | tt | 0.1057 ns | met |
+| sequencer setup and hold slack at the slow and fast corners, 5% derate | at least 0 ns | 0.1394 ns | tt | 0.1394 ns | met |
 | sequencer routed with no violation | at most 0 | 0 | tt | 0 | met |
-| step from code 0 to 557 and back to within 1 LSB, 5 pF | at most 300 ns | 146.4 ns | slow_cold | 153.6 ns (51.2 %) | met |
-| size of the one-LSB steps 511 to 512 and back, 5 pF | 0.5 to 1.5 LSB | 0.9993 LSB | slow_cold | 0.4993 LSB (99.9 %) | met |
-| size of the one-LSB steps up from 63, 255, 495, 527, 600, 767 and 959 and back, 5 pF | 0.5 to 1.5 LSB | 0.999 LSB | fast_hot | 0.499 LSB (99.8 %) | met |
-| excursion outside the band between the two levels, steps 511 to 512 and back | at most 4 LSB | 0.2323 LSB | fast_hot | 3.768 LSB (94.2 %) | met |
-| excursion outside the band between the two levels, steps up from 63, 255, 495, 527, 600, 767 and 959 and back | at most 4 LSB | 0.6779 LSB | tt | 3.322 LSB (83.1 %) | met |
-| one-LSB step to within 0.5 LSB, 511 to 512 and back, 5 pF | at most 60 ns | 29.44 ns | slow_cold | 30.56 ns (50.9 %) | met |
-| one-LSB step to within 0.5 LSB, up from 63, 255, 495, 527, 600, 767 and 959 and back, 5 pF | at most 60 ns | 43.81 ns | slow_cold | 16.19 ns (27.0 %) | met |
+| DNL at all 1024 codes, second range, transistors | within +-0.5 LSB | 0.0008307 LSB | fast_hot | 0.4992 LSB (99.8 %) | met |
+| INL, endpoint fit at the 33 coarse boundaries, second range, under mismatch | within +-2 LSB | 0.3539 LSB | fast_hot | 1.646 LSB (82.3 %) | met |
+| step from code 0 to 557 and back to within 1 LSB, 5 pF | at most 300 ns | 146.7 ns | slow_cold | 153.3 ns (51.1 %) | met |
+| full-scale rising step to within 1 LSB, second range, 5 pF | at most 200 ns | 298.5 ns | slow_cold | -98.54 ns (-49.3 %) | missed |
+| full-scale falling step to within 1 LSB, second range, 5 pF | at most 200 ns | 273.1 ns | slow_cold | -73.11 ns (-36.6 %) | missed |
+| size of the one-LSB steps 511 to 512 and back, 5 pF | 0.5 to 1.5 LSB | 0.9993 LSB | fast_hot | 0.4993 LSB (99.9 %) | met |
+| size of the one-LSB steps up from 63, 255, 495, 527, 600, 767 and 959 and back, 5 pF | 0.5 to 1.5 LSB | 0.9987 LSB | tt | 0.4987 LSB (99.7 %) | met |
+| excursion outside the band between the two levels, steps 511 to 512 and back | at most 4 LSB | 0.237 LSB | fast_hot | 3.763 LSB (94.1 %) | met |
+| excursion outside the band between the two levels, steps up from 63, 255, 495, 527, 600, 767 and 959 and back | at most 4 LSB | 0.7 LSB | tt | 3.3 LSB (82.5 %) | met |
+| one-LSB step to within 0.5 LSB, 511 to 512 and back, 5 pF | at most 60 ns | 29.55 ns | slow_cold | 30.45 ns (50.7 %) | met |
+| one-LSB step to within 0.5 LSB, up from 63, 255, 495, 527, 600, 767 and 959 and back, 5 pF | at most 60 ns | 43.86 ns | slow_cold | 16.14 ns (26.9 %) | met |
 | peak of the column lines that are off before and after, steps 511 to 512 and back | at most 0.3 V | 0.001033 V | fast_hot | 0.299 V (99.7 %) | met |
 | peak of the column lines that are off before and after, steps up from 63, 255, 495, 527, 600, 767 and 959 and back | at most 0.3 V | 0.001031 V | fast_hot | 0.299 V (99.7 %) | met |
 | peak of the column lines that are off before and after, steps 496 to 528 and back | at most 0.3 V | 0.00223 V | fast_hot | 0.2978 V (99.3 %) | met |
-| largest enable level at the shifter outputs, AVDD ramp with DVDD at 0 V, then DVDD ramp with PD high | at most 0.3 V | 0.0002156 V | slow_cold | 0.2998 V (99.9 %) | met |
-| largest AVDD current after the ramp, DVDD absent then ramping, PD high | at most 2 uA | 0.2768 uA | fast_hot | 1.723 uA (86.2 %) | met |
-| largest VOUT during the AVDD ramp and the DVDD ramp, PD high | at most 100 mV | 37.38 mV | slow_cold | 62.62 mV (62.6 %) | met |
+| size of the one-LSB steps up from 63, 255, 495, 511, 527, 600, 767 and 959 and back, second range, 5 pF | 0.5 to 1.5 LSB | 1.002 LSB | fast_hot | 0.4984 LSB (33.2 %) | met |
+| excursion outside the band between the two levels, the same steps, second range | at most 4 LSB | 1.111 LSB | tt | 2.889 LSB (72.2 %) | met |
+| one-LSB step to within 0.5 LSB, the same steps, second range, 5 pF | at most 60 ns | 76.43 ns | slow_cold | -16.43 ns (-27.4 %) | missed |
+| largest enable level at the shifter outputs, AVDD ramp with DVDD at 0 V, then DVDD ramp with PD high | at most 0.3 V | 0.0003427 V | fast_hot | 0.2997 V (99.9 %) | met |
+| largest AVDD current after the ramp, DVDD absent then ramping, PD high | at most 2 uA | 0.2876 uA | fast_hot | 1.712 uA (85.6 %) | met |
+| largest VOUT during the AVDD ramp and the DVDD ramp, PD high | at most 100 mV | 47.12 mV | slow_cold | 52.88 mV (52.9 %) | met |
 | power-down release to output within 2 LSB, with the sequencer, codes 0, 512 and 557 | at most 2000 ns | 1185 ns | slow_cold | 815.3 ns (40.8 %) | met |
-| output error against the ideal output when READY rises, code 1023 | within +-2 LSB | -0.5537 LSB | slow_cold | 1.446 LSB (72.3 %) | met |
+| output error against the ideal output when READY rises, code 1023 | within +-2 LSB | -0.5528 LSB | slow_cold | 1.447 LSB (72.4 %) | met |
 | output error against the ideal output when READY rises, codes 0, 512 and 557 | within +-2 LSB | 0.7292 LSB | slow_cold | 1.271 LSB (63.5 %) | met |
-| READY's rise after PD falls, code 1023 | 1630 to 1660 ns | 1645 ns | slow_cold | 14.67 ns (0.9 %) | met |
-| READY's rise after PD falls, codes 0, 512 and 557 | 1630 to 1660 ns | 1645 ns | slow_cold | 14.67 ns (0.9 %) | met |
+| READY's rise after PD falls, code 1023 | 1630 to 1660 ns | 1645 ns | slow_cold | 14.73 ns (0.9 %) | met |
+| READY's rise after PD falls, codes 0, 512 and 557 | 1630 to 1660 ns | 1645 ns | slow_cold | 14.73 ns (0.9 %) | met |
+| RANGE 0 to 1 while awake, code 557, to within 2 LSB of the second range | at most 2000 ns | 422.4 ns | slow_cold | 1578 ns (78.9 %) | met |
+| RANGE 1 to 0 while awake, code 557, to within 2 LSB of the first range | at most 2000 ns | 349.8 ns | slow_cold | 1650 ns (82.5 %) | met |
+| output error when READY rises again after RANGE 0 to 1, in the second range's LSB | within +-2 LSB | 5.12e-07 LSB | slow_cold | 2 LSB (100.0 %) | met |
+| output error when READY rises again after RANGE 1 to 0 | within +-2 LSB | 1.28e-07 LSB | slow_cold | 2 LSB (100.0 %) | met |
+| active supply current at 3.3 V, second range | at most 1.3 mA | 0.8897 mA | tt | 0.4103 mA (31.6 %) | met |
+| power-down supply current at 3.6 V and 100 C, RANGE held high | at most 2 uA | 0.5537 uA | fast_hot | 1.446 uA (72.3 %) | met |
+| phase margin of the Vrefp buffer loop, second range | at least 60 deg | 72.86 deg | fast_hot | 12.86 deg (21.4 %) | met |
+| phase margin of the Vrefn amplifier loop, second range | at least 60 deg | 68.48 deg | fast_hot | 8.484 deg (14.1 %) | met |
+| real-number model against the transistors at 32 codes, second range | at most 0.5 LSB | 0.05481 LSB | slow_cold | 0.4452 LSB (89.0 %) | met |
 
 In the same run `signoff run signoff/dac.toml` ended SIGNOFF PASS and caught its four planted faults
 (refn_amp's Miller capacitor too small, the column switches at the fine unit's length, EN_REF without

@@ -118,8 +118,10 @@ fast_hot.
 
 ## Electrical characteristics
 
-Every figure in this section comes from the CI run of commit 53d298d (`.ci/run` on a clean clone,
-`signoff run signoff/dac.toml`). The leaf cells are simulated from their schematics with the kit's
+Every figure in this section comes from the CI run of commit ed98db2 (`.ci/run` on a clean clone,
+`signoff run signoff/dac.toml`), the first with the second output range. The row range_gm_ratio joined
+the configuration after that run: `signoff sim` of outbuf_range gave 0.975, 0.972 and 0.974 at tt,
+slow_cold and fast_hot against at least 0.9. The leaf cells are simulated from their schematics with the kit's
 models, the upper levels carry estimated wire loads, and the sequencer runs as kit standard cells. The
 coarse ladder core is drawn, and every macro bench simulates its extraction in place of its sheet, so
 the figures that depend on the ladder, the tap matrix and BUS are on the extracted core. The corners are
@@ -136,44 +138,60 @@ project's own cover codes 0, 512 and 557 beside the locked row's code 1023.
 
 | Row | Limit | tt | slow_cold | fast_hot | Netlist |
 |---|---|---|---|---|---|
-| DNL at all 1024 codes, transistors | within +-0.5 LSB | 0.0001763 | 0.0001414 | -0.000773 | schematic |
-| INL, endpoint fit at the 33 coarse boundaries, under mismatch | within +-2 LSB | 0.8578 | -0.7713 | 0.9683 | schematic |
-| INL stretch goal, same run (stretch) | within +-1 LSB | 0.8578 | -0.7713 | 0.9683 | schematic |
-| Vrefp + Vrefn - 2 VCM under mismatch | within +-10 mV | 4.278 | 4.433 | 4.038 | schematic |
-| full-scale rising step to within 1 LSB, 5 pF | at most 300 ns | 167.2 | 206.5 | 157.6 | schematic |
-| full-scale falling step to within 1 LSB, 5 pF | at most 300 ns | 160 | 218.4 | 138.4 | schematic |
-| power-down release to output within 2 LSB, with the sequencer | at most 2000 ns | 987 | 1212 | 911.6 | schematic |
-| active supply current at 3.3 V | at most 1.3 mA | 0.9959 |  |  | schematic |
-| power-down supply current at 3.6 V and 100 C | at most 2 uA |  |  | 0.559 | schematic |
+| DNL at all 1024 codes, transistors | within +-0.5 LSB | 0.0001704 | 0.0001398 | -0.0006371 | schematic |
+| INL, endpoint fit at the 33 coarse boundaries, under mismatch | within +-2 LSB | -0.8477 | 0.7894 | 1.003 | schematic |
+| INL stretch goal, same run (stretch) | within +-1 LSB | -0.8477 | 0.7894 | 1.003 | schematic |
+| Vrefp + Vrefn - 2 VCM under mismatch | within +-10 mV | 3.154 | 3.188 | 3.022 | schematic |
+| full-scale rising step to within 1 LSB, 5 pF | at most 300 ns | 161.6 | 201.3 | 155 | schematic |
+| full-scale falling step to within 1 LSB, 5 pF | at most 300 ns | 160.3 | 220.8 | 139.6 | schematic |
+| power-down release to output within 2 LSB, with the sequencer | at most 2000 ns | 984.3 | 1211 | 908.1 | schematic |
+| active supply current at 3.3 V | at most 1.3 mA | 0.9943 |  |  | schematic |
+| power-down supply current at 3.6 V and 100 C | at most 2 uA |  |  | 0.5573 | schematic |
 | whole macro woken by the sequencer, output error against the ideal transfer, typical | at most 4 LSB | 0.4568 |  |  | schematic |
-| whole macro woken by the sequencer, output error against the ideal transfer | at most 4 LSB | 0.4568 | 0.7277 | 0.4006 | schematic |
-| phase margin of the Vrefp buffer loop | at least 60 deg | 88.05 | 92.28 | 84.09 | schematic |
-| phase margin of the Vrefn amplifier loop | at least 60 deg | 72.16 | 74.71 | 69.66 | schematic |
-| phase margin of the output buffer loop into 5 pF | at least 60 deg | 69.76 | 71.44 | 67.84 | schematic |
+| whole macro woken by the sequencer, output error against the ideal transfer | at most 4 LSB | 0.4568 | 0.7277 | 0.4064 | schematic |
+| phase margin of the Vrefp buffer loop | at least 60 deg | 87.73 | 92.03 | 83.68 | schematic |
+| phase margin of the Vrefn amplifier loop | at least 60 deg | 72.19 | 74.73 | 69.72 | schematic |
+| phase margin of the output buffer loop into 5 pF | at least 60 deg | 69.76 | 71.45 | 67.78 | schematic |
 | bias start-up time from enable and from a supply ramp | at most 300 ns | 125.6 | 136.2 | 192.2 | schematic |
-| real-number model against the transistors at 32 codes | at most 0.5 LSB | 0.01152 | 0.01363 | 0.01249 | schematic |
+| real-number model against the transistors at 32 codes | at most 0.5 LSB | 0.01153 | 0.01364 | 0.01247 | schematic |
 | sequencer self-checking bench around the model, failures | at most 0 | 0 |  |  | configured |
 | sequencer reset test in Icarus, unknown outputs | at most 0 | 0 |  |  | configured |
-| sequencer setup and hold slack at the slow and fast corners, 5% derate | at least 0 ns | 0.1057 |  |  | configured |
+| sequencer setup and hold slack at the slow and fast corners, 5% derate | at least 0 ns | 0.1394 |  |  | configured |
 | sequencer routed with no violation | at most 0 | 0 |  |  | configured |
-| step from code 0 to 557 and back to within 1 LSB, 5 pF | at most 300 ns | 129.8 | 146.4 | 127 | schematic |
-| size of the one-LSB steps 511 to 512 and back, 5 pF | 0.5 to 1.5 LSB | 0.9996 | 0.9993 | 0.9994 | schematic |
-| size of the one-LSB steps up from 63, 255, 495, 527, 600, 767 and 959 and back, 5 pF | 0.5 to 1.5 LSB | 0.9992 | 0.9993 | 0.999 | schematic |
-| excursion outside the band between the two levels, steps 511 to 512 and back | at most 4 LSB | 0.1632 | 0.1608 | 0.2323 | schematic |
-| excursion outside the band between the two levels, steps up from 63, 255, 495, 527, 600, 767 and 959 and back | at most 4 LSB | 0.6779 | 0.6003 | 0.6547 | schematic |
-| one-LSB step to within 0.5 LSB, 511 to 512 and back, 5 pF | at most 60 ns | 19.95 | 29.44 | 15.33 | schematic |
-| one-LSB step to within 0.5 LSB, up from 63, 255, 495, 527, 600, 767 and 959 and back, 5 pF | at most 60 ns | 35.72 | 43.81 | 32.91 | schematic |
+| DNL at all 1024 codes, second range, transistors | within +-0.5 LSB | 0.0001884 | 0.0002259 | 0.0008307 | schematic |
+| INL, endpoint fit at the 33 coarse boundaries, second range, under mismatch | within +-2 LSB | -0.2844 | -0.2865 | 0.3539 | schematic |
+| step from code 0 to 557 and back to within 1 LSB, 5 pF | at most 300 ns | 131.9 | 146.7 | 125.2 | schematic |
+| full-scale rising step to within 1 LSB, second range, 5 pF | at most 200 ns | 213.7 | 298.5 | 169.4 | schematic |
+| full-scale falling step to within 1 LSB, second range, 5 pF | at most 200 ns | 209.6 | 273.1 | 162.9 | schematic |
+| size of the one-LSB steps 511 to 512 and back, 5 pF | 0.5 to 1.5 LSB | 0.9996 | 0.9994 | 0.9993 | schematic |
+| size of the one-LSB steps up from 63, 255, 495, 527, 600, 767 and 959 and back, 5 pF | 0.5 to 1.5 LSB | 0.9987 | 0.9994 | 0.9989 | schematic |
+| excursion outside the band between the two levels, steps 511 to 512 and back | at most 4 LSB | 0.1659 | 0.1633 | 0.237 | schematic |
+| excursion outside the band between the two levels, steps up from 63, 255, 495, 527, 600, 767 and 959 and back | at most 4 LSB | 0.7 | 0.6359 | 0.6741 | schematic |
+| one-LSB step to within 0.5 LSB, 511 to 512 and back, 5 pF | at most 60 ns | 19.98 | 29.55 | 15.34 | schematic |
+| one-LSB step to within 0.5 LSB, up from 63, 255, 495, 527, 600, 767 and 959 and back, 5 pF | at most 60 ns | 35.73 | 43.86 | 32.93 | schematic |
 | peak of the column lines that are off before and after, steps 511 to 512 and back | at most 0.3 V | 0.0008431 | 0.0006804 | 0.001033 | schematic |
 | peak of the column lines that are off before and after, steps up from 63, 255, 495, 527, 600, 767 and 959 and back | at most 0.3 V | 0.000858 | 0.0007035 | 0.001031 | schematic |
 | peak of the column lines that are off before and after, steps 496 to 528 and back | at most 0.3 V | 0.001708 | 0.001147 | 0.00223 | schematic |
-| largest enable level at the shifter outputs, AVDD ramp with DVDD at 0 V, then DVDD ramp with PD high | at most 0.3 V |  | 0.0002156 | 5.472e-05 | schematic |
-| largest AVDD current after the ramp, DVDD absent then ramping, PD high | at most 2 uA |  | 0.1159 | 0.2768 | schematic |
-| largest VOUT during the AVDD ramp and the DVDD ramp, PD high | at most 100 mV |  | 37.38 | 21.98 | schematic |
-| power-down release to output within 2 LSB, with the sequencer, codes 0, 512 and 557 | at most 2000 ns | 974.4 | 1185 | 890.1 | schematic |
-| output error against the ideal output when READY rises, code 1023 | within +-2 LSB | -0.3106 | -0.5537 | -0.4004 | schematic |
-| output error against the ideal output when READY rises, codes 0, 512 and 557 | within +-2 LSB | 0.4575 | 0.7292 | 0.1605 | schematic |
+| size of the one-LSB steps up from 63, 255, 495, 511, 527, 600, 767 and 959 and back, second range, 5 pF | 0.5 to 1.5 LSB | 1.001 | 1.002 | 1.002 | schematic |
+| excursion outside the band between the two levels, the same steps, second range | at most 4 LSB | 1.111 | 0.9161 | 1.027 | schematic |
+| one-LSB step to within 0.5 LSB, the same steps, second range, 5 pF | at most 60 ns | 42.58 | 76.43 | 38.58 | schematic |
+| largest enable level at the shifter outputs, AVDD ramp with DVDD at 0 V, then DVDD ramp with PD high | at most 0.3 V |  | 0.0002038 | 0.0003427 | schematic |
+| largest AVDD current after the ramp, DVDD absent then ramping, PD high | at most 2 uA |  | 0.114 | 0.2876 | schematic |
+| largest VOUT during the AVDD ramp and the DVDD ramp, PD high | at most 100 mV |  | 47.12 | 33.57 | schematic |
+| power-down release to output within 2 LSB, with the sequencer, codes 0, 512 and 557 | at most 2000 ns | 970.7 | 1185 | 887.9 | schematic |
+| output error against the ideal output when READY rises, code 1023 | within +-2 LSB | -0.3105 | -0.5528 | -0.4059 | schematic |
+| output error against the ideal output when READY rises, codes 0, 512 and 557 | within +-2 LSB | 0.4575 | 0.7292 | 0.1576 | schematic |
 | READY's rise after PD falls, code 1023 | 1630 to 1660 ns | 1645 | 1645 | 1645 | schematic |
 | READY's rise after PD falls, codes 0, 512 and 557 | 1630 to 1660 ns | 1645 | 1645 | 1645 | schematic |
+| RANGE 0 to 1 while awake, code 557, to within 2 LSB of the second range | at most 2000 ns | 385.2 | 422.4 | 292 | schematic |
+| RANGE 1 to 0 while awake, code 557, to within 2 LSB of the first range | at most 2000 ns | 234.5 | 349.8 | 164.5 | schematic |
+| output error when READY rises again after RANGE 0 to 1, in the second range's LSB | within +-2 LSB | 2.56e-07 | 5.12e-07 | 0 | schematic |
+| output error when READY rises again after RANGE 1 to 0 | within +-2 LSB | 1.257e-07 | 1.28e-07 | 0 | schematic |
+| active supply current at 3.3 V, second range | at most 1.3 mA | 0.8897 |  |  | schematic |
+| power-down supply current at 3.6 V and 100 C, RANGE held high | at most 2 uA |  |  | 0.5537 | schematic |
+| phase margin of the Vrefp buffer loop, second range | at least 60 deg | 75.31 | 78.44 | 72.86 | schematic |
+| phase margin of the Vrefn amplifier loop, second range | at least 60 deg | 71.92 | 75.31 | 68.48 | schematic |
+| real-number model against the transistors at 32 codes, second range | at most 0.5 LSB | 0.04632 | 0.05481 | 0.05038 | schematic |
 
 ## Curves
 
@@ -297,7 +315,23 @@ references' recovery for the full-scale steps, and the row gate's channel charge
 charge is the same in millivolts in both ranges, so it is four times as many LSB here. Both rows are in
 `signoff/pending` with three recorded attempts each (design notes, Second output range).
 
-RANGE_CHANGE_TABLE
+A RANGE change while the macro is awake moves both references by 0.6 V. At code 557 (CI run of
+ed98db2, `range_change` bench, the sequencer as kit cells):
+
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| RANGE 0 to 1, VOUT within 2 LSB of its new level | 385 ns | 422 ns | 292 ns |
+| RANGE 1 to 0, VOUT within 2 LSB of its new level | 235 ns | 350 ns | 164 ns |
+| READY's rise after the change | 1325 ns | 1445 ns | 1325 ns |
+| VOUT error when READY rises, either way | 0.0 LSB | 0.0 LSB | 0.0 LSB |
+| level after 0 to 1 against the ideal 1.5176 V | -0.25 LSB | -0.02 LSB | -2.05 LSB |
+| active supply current in the second range | 0.890 mA | | |
+| power-down current with RANGE held high | | | 0.554 uA |
+
+The output swings by up to 0.19 V while the references move (the plot below), and READY is low through
+it. At slow_cold the transistor-level sequencer counts 70 gated edges after the change where the RTL
+counts 64, so READY rises 120 ns later than at the other corners; the cause is not found yet, and READY
+is late rather than early.
 
 The divider draws about 2 uA from VREFIN (1.8 to 2.2 uA over the corners) and returns it through a
 string of its own to VSS, so VCM carries 0.01 uA at most. It conducts only while RANGE and EN_REF are

@@ -662,53 +662,70 @@ to power-down with RANGE still high, which gives range 1's active and power-down
 run. At tt VOUT settles in 385 ns (up) and 235 ns (down), and READY rises again 1325 ns after the
 change. At slow_cold the figures are 422 and 350 ns, with READY 1445 ns after the change.
 
+The transistor-level sequencer counts 70 gated edges in CHANGE at slow_cold, in both directions, where
+the RTL in `seq_bench` and the netlist at tt and fast_hot count 64, so READY rises 1445 ns after the
+change in place of 1325 ns (CI run of ed98db2). EN_RANGE moves once and READY falls once, so no extra
+change was taken. The cause is not found yet. READY is late, not early, and the first wake-up's READY
+is at 1646 ns at every corner.
+
 ### Planted fault
 
 `tests/faults/steering_gate_left_on_vcm.patch` leaves the range select off outbuf's steering gate, so
-the buffer still hands over inside range 1's span. On a patched copy (outbuf's NMOS tail at its earlier
-size) the `inl` run at tt reached -2.15 and +2.09 LSB in range 1 (two of 16 samples outside 2 LSB),
-against -0.29 to +0.21 LSB unpatched, while `dnl` at nominal saw nothing (0.0001 LSB). The offset difference needs mismatch to show, so the fault is aimed at
-inl_range.
+the buffer still hands over between its pairs inside range 1's span. The fault is caught by the row
+range_gm_ratio of the block bench outbuf_range, which runs in the macro's configuration: on a patched
+copy the NMOS pair's transconductance at 1.30 V over that at 1.50 V fell to 0.035, 0.20 and 0.51 at
+slow_cold, tt and fast_hot, against 0.972 to 0.975 unpatched (`signoff sim ... outbuf_range`, schematic).
+The fault first aimed at inl_range. On a patched copy with outbuf's NMOS tail at its earlier size the
+`inl` run at tt reached -2.15 and +2.09 LSB in range 1 (two of 16 samples outside 2 LSB), against -0.29
+to +0.21 LSB unpatched, while the nominal transfer saw nothing (range-1 DNL 0.0001 LSB, INL 0.012 LSB).
+In the CI run of ed98db2 that fault ran its 48 INL samples at about two at a time and took the run
+past 110 minutes, so it now aims at the block bench.
 
 ## Bench run times
 
-CPU minutes by bench and corner in the last CI run, of 064c3b9 (a clean clone with shared/ beside it,
-an empty HOME and CI=true), 8 cores, eight runs at a time. Its circuits and benches are those of 53d298d.
-Each run uses one ngspice thread, so a run's wall time is its CPU time. The figure in brackets is the
-number of runs, and the last column gives when the bench's first run started and its last ended,
-counted from the start of the spec check.
+CPU minutes by bench and corner in the CI run of ed98db2 (a clean clone with shared/ beside it, an
+empty HOME and CI=true), 8 cores, eight runs at a time, the first with the second output range. Each
+run uses one ngspice thread, so a run's wall time is its CPU time. The figure in brackets is the number
+of runs, and the last column gives when the bench's first run started and its last ended, counted from
+the start of the spec check.
 
 | Bench | Runs | CPU min | tt | slow_cold | fast_hot | Started, ended (min into the spec check) |
 |---|---|---|---|---|---|---|
-| dnl | 3 | 14.7 | 5.4 (1) | 4.5 (1) | 4.8 (1) | 0.0, 5.4 |
-| inl | 48 | 28.6 | 11.8 (16) | 9.2 (16) | 7.5 (16) | 0.0, 5.6 |
-| symmetry | 60 | 27.1 | 9.7 (20) | 9.8 (20) | 7.7 (20) | 5.3, 9.1 |
-| settle | 3 | 12.1 | 4.1 (1) | 4.0 (1) | 4.0 (1) | 8.6, 12.7 |
-| wake | 12 | 112.5 | 36.8 (4) | 44.0 (4) | 31.7 (4) | 8.8, 47.8 |
-| supply | 2 | 26.7 | 14.0 (1) |  | 12.7 (1) | 9.0, 23.0 |
-| function | 3 | 56.3 | 18.4 (1) | 21.1 (1) | 16.8 (1) | 12.6, 33.9 |
-| stab_refp | 3 | 1.2 | 0.3 (1) | 0.4 (1) | 0.5 (1) | 17.1, 18.1 |
-| stab_refn | 3 | 1.0 | 0.3 (1) | 0.4 (1) | 0.4 (1) | 17.8, 18.5 |
-| stab_buf | 3 | 0.3 | 0.1 (1) | 0.1 (1) | 0.1 (1) | 18.4, 18.6 |
-| startup | 3 | 0.5 | 0.2 (1) | 0.2 (1) | 0.1 (1) | 18.6, 18.9 |
-| model | 3 | 12.1 | 4.1 (1) | 4.1 (1) | 3.9 (1) | 18.8, 23.7 |
-| seq_bench | 1 | 0.0 | 0.0 (1) |  |  | 21.8, 21.8 |
-| seq_reset | 1 | 0.0 | 0.0 (1) |  |  | 21.8, 21.8 |
-| seq_flow | 1 | 1.3 | 1.3 (1) |  |  | 21.8, 23.1 |
-| small_steps | 27 | 38.7 | 14.2 (9) | 12.5 (9) | 12.0 (9) | 22.9, 31.0 |
-| supply_ramp | 2 | 20.1 |  | 10.9 (1) | 9.2 (1) | 30.3, 41.2 |
-| all | 178 | 353.3 | | | | 0, 47.8 |
-| whole `.ci/run`, wall minutes | | 56 | | | | spec check 47.9, faults 7.5 |
+| dnl | 3 | 29.5 | 10.6 (1) | 9.6 (1) | 9.3 (1) | 0.0, 10.6 |
+| inl | 48 | 52.9 | 20.8 (16) | 19.6 (16) | 12.5 (16) | 0.0, 10.7 |
+| symmetry | 60 | 41.9 | 14.4 (20) | 16.9 (20) | 10.6 (20) | 10.0, 15.8 |
+| settle | 6 | 24.3 | 8.1 (2) | 8.3 (2) | 7.9 (2) | 15.3, 37.5 |
+| wake | 12 | 123.1 | 38.7 (4) | 47.0 (4) | 37.4 (4) | 15.6, 64.2 |
+| supply | 2 | 28.3 | 14.4 (1) |  | 13.9 (1) | 15.7, 30.1 |
+| function | 3 | 57.0 | 18.4 (1) | 21.2 (1) | 17.3 (1) | 19.3, 40.6 |
+| stab_refp | 6 | 3.0 | 1.0 (2) | 1.1 (2) | 0.9 (2) | 24.8, 64.9 |
+| stab_refn | 6 | 3.0 | 1.1 (2) | 1.1 (2) | 0.8 (2) | 25.4, 65.8 |
+| stab_buf | 3 | 0.3 | 0.1 (1) | 0.1 (1) | 0.1 (1) | 26.2, 26.5 |
+| startup | 3 | 0.5 | 0.2 (1) | 0.2 (1) | 0.1 (1) | 26.4, 26.7 |
+| model | 3 | 22.6 | 8.1 (1) | 7.6 (1) | 6.9 (1) | 26.7, 34.8 |
+| seq_bench | 1 | 0.1 | 0.1 (1) |  |  | 29.7, 29.7 |
+| seq_reset | 1 | 0.0 | 0.0 (1) |  |  | 29.7, 29.7 |
+| seq_flow | 1 | 1.3 | 1.3 (1) |  |  | 29.7, 31.0 |
+| small_steps | 51 | 68.4 | 25.0 (17) | 22.7 (17) | 20.6 (17) | 34.1, 45.9 |
+| supply_ramp | 2 | 22.7 |  | 12.4 (1) | 10.3 (1) | 44.4, 56.8 |
+| range_change | 6 | 117.1 | 35.9 (2) | 45.4 (2) | 35.8 (2) | 55.1, 82.4 |
+| all | 217 | 595.8 | | | | 0, 82.4 |
+| whole `.ci/run`, wall minutes | | CI_WALL | | | | spec check 82.5, faults CI_FAULTS |
 
-This `.ci/run` took 56 wall minutes: 47.9 minutes of spec check, 7.5 minutes for the four planted
-faults, and the views, the measurement tests and the core configuration (beside the macro's) in the
-rest. It ended SIGNOFF PASS with its four faults caught, and its values.csv is the same as that of the CI run of
-53d298d (52 minutes, 45.1 of spec check, 7.0 of faults) and of 1df51a7 (54 minutes), which share its
-circuits and benches, so no row's margin moved against those runs. The CI run of cac775c took 67 minutes with 381 CPU minutes; this one spent 353, of
-which the `small_steps` bench is 39 (27 runs). What took the time back is the wake-up benches: Gear
-integration with 0.2 ns clock edges at the default reltol in place of reltol 1e-4 (Wake-up and READY)
-took `wake` from 213 to 112 CPU minutes. `function` and `supply` are the longest single runs after the
-wake cases, and the last wake case ends the spec check.
+This `.ci/run` took CI_WALL wall minutes: 82.5 minutes of spec check, CI_FAULTS minutes for the five planted
+faults, and the views, the measurement tests and the core configuration in the rest. The spec check
+ended OPEN with only the three pending rows of the second range failing. The second range added 243
+CPU minutes to the 353 of the CI run of 064c3b9: `range_change` 117 (six runs, up to 20 minutes each),
+`small_steps` 30 for its 24 range-1 runs, and the second operating points of `dnl` (15), `inl` (24),
+`symmetry` (15) and `model` (10), with `settle` 12 for its range-1 runs. Its long runs started at 55
+minutes, behind the wake cases, and the last ended the spec check at 82.4 minutes; the range change's
+rows now come first in signoff/dac.toml, which was not run through CI. At 596 CPU minutes on 8 cores
+the spec check can't end before about 75 minutes, so the 60 minutes planned for CI with the second
+range are missed. The steering-gate fault first aimed at inl_range and ran its 48 samples about two at
+a time; it now aims at the buffer's block bench (Second output range, Planted fault), which was run by
+hand on a patched copy and not through CI.
+
+The CI run of 064c3b9 took 56 wall minutes with 47.9 of spec check and 7.5 of faults.
 
 That still misses the 45 minutes aimed at for the whole of CI, by 11 minutes. Three attempts are on
 record: the cuts of the CI run of cac775c (the model bench from one operating point, the wake codes as
