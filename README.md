@@ -36,8 +36,8 @@ the output has moved.
 
 ## Results
 
-Every figure below comes from the CI run of commit 53d298d (`.ci/run` on a clean clone, 52 minutes on
-8 cores). The runs are at the corners tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, res and cap high)
+Every figure below comes from the CI run of commit ed98db2 (`.ci/run` on a clean clone, over 95 minutes
+on 8 cores), the first with the second output range. The runs are at the corners tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, res and cap high)
 and fast_hot (ff, 3.6 V, 100 C, res and cap low). The leaf cells are simulated from their schematics,
 the upper levels carry estimated wire loads, and the sequencer runs as kit cells. The coarse ladder core
 (ladder_core) is drawn and every macro bench simulates its extraction, so the figures that depend on the
@@ -103,18 +103,18 @@ distance to its limit, in the row's unit and as a percentage of the limit. The t
 | phase margin of the Vrefn amplifier loop, second range | at least 60 deg | 68.48 deg | fast_hot | 8.484 deg (14.1 %) | met |
 | real-number model against the transistors at 32 codes, second range | at most 0.5 LSB | 0.05481 LSB | slow_cold | 0.4452 LSB (89.0 %) | met |
 
-In the same run `signoff run signoff/dac.toml` ended SIGNOFF PASS and caught its four planted faults
-(refn_amp's Miller capacitor too small, the column switches at the fine unit's length, EN_REF without
-its register, the binary column order restored in the generator and the decode). The core configuration
-caught its own, the strip interleave off by one.
+In the same run `signoff run signoff/dac.toml` ended its spec check SIGNOFF OPEN. The three rows that fail are the second
+range's full-scale steps and its one-LSB steps at slow_cold, each pending after three recorded attempts
+(design notes, Second output range). The core configuration caught its own fault, the strip interleave
+off by one. The steering-gate fault now aims at the row range_gm_ratio, which joined after this run and
+was run by hand (datasheet, Electrical characteristics).
 
-The INL stretch row, which gates nothing, is met in this run at 0.97 LSB, where the run before gave
--1.13 LSB. No device of the ladder, the buffer or the references changed between them: the fixed samples
-drew other mismatch once the shifters and the decoder gained devices, most likely because ngspice draws
-each device's mismatch in turn through the netlist. A draw of other samples outside the project gave
--1.04 LSB, so the stretch is not held on every draw. The real-number model, whose spread agrees with the
-transistor samples, holds 1 LSB on 93.5 to 95.2 % of its seeds and 2 LSB on all of them (datasheet,
-Real-number model). Reference symmetry moved with the same draw, from -2.38 to +4.43 mV at worst.
+The INL stretch row, which gates nothing, is missed in this run by 0.003 LSB (1.003 LSB at fast_hot),
+where the run before gave 0.97 LSB and the one before that -1.13 LSB. The fixed samples draw other
+mismatch whenever the netlist gains devices, and outbuf gained its range devices here. The real-number
+model, whose spread agrees with the transistor samples, holds 1 LSB on 93.5 to 95.2 % of its seeds and
+2 LSB on all of them (datasheet, Real-number model); in the second range it holds 1 LSB on all of its
+1000 seeds at each corner (`make model-mc`).
 
 Aims beyond the rows, on the schematic amplifiers with the extracted core:
 
@@ -127,7 +127,7 @@ Aims beyond the rows, on the schematic amplifiers with the extracted core:
 | excursion of the one-LSB steps within 2 LSB, every corner | 0.68 LSB at worst | met |
 | one-LSB steps settled to 0.5 LSB within 30 ns, every corner | 43.8 ns at worst (767 at slow_cold); 29.4 ns at worst at 511/512 | missed |
 | second range's full-scale steps within 150 ns, every corner | 298.5 ns at worst (slow_cold rise); the 200 ns row is pending | missed |
-| CI within 45 minutes on 8 cores, and within 60 with the second range | CI_MINUTES | missed |
+| CI within 45 minutes on 8 cores, and within 60 with the second range | over 95 minutes (82.5 of spec check, CI run of ed98db2) | missed |
 | `make` within 15 minutes on 8 cores | 16.6 minutes on a clean clone after 53d298d; not timed since the range-change bench joined its groups | missed |
 
 The core configuration (`signoff run signoff/core.toml`) signs off ladder_core alone with SIGNOFF PASS:

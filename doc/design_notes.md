@@ -710,9 +710,9 @@ the start of the spec check.
 | supply_ramp | 2 | 22.7 |  | 12.4 (1) | 10.3 (1) | 44.4, 56.8 |
 | range_change | 6 | 117.1 | 35.9 (2) | 45.4 (2) | 35.8 (2) | 55.1, 82.4 |
 | all | 217 | 595.8 | | | | 0, 82.4 |
-| whole `.ci/run`, wall minutes | | CI_WALL | | | | spec check 82.5, faults CI_FAULTS |
+| whole `.ci/run`, wall minutes | | over 95 | | | | spec check 82.5, faults over 13 |
 
-This `.ci/run` took CI_WALL wall minutes: 82.5 minutes of spec check, CI_FAULTS minutes for the five planted
+This `.ci/run` took over 95 wall minutes: 82.5 minutes of spec check, over 13 minutes for the five planted
 faults, and the views, the measurement tests and the core configuration in the rest. The spec check
 ended OPEN with only the three pending rows of the second range failing. The second range added 243
 CPU minutes to the 353 of the CI run of 064c3b9: `range_change` 117 (six runs, up to 20 minutes each),
