@@ -678,8 +678,10 @@ slow_cold, tt and fast_hot, against 0.972 to 0.975 unpatched (`signoff sim ... o
 The fault first aimed at inl_range. On a patched copy with outbuf's NMOS tail at its earlier size the
 `inl` run at tt reached -2.15 and +2.09 LSB in range 1 (two of 16 samples outside 2 LSB), against -0.29
 to +0.21 LSB unpatched, while the nominal transfer saw nothing (range-1 DNL 0.0001 LSB, INL 0.012 LSB).
-In the CI run of ed98db2 that fault ran its 48 INL samples at about two at a time and took the run
-past 110 minutes, so it now aims at the block bench.
+In the CI run of ed98db2 that fault ran its 48 INL samples about one at a time, more than 50 minutes,
+and on the final netlists its samples 4 and 13 at tt and 4 at slow_cold went past 2 LSB (up to 2.10
+LSB), so it was caught, though narrowly. It now aims at the block bench, a run of seconds with a wide
+margin.
 
 ## Bench run times
 
