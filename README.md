@@ -36,7 +36,7 @@ the output has moved.
 
 ## Results
 
-Every figure below comes from the CI run of commit ed98db2 (`.ci/run` on a clean clone, over 95 minutes
+Every figure below comes from the CI run of commit ed98db2 (`.ci/run` on a clean clone, 139 minutes
 on 8 cores), the first with the second output range. The runs are at the corners tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, res and cap high)
 and fast_hot (ff, 3.6 V, 100 C, res and cap low). The leaf cells are simulated from their schematics,
 the upper levels carry estimated wire loads, and the sequencer runs as kit cells. The coarse ladder core
@@ -103,7 +103,7 @@ distance to its limit, in the row's unit and as a percentage of the limit. The t
 | phase margin of the Vrefn amplifier loop, second range | at least 60 deg | 68.48 deg | fast_hot | 8.484 deg (14.1 %) | met |
 | real-number model against the transistors at 32 codes, second range | at most 0.5 LSB | 0.05481 LSB | slow_cold | 0.4452 LSB (89.0 %) | met |
 
-In the same run `signoff run signoff/dac.toml` ended its spec check SIGNOFF OPEN. The three rows that fail are the second
+In the same run `signoff run signoff/dac.toml` ended SIGNOFF OPEN, with all five planted faults caught. The three rows that fail are the second
 range's full-scale steps and its one-LSB steps at slow_cold, each pending after three recorded attempts
 (design notes, Second output range). The core configuration caught its own fault, the strip interleave
 off by one. The steering-gate fault now aims at the row range_gm_ratio, which joined after this run and
@@ -127,7 +127,7 @@ Aims beyond the rows, on the schematic amplifiers with the extracted core:
 | excursion of the one-LSB steps within 2 LSB, every corner | 0.68 LSB at worst | met |
 | one-LSB steps settled to 0.5 LSB within 30 ns, every corner | 43.8 ns at worst (767 at slow_cold); 29.4 ns at worst at 511/512 | missed |
 | second range's full-scale steps within 150 ns, every corner | 298.5 ns at worst (slow_cold rise); the 200 ns row is pending | missed |
-| CI within 45 minutes on 8 cores, and within 60 with the second range | over 95 minutes (82.5 of spec check, CI run of ed98db2) | missed |
+| CI within 45 minutes on 8 cores, and within 60 with the second range | 139 minutes (82.5 of spec check, 55 of faults, CI run of ed98db2) | missed |
 | `make` within 15 minutes on 8 cores | 16.6 minutes on a clean clone after 53d298d; not timed since the range-change bench joined its groups | missed |
 
 The core configuration (`signoff run signoff/core.toml`) signs off ladder_core alone with SIGNOFF PASS:

@@ -712,11 +712,12 @@ the start of the spec check.
 | supply_ramp | 2 | 22.7 |  | 12.4 (1) | 10.3 (1) | 44.4, 56.8 |
 | range_change | 6 | 117.1 | 35.9 (2) | 45.4 (2) | 35.8 (2) | 55.1, 82.4 |
 | all | 217 | 595.8 | | | | 0, 82.4 |
-| whole `.ci/run`, wall minutes | | over 95 | | | | spec check 82.5, faults over 13 |
+| whole `.ci/run`, wall minutes | | 139 | | | | spec check 82.5, faults 55.1 |
 
-This `.ci/run` took over 95 wall minutes: 82.5 minutes of spec check, over 13 minutes for the five planted
-faults, and the views, the measurement tests and the core configuration in the rest. The spec check
-ended OPEN with only the three pending rows of the second range failing. The second range added 243
+This `.ci/run` took 139 wall minutes: 82.5 minutes of spec check, 55.1 minutes for the five planted
+faults, and the views, the measurement tests and the core configuration in the rest. It ended SIGNOFF OPEN
+with only the three pending rows of the second range failing and its five faults caught, and the core
+configuration ended SIGNOFF PASS. The second range added 243
 CPU minutes to the 353 of the CI run of 064c3b9: `range_change` 117 (six runs, up to 20 minutes each),
 `small_steps` 30 for its 24 range-1 runs, and the second operating points of `dnl` (15), `inl` (24),
 `symmetry` (15) and `model` (10), with `settle` 12 for its range-1 runs. Its long runs started at 55
