@@ -730,6 +730,18 @@ hand on a patched copy and not through CI.
 
 The CI run of 064c3b9 took 56 wall minutes with 47.9 of spec check and 7.5 of faults.
 
+Range-0 margins that moved in the CI run of ed98db2 against that of 53d298d and 064c3b9 (schematic
+cells, extracted core): INL from 0.97 to 1.003 LSB at fast_hot and symmetry from 4.43 to 3.19 mV, both
+from the new mismatch draw once outbuf gained devices; the full-scale rise at slow_cold from 206.5 to
+201.3 ns, the fall from 218.4 to 220.8 ns and the mid step from 146.4 to 146.7 ns, from outbuf's NMOS
+tail; the sequencer's slack from 0.106 to 0.139 ns; VOUT during the supply ramp from 37.4 to 47.1 mV
+and the enable level from 0.22 to 0.34 mV, with RANGE now driven high in that bench. The other range-0
+rows moved by less than 1 % of their limits.
+
+A second `.ci/run` of b9f56b9 (the steering fault on the block bench) was started at the end of the
+session on a clean clone with shared/ beside it; its wall minutes are not recorded here because it had
+not finished.
+
 That still misses the 45 minutes aimed at for the whole of CI, by 11 minutes. Three attempts are on
 record: the cuts of the CI run of cac775c (the model bench from one operating point, the wake codes as
 separate runs, a shorter function dwell, the row order; 67 minutes), Gear integration with device
